@@ -1,0 +1,63 @@
+* Current-fed four-stage pseudo-differential ring oscillator with a 3-bit band bank
+
+.subckt vco_inverter in out top vss
+* Minimum length here, because at 0.3 um the pfet threshold (about 1 V) holds the ring below 1.2 GHz on
+* its 1.1 to 1.3 V supply. The mirrors that feed the ring are long instead.
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives about 70 fF to reach 1.2 GHz
+XMP out in top top sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x nfet for mobility
+.ends vco_inverter
+
+.subckt vco_latch a b top vss
+* cross-coupled pair
+XMN1 b a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/3 of main nfet: at 1/2 an early ring stopped at 0.9 V
+XMP1 b a top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/3 of main pfet
+XMN2 a b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/3 of main nfet
+XMP2 a b top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/3 of main pfet
+.ends vco_latch
+
+.subckt vco_bank node on0 on1 on2 vss
+* A capacitor is in when its band bit is low, so band 7 (all bits high) is the fastest. An off switch
+* leaves its plate floating, which then follows the node in series with the junction.
+XC0 node s0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ unit 16.2 fF, about 0.23 of the fixed node: band 0 below 500 MHz at ff and 125 C
+XC1 node s1 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=5.54 $ 2 units
+XC2 node s2 sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54 $ 4 units
+XMS0 s0 on0 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ Ron*Cu near 10 ps
+XMS1 s1 on1 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2x unit switch
+XMS2 s2 on2 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 4x unit switch
+Cws node vss 3f $ wire to the bank
+.ends vco_bank
+
+.subckt vco_stage inp inn outp outn on0 on1 on2 top vss
+X1 inp outn top vss vco_inverter
+X2 inn outp top vss vco_inverter
+X3 outp outn top vss vco_latch
+X4 outp on0 on1 on2 vss vco_bank
+X5 outn on0 on1 on2 vss vco_bank
+.ends vco_stage
+
+.subckt vco vctrl b2 b1 b0 outp outn iref vdd vss
+
+* bias unit and fixed ring current
+XMB iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA at about 0.15 V overdrive, long for matching
+XMF ring iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=46 $ 46 units, 0.46 mA sets the bottom of the window
+
+* tuning current
+XMT tune vctrl tsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: conducts at 0.55 V; gm*R about 3 at mid window
+XRT tsrc vss vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kOhm sets the slope, so Kvco tracks the loop filter's R1
+XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ lvt: leaves XMT in saturation at 1.25 V
+XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=58 $ 7.25x: tuning ratio about 1.45 over the window
+
+* band bits to switch gates
+XMI0N on0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, static
+XMI0P on0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small inverter, static
+XMI1N on1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, static
+XMI1P on1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small inverter, static
+XMI2N on2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, static
+XMI2P on2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small inverter, static
+
+* ring: one crossing between the last stage and the first
+X1 outp outn p2 n2 on0 on1 on2 ring vss vco_stage
+X2 p2 n2 p3 n3 on0 on1 on2 ring vss vco_stage
+X3 p3 n3 p4 n4 on0 on1 on2 ring vss vco_stage
+X4 p4 n4 outn outp on0 on1 on2 ring vss vco_stage
+.ends vco

@@ -1,0 +1,1 @@
+"""Measurements that turn simulated waveforms into the synthesizer's figures."""

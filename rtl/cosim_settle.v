@@ -1,0 +1,44 @@
+// d_cosim top of the settling run: the real div-domain logic around the behavioural divider,
+// clocked by the behavioural oscillator. Same channel presets as cosim_div.
+
+module cosim_settle #(
+    parameter int DIVIDER_LATENCY = 1
+) (
+    input  logic [5:0]  in,
+    output logic [30:0] out
+);
+
+    logic       vco, rst, dad_en, div, win;
+    logic [2:0] channel;
+    logic [4:0] p;
+    logic [5:0] d1, d2, d3, d4;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [4:0] gain;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign {channel, dad_en, rst, vco} = in;
+    assign out = {div, win, p, d1, d2, d3, d4};
+
+    divider_model divider (
+        .vco     (vco),
+        .modulus (p),
+        .div     (div),
+        .win     (win)
+    );
+
+    pll_div_channels #(
+        .DIVIDER_LATENCY (DIVIDER_LATENCY)
+    ) logic_div (
+        .div     (div),
+        .rst     (rst),
+        .dad_en  (dad_en),
+        .channel (channel),
+        .p       (p),
+        .d1      (d1),
+        .d2      (d2),
+        .d3      (d3),
+        .d4      (d4),
+        .gain    (gain)
+    );
+
+endmodule

@@ -1,0 +1,79 @@
+// Divider-clock domain of the synthesizer logic, clocked on the falling edge of div.
+// The MASH sets the modulus p = nint + y for the divider, and the top six bits of its
+// third residue drive the DAD codes. The modulus of sample n is written MODULUS_DELAY edges
+// after it enters the MASH and acts DIVIDER_LATENCY divider periods later, while codes are
+// used at the very next divider edge, so the residue is delayed by DIVIDER_LATENCY edges
+// on its way to the DAD. The DAD charge at every divider edge then equals minus that
+// edge's accumulated phase error.
+
+module pll_div #(
+    parameter int DIVIDER_LATENCY = 1
+) (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic [4:0]  nint,
+    input  logic [19:0] frac,
+    input  logic        dad_en,
+    output logic [4:0]  p,
+    output logic [5:0]  d1,
+    output logic [5:0]  d2,
+    output logic [5:0]  d3,
+    output logic [5:0]  d4,
+    output logic [4:0]  gain
+);
+
+    // edges from the first edge out of reset to the modulus of the first sample, read by the testbench
+    /* verilator lint_off UNUSEDPARAM */
+    localparam int MODULUS_DELAY = 5;
+    /* verilator lint_on UNUSEDPARAM */
+
+    logic signed [3:0] y;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [19:0]       e3;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [5:0]        x;
+
+    mash111 modulator (
+        .clk  (clk),
+        .rst  (rst),
+        .frac (frac),
+        .y    (y),
+        .e3   (e3)
+    );
+
+    always_ff @(posedge clk) begin
+        if (rst) p <= nint;
+        else     p <= nint + {y[3], y};
+    end
+
+    // residue delay to match the divider
+    if (DIVIDER_LATENCY < 1) begin : bad_latency
+        $error("DIVIDER_LATENCY must be 1 or more");
+    end else begin : delay_line
+        logic [5:0] stage [DIVIDER_LATENCY];
+        always_ff @(posedge clk) begin
+            if (rst) begin
+                for (int i = 0; i < DIVIDER_LATENCY; i++) stage[i] <= '0;
+            end else begin
+                stage[0] <= e3[19:14];
+                for (int i = 1; i < DIVIDER_LATENCY; i++) stage[i] <= stage[i-1];
+            end
+        end
+        assign x = stage[DIVIDER_LATENCY-1];
+    end
+
+    dad_codes differentiator (
+        .clk    (clk),
+        .rst    (rst),
+        .enable (dad_en),
+        .x      (x),
+        .d1     (d1),
+        .d2     (d2),
+        .d3     (d3),
+        .d4     (d4)
+    );
+
+    // mid scale until the trim loop drives it
+    assign gain = 5'd16;
+
+endmodule

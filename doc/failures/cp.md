@@ -1,0 +1,37 @@
+# Charge pump: failures met during design
+
+## Main devices scaled by width from the replica
+The first pump drew its 100 uA devices as single wide transistors (for example 80 um against the
+replica's 8 um). Up and down then differed by 7 to 8% at every corner even though the replica
+loop held its own branch balanced, because the width dependence of the models made a wide
+device carry a different current per micron than a narrow one. Each main device is now built from
+copies (m) of the replica's unit, so the replica ratio is exact.
+
+## Icp at 86 uA with ten units
+The diode at iref sits at about 0.8 V source-drain while the source devices sit at 0.2 V, so the
+mirror ratio came out near 8.6 instead of 10. The units were made wider (lower overdrive) and the
+main devices take twelve units. The diode at iref is 4% wider than a unit, which trims Icp to
+100 uA at typical.
+
+## Replica loop saturated after the cascodes were changed
+When the source cascodes were made wider and shorter, the folding cascode of the replica
+amplifier kept its old size. Its gate bias (shared with the cascodes) then left the fold node at
+vdd, the fold current fell short and the loop stopped 120 mV off, giving 0.5 to 1.1% mismatch.
+The folding cascode now has the cascodes' current density.
+
+## No short lvt PMOS
+The pfet_01v8_lvt model has no bin below 0.35 um, so the netlist did not load with 0.15 um
+switches. The PMOS switches are 0.35 um long.
+
+## One-sided DC states read 2% at ff, 1.71 V, 125 C
+With only one switch of a side on, the other side's whole current goes to the dump node, which
+the follower cannot carry, so the dump node runs to a rail. The off dump switch of the sink then
+leaks from the rail into the sink's cascode node and the down current reads about 2% low. In
+operation the dump node stays at the pump voltage. The bench therefore takes the mismatch from
+the state with both switches on pump, and uses the one-sided states only for Icp.
+
+## Replica amplifier at 0.55 V, ss, 1.71 V, -40 C
+At this crossing (outside the CI corners) the lvt input pair left too little voltage on its tail
+at a pump voltage of 0.55 V, the loop lost its range and the mismatch jumped to about 20%. The
+input pairs of both amplifiers were doubled in width, so they run deeper in weak inversion with
+about 25 mV less gate voltage, and the mismatch at 0.55 V is now about 0.1%.
