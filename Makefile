@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim rtl-test pytest signoff test lock loop-full plots clean
+.PHONY: all cosim rtl-test pytest signoff test lock loop-full dev-loop plots clean
 
 all: cosim
 
@@ -36,6 +36,11 @@ lock: cosim
 # whole transistor loop at one corner, kept as a recorded run
 loop-full: cosim
 	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(or $(CORNER),tt)
+
+# behavioural loop around the real logic, a design aid
+dev-loop: cosim
+	mkdir -p build/dev
+	cd build/dev && ngspice -b ../../dev/loop_behavioural.sp > loop_behavioural.log 2>&1
 
 plots:
 	$(PYTHON) scripts/plot_vco.py build/signoff/pll.sim.vco/spec/vco/tt doc/img/vco_tuning.png

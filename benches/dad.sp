@@ -85,13 +85,13 @@ option reltol=1e-4
 
 * gain 16, whole plan
 tran 10p 640n 0 32p
-wrdata dad_g16.txt i(vamm) i(vdut)
+wrdata dad_g16.txt i(vamm) i(vdut) v(vdut)
 
 * gain 0 and 31, idle and a1=63 only
 alterparam gb4=0
 reset
 tran 10p 280n 0 32p
-wrdata dad_g0.txt i(vamm) i(vdut)
+wrdata dad_g0.txt i(vamm) i(vdut) v(vdut)
 alterparam gb4=1
 alterparam gb3=1
 alterparam gb2=1
@@ -99,7 +99,7 @@ alterparam gb1=1
 alterparam gb0=1
 reset
 tran 10p 280n 0 32p
-wrdata dad_g31.txt i(vamm) i(vdut)
+wrdata dad_g31.txt i(vamm) i(vdut) v(vdut)
 
 * gain 16 at 8 and 12 uA bias, idle and a1=63 only
 alterparam gb3=0
@@ -109,10 +109,10 @@ alterparam gb0=0
 alterparam ibias=8u
 reset
 tran 10p 280n 0 32p
-wrdata dad_i8.txt i(vamm) i(vdut)
+wrdata dad_i8.txt i(vamm) i(vdut) v(vdut)
 alterparam ibias=12u
 reset
 tran 10p 280n 0 32p
-wrdata dad_i12.txt i(vamm) i(vdut)
+wrdata dad_i12.txt i(vamm) i(vdut) v(vdut)
 .endc
 .end

@@ -11,7 +11,6 @@ from pllmeas.waves import MeasureError, print_figure, read_wrdata  # noqa: E402
 
 TREF = 20e-9
 TVCO = 1 / 617.28e6
-VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 
 # slot plan of benches/dad.sp: two slots a setting after ten idle ones, the second is used
 PLAN = ["idle", "a1", "a2", "a3", "a4", "q0_x0", "q0_x21", "q0_x42", "q0_x63", "a1_42", "a1_21"]
@@ -19,13 +18,14 @@ IDLE_SLOTS = 10
 
 
 def settings(path, count, bias=10e-6):
-    waves = read_wrdata(path, ["pump", "supply"])
+    waves = read_wrdata(path, ["pump", "supply", "vsupply"])
     unit = 10 * bias * TVCO / 64
     charge = slot_charges(waves["time"], waves["pump"], TREF, IDLE_SLOTS, 2 * count)
-    supply = slot_charges(waves["time"], waves["supply"], TREF, IDLE_SLOTS, 2 * count)
+    supply_power = waves["supply"] * waves["vsupply"]
+    energy = slot_charges(waves["time"], supply_power, TREF, IDLE_SLOTS, 2 * count)
     values = {name: charge[2 * k + 1] / unit for k, name in enumerate(PLAN[:count])}
     values["settling"] = (charge[1] - charge[0]) / unit
-    values["power_uw"] = -supply.sum() / (2 * count * TREF) * VDD * 1e6
+    values["power_uw"] = -energy.sum() / (2 * count * TREF) * 1e6
     return values
 
 

@@ -20,7 +20,7 @@ TREF = 1 / FREF
 CHANNEL = 0                  # preset 0 of the co-simulation tops: N = 12.3456
 N_DIV = 12 + 362388 / 2**20
 F_TARGET = N_DIV * FREF
-DIVIDER_LATENCY = 1          # p read at div edge j sets the period from edge j to j+1
+DIVIDER_LATENCY = 2          # p read at div edge j sets the period from edge j+1 to j+2
 INITIAL_ERROR = -2e-9        # the divider edge starts 2 ns ahead of the reference
 SETTLE_CYCLES = 160          # 3.2 us: settling, then two lock windows of 32 cycles
 SHORT_CYCLES = 10
@@ -34,7 +34,7 @@ ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep
                         r"unable to open|undefined parameter|could not find|unknown subckt", re.I | re.M)
 CODES = [f"d{array}_{bit}" for array in range(1, 5) for bit in range(5, -1, -1)]
 MODULUS = ["p4", "p3", "p2", "p1", "p0"]
-VECTORS = ["ref", "div", "outp", "outn", "pump", "vctrl", *MODULUS, "c1"]
+VECTORS = ["ref", "div", "outp", "outn", "pump", "vctrl", *MODULUS, "win", *CODES, "c1"]
 SETTLE_VECTORS = ["ref", "div", "pump", "vctrl", "c1"]
 
 
@@ -181,8 +181,8 @@ def measure_pump(folder, vctrl, env):
         "rdn dnsrc dn 1k", "vdn dnsrc 0 {dnv*vdd}",
         "rdnb dnbsrc dnb 1k", "vdnb dnbsrc 0 {(1-dnv)*vdd}",
         ".control", "set num_threads=1",
-        "alterparam upv=1", "alterparam dnv=0", "reset", "op", "let iup = -i(vpump)", "print iup",
-        "alterparam upv=0", "alterparam dnv=1", "reset", "op", "let idn = i(vpump)", "print idn",
+        "alterparam upv=1", "alterparam dnv=0", "reset", "op", "let iup = i(vpump)", "print iup",
+        "alterparam upv=0", "alterparam dnv=1", "reset", "op", "let idn = -i(vpump)", "print idn",
         ".endc",
     ])
     text = run_deck(folder, "pump", body, env)
@@ -199,7 +199,7 @@ def logic_lines(library, outputs, clock, reset_until):
     digital = "lch2 lch1 lch0 ldad lrst" + (" lclk" if clock else "")
     names = " ".join(f"l{name}" for name in outputs)
     return [
-        f"vreset reset_src 0 pwl(0 {{vdd}} {reset_until:.4e} {{vdd}} {reset_until + 0.1e-9:.4e} 0)",
+        f"vreset reset_src 0 pwl(0 {{vdd}} {reset_until * 1e12:.1f}p {{vdd}} {reset_until * 1e12 + 100:.1f}p 0)",
         "rreset reset_src reset_in 1k",
         *ties(CHANNEL, ["chan2", "chan1", "chan0"]),
         tie("dad_on", 1),
@@ -215,7 +215,7 @@ def buffered(names):
     return [
         "adac [" + " ".join(f"l{name}" for name in names) + "] [" + " ".join(f"a{name}" for name in names) + "] to_volts",
         ".model to_volts dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=100p t_fall=100p",
-        *[f"xbuf_{name} a{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in names],
+        *[f"xbuf_{name} a{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in names],
     ]
 
 
@@ -234,7 +234,7 @@ def initial(vctrl, node_c1):
 
 def transistor_deck(osc, ref_start, stop, reset_until):
     codes = " ".join(CODES)
-    saved = "v(ref) v(div) v(outp) v(outn) v(pump) v(vctrl) " + " ".join(f"v({name})" for name in MODULUS)
+    saved = "v(ref) v(div) v(outp) v(outn) v(pump) v(vctrl) " + " ".join(f"v({name})" for name in [*MODULUS, "win", *CODES])
     c1 = "xcore.xfront.xlpf.zero"
     lines = [
         SUPPLY,
@@ -350,6 +350,14 @@ def transistor_figures(run, vdd, reset_until):
     after = np.searchsorted(t, ref_edges[CORRECTION_CYCLES]) - 1
     charge = run["c1"][after] - run["c1"][start]
 
+    # DAD codes must hold while a window is open
+    after_reset = t > reset_until
+    changes = np.concatenate([waves.crossings(t[after_reset], run[name][after_reset], vdd / 2, rising)
+                              for name in CODES for rising in (True, False)])
+    win_rises = waves.crossings(t, run["win"], vdd / 2)
+    win_falls = waves.crossings(t, run["win"], vdd / 2, rising=False)
+    code_changes = loop.changes_in_windows(changes, win_rises, win_falls)
+
     # retiming delay of the divider: from the VCO edge before each divider edge
     before = vco_edges[np.searchsorted(vco_edges, div_edges) - 1]
     return {
@@ -358,6 +366,8 @@ def transistor_figures(run, vdd, reset_until):
         "initial_error": errors[finite[0]],
         "correction_sign": loop.correction_sign(errors[finite[0]], charge),
         "divider_delay": float(np.median(div_edges - before)),
+        "code_changes_in_window": code_changes,
+        "code_changes": changes.size,
         "ref_edges": ref_edges,
         "div_edges": div_edges,
     }
@@ -404,6 +414,8 @@ def main():
     print(f"count_errors = {figures['count_errors']}")
     print(f"periods_counted = {figures['periods_counted']}")
     print(f"divider_delay_ps = {figures['divider_delay'] * 1e12:.1f}")
+    print(f"code_changes = {figures['code_changes']}")
+    print(f"code_changes_in_window = {figures['code_changes_in_window']}")
 
     if full:
         state = loop.lock_state(figures["ref_edges"], figures["div_edges"], TREF)

@@ -18,7 +18,7 @@ Vhbb hbb 0 {vdd}
 
 * hold from 0 V, vmid through 100 ohm standing for the bias output
 XF pump vctrl vmid hold holdb 0 lpf
-Cvco vctrl 0 0.1p $ oscillator input until its own netlist exists
+Cvco vctrl 0 20f $ tuning gate of the oscillator
 Vmid vmsrc 0 0.9
 Rmid vmsrc vmid 100
 Vhold hsrc 0 PWL(0 {vdd} 2.1u {vdd} 2.1u 0)

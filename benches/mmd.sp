@@ -1,18 +1,27 @@
-multi-modulus divider: every modulus 7 to 20 at the ring's top frequency, and power at 800 MHz
+multi-modulus divider: every modulus 7 to 20 clocked by the ring at its top frequency, and power at 800 MHz
 
-.param fvco=1.5g swing_low=0.1 swing_high=1.3
-.param tvco={1/fvco}
+.param band=7 vc=1.25 iunit=10u
+.param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
 
 Vsup vdd 0 {vdd}
 Vmmd vddm 0 {vdd}
+Vring vddr 0 {vdd}
 
-* ring stand-in: complementary ring nodes through a stage's output resistance
-Vclkp srcp 0 pulse({swing_low} {swing_high} 0 {0.3*tvco} {0.3*tvco} {0.2*tvco} {tvco})
-Vclkn srcn 0 pulse({swing_high} {swing_low} 0 {0.3*tvco} {0.3*tvco} {0.2*tvco} {tvco})
-Rringp srcp outp 1k
-Rringn srcn outn 1k
-Cbufp outp 0 5f $ output buffer input, estimate
-Cbufn outn 0 5f $ output buffer input, estimate
+* ring oscillator, band bits and control voltage as from the logic and the filter
+Vb2 b2in 0 {bit2*vdd}
+Vb1 b1in 0 {bit1*vdd}
+Vb0 b0in 0 {bit0*vdd}
+Xband2 b2in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+Xband1 b1in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+Xband0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+Vctl vsrc 0 {vc}
+Rfilter vsrc vctrl 10k $ R3
+Cfilter vctrl 0 1p $ C3 less the ring's own input
+Iref iref 0 {iunit} $ bias block stand-in
+Xring vctrl b2 b1 b0 outp outn iref vddr 0 vco
+Cbufp outp 0 15f $ output buffer input, estimate
+Cbufn outn 0 15f $ output buffer input, estimate
+.ic v(outp)=0 v(outn)=1
 
 Xdut outp outn p4 p3 p2 p1 p0 div win vddm 0 mmd
 Cdiv div 0 10f $ detector input and logic clock buffer, estimate
@@ -43,20 +52,91 @@ Cp0 p0 0 5f $ route to the divider, estimate
 set num_threads=1
 option method=trap
 
-* 447 cycles of sequence after about 60 cycles of start-up; 27 steps a cycle are enough to count edges
-tran 25p 330n
-wrdata mmd_waves.txt v(outp) v(outn) v(div) v(win) v(p4) v(p3) v(p2) v(p1) v(p0)
-meas tran fclk_top trig v(outp) val=0.7 rise=10 targ v(outp) val=0.7 rise=110
-let ftop_mhz = 100/fclk_top/1e6
+* top frequency from a short start-up run, then 40 steps a cycle over the whole sequence
+tran 20p 40n
+let ftop = -1
+meas tran tfirst when v(outp)=v(outn) rise=10
+meas tran tlast when v(outp)=v(outn) rise=20
+if tlast > tfirst
+  let ftop = 10/(tlast-tfirst)
+end
+let ftop_mhz = ftop/1e6
 print ftop_mhz
-
-* power at 800 MHz with the sequence running
-alterparam fvco=800meg
+let tstep = 1/(40*ftop)
+let tstop = 20n + 560/ftop
 reset
-tran 25p 100n 40n
+tran $&tstep $&tstop 0 $&tstep
+wrdata mmd_waves.txt v(outp) v(outn) v(div) v(win) v(p4) v(p3) v(p2) v(p1) v(p0)
+destroy all
+
+* power at 800 MHz: the band nearest 800 MHz at mid window, then the control voltage interpolated
+* between the window ends
+set bbest = 7
+set fbest = 0
+foreach b 7 6 5 4
+  alterparam band = $b
+  alterparam vc = 0.9
+  reset
+  tran 20p 40n
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when v(outp)=v(outn) rise=4
+  meas tran tlast when v(outp)=v(outn) rise=10
+  if tlast > tfirst
+    let fmid = 6/(tlast-tfirst)
+    let fold = $fbest
+    if abs(fmid-800e6) < abs(fold-800e6)
+      set bbest = $b
+      set fbest = "$&fmid"
+    end
+  end
+  destroy all
+end
+alterparam band = $bbest
+set fends = ( )
+foreach v 0.55 1.25
+  alterparam vc = $v
+  reset
+  tran 20p 40n
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when v(outp)=v(outn) rise=4
+  meas tran tlast when v(outp)=v(outn) rise=10
+  let fend = -1
+  if tlast > tfirst
+    let fend = 6/(tlast-tfirst)
+  end
+  set fends = ( $fends "$&fend" )
+  destroy all
+end
+let flow = $fends[1]
+let fhigh = $fends[2]
+let vpower = 0.9
+if flow > 0
+  if fhigh > flow
+    let vpower = 0.55 + 0.7*(800e6-flow)/(fhigh-flow)
+  end
+end
+if vpower > 1.25
+  let vpower = 1.25
+end
+if vpower < 0.55
+  let vpower = 0.55
+end
+alterparam vc = $&vpower
+reset
+tran 20p 100n 30n
+let tfirst = -1
+let tlast = -1
+meas tran tfirst when v(outp)=v(outn) rise=10
+meas tran tlast when v(outp)=v(outn) rise=40
 meas tran imean avg i(vmmd) from=40n to=100n
 meas tran vmean avg v(vddm) from=40n to=100n
-let power_mw = -imean*vmean*1e3
-print power_mw
+if tlast > tfirst
+  let power_fvco_mhz = 30/(tlast-tfirst)/1e6
+  let power_mw = -imean*vmean*1e3
+  print power_fvco_mhz
+  print power_mw
+end
 .endc
 .end

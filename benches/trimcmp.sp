@@ -29,7 +29,6 @@ foreach level 0.55 0.9 1.25
   * decisions at -5 and +5 mV on the way up, then the flips give offset and hysteresis
   meas tran qlow find v(q) at=0.509u
   meas tran qhigh find v(q) at=1.509u
-  let right_at_5mv = (qlow < 0.9) * (qhigh > 0.9)
   meas tran tup when v(q)=0.9 rise=1 from=50n
   meas tran tdown when v(q)=0.9 fall=1 from=2.05u
   let kup = floor((tup - 10n)/20n)
@@ -47,7 +46,8 @@ foreach level 0.55 0.9 1.25
   meas tran idd avg i(vdut) from=0 to=4u
   let power_uw = -idd*v(vdd)[0]*1e6
   echo "cm $level"
-  echo "right_at_5mv = $&right_at_5mv"
+  echo "q_minus5mv = $&qlow"
+  echo "q_plus5mv = $&qhigh"
   echo "offset_mv = $&offset_mv"
   echo "hysteresis_mv = $&hysteresis_mv"
   echo "kick_fc = $&kick_fc"

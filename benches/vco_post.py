@@ -16,6 +16,8 @@ print_figure("fmax_mhz", table.fmax(), 1e-6)
 print_figure("overlap_min_pct", table.overlap_min(), 100)
 for band, ratio in enumerate(table.gain_ratio()):
     print_figure(f"k_band{band}", ratio)
+print_figure("k_inner_min", table.local_gain_ratios().min())
+print_figure("k_inner_max", table.local_gain_ratios().max())
 print_figure("tuning_ratio_min", table.tuning_ratios().min())
 print_figure("swing_low_v", table.vmin.min())
 print_figure("swing_high_min_v", table.vmax.min())

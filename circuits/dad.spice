@@ -1,45 +1,39 @@
 * D/A differentiator: four 6-bit sinking arrays, offset source and gain DAC
 
-* gate load for the small bits, so that each driver sees about 8 units a drive strength
-.subckt dad_load on off vss mult=1
-XMp vss on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} $ as a pump switch
-XMd vss off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} $ as a dump switch
-.ends dad_load
-
-* unit sink cell, LSB = 50 uA / 64 at gain 16
-.subckt dad_ncell on off pump dump nb vss mult=1
+* one bit, mult LSB units
+* The bit follows its static code. d high steers the unit to the array node com, d low to dump
+* through a low-Vt PMOS whose well sits at dump, so no inverter is needed for the complement.
+.subckt dad_bit d com dump nb vss mult=1
 XMs tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={mult} mult={mult} $ 4 um2 for about 1% matching a unit
-XMp pump on tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} mult={mult} $ minimum switch, small tail capacitance
-XMd dump off tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} mult={mult} $ same as pump side
-.ends dad_ncell
+XMc com d tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} mult={mult} $ one minimum switch a unit keeps every tail at the same voltage
+XMd tail d dump dump sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} mult={mult} $ low Vt and well at dump: conducts with dump at 0.45 V
+.ends dad_bit
 
-* unit source cell for the offset and its replica
-.subckt dad_pcell on off pump dump pg vdd mult=1
-XMs tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={mult} mult={mult} $ W/L 1 keeps Vsd low for vctrl 1.25 V at 1.71 V
-XMp pump on tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} mult={mult} $ minimum switch
-XMd dump off tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mult} mult={mult} $ same as pump side
-.ends dad_pcell
-
-* amplifier for the replica loops, out = A (inp - inn)
-* The input pair is low-Vt and the loads are mirrored so that the inputs cover 0.55 to 1.25 V at 1.71 V.
-.subckt dad_ota inp inn out nb vdd vss
+* amplifiers for the two replica loops, out rises with inp - inn
+* Each load copies the device its output drives, at the same current density, so the output
+* rests at the load's own gate voltage and the loop has no systematic offset.
+.subckt dad_ota_dump inp inn out nb vdd vss
 XMt tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 LSB tail, 3.1 uA
 XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion keeps the tail above 0.1 V at 0.55 V in
-XM2 x2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched pair
-XM3 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt keeps x1 above the tail at 1.25 V in
-XM4 x2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM3
-XM5 out x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
-XM6 y x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
-XM7 y y vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink mirror
-XM8 out y vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM7
-.ends dad_ota
+XM2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched pair
+XM3 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/64 of the servo device
+XM4 out x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 mirror
+.ends dad_ota_dump
+
+.subckt dad_ota_rep inp inn out nb vdd vss
+XMt tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 LSB tail, 3.1 uA
+XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion keeps the tail above 0.1 V at 0.55 V in
+XM2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched pair
+XM3 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ two offset units at 0.78 uA each
+XM4 out x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 1:1 mirror
+.ends dad_ota_rep
 
 .subckt dad d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0
 + d3_5 d3_4 d3_3 d3_2 d3_1 d3_0 d4_5 d4_4 d4_3 d4_2 d4_1 d4_0
 + win g4 g3 g2 g1 g0 pump iref vdd vss
 
-* gain DAC, (48 + g) x 0.39 uA into the array diode
-XMPd iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 $ 10 uA over 128 units
+* gain DAC, (48 + g) x 0.195 uA into the array diode
+XMPd iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 $ 10 uA over 256 units
 XMPf nb iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=240 $ 48 steps of 5 units, gain 0.75
 XMP4 pg4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80 $ 16 steps
 XMP3 pg3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 $ 8 steps
@@ -51,128 +45,122 @@ XMS3 pg3 g3 nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMS2 pg2 g2 nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass switch
 XMS1 pg1 g1 nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass switch
 XMS0 pg0 g0 nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass switch
-XMnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ 32 LSB diode, 25 uA at gain 16
+XMnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 16 LSB diode, 12.5 uA at gain 16
 Cwnb nb vss 20f $ bias line along the arrays
 
-* window fan-out with overlap
-* The pump side opens on win and closes on win delayed, the dump side the other way round,
-* so that every cell is make-before-break at both edges. A gap would let the tail node
-* drift and lose part of the charge, about 3% of the offset for a 50 ps gap.
-XBw win vss vss vdd vdd wini sky130_fd_sc_hd__buf_4 $ isolates the block input
-XBd1 wini vss vss vdd vdd wind1 sky130_fd_sc_hd__buf_1 $ overlap delay, about 150 ps in three stages
-XBd2 wind1 vss vss vdd vdd wind2 sky130_fd_sc_hd__buf_1 $ second stage
-XBd3 wind2 vss vss vdd vdd wind sky130_fd_sc_hd__buf_1 $ third stage
-XWo wini wind vss vss vdd vdd wor sky130_fd_sc_hd__or2_4 $ pump window, drives 25 gates
-XWa wini wind vss vss vdd vdd wand sky130_fd_sc_hd__and2_4 $ dump-off window, drives 25 gates
-Cwwor wor vss 30f $ window line along the arrays
-Cwwand wand vss 30f $ window line along the arrays
+* window gates
+* Each switch pair takes one gate from (wa, wad) and one from their complements (wab, wadb),
+* which lead by one stage, so the overlap midpoints of the NMOS pairs (arrays) and the PMOS pair
+* (offset) fall at the same instants. This holds while XMi2 and XMd2 have equal delays.
+XMi1n wab win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ input inverter, light load on win
+XMi1p wab win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x for balanced edges
+XMi2n wa wab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XMd2
+XMi2p wa wab vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as XMd2
+XMd1n wadb wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ longer channel sets the overlap, 90 to 370 ps at tt
+XMd1p wadb wa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x for balanced edges
+XMd2n wad wadb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XMi2
+XMd2p wad wadb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as XMi2
+XMlbn vss wad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stands for XMd1 on wa
+XMlbp vdd wad vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stands for XMd1 on wa
+
+* wp = wa OR wad
+XMo1n x1 wa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XMo2n x1 wad vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XMo1p o1 wa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=3 $ series pair, 6x
+XMo2p x1 wad o1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=3 $ series pair, 6x
+XMwpn wp x1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 $ four pump switches and wire, 50 fF
+XMwpp wp x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=4 $ 2x for balanced edges
+
+* wd = wab OR wadb
+XMo3n x3 wab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XMo4n x3 wadb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XMo3p o3 wab vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=3 $ series pair, 6x
+XMo4p x3 wadb o3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=3 $ series pair, 6x
+XMwdn wd x3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 $ four dump switches and wire, 50 fF
+XMwdp wd x3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=4 $ 2x for balanced edges
+
+* wdb = wa AND wad
+XMa1n a1 wa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 $ series pair, 2x
+XMa2n x2 wad a1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 $ series pair, 2x
+XMa1p x2 wa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND pull-up
+XMa2p x2 wad vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND pull-up
+XMwdbn wdb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 $ offset dump switch and wire, 25 fF
+XMwdbp wdb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=2 $ 2x for balanced edges
+
+* wpb = wab AND wadb
+XMa3n a3 wab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 $ series pair, 2x
+XMa4n x4 wadb a3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 $ series pair, 2x
+XMa3p x4 wab vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND pull-up
+XMa4p x4 wadb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND pull-up
+XMwpbn wpb x4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 $ offset pump switch and wire, 25 fF
+XMwpbp wpb x4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 m=2 $ 2x for balanced edges
+Cwwp wp vss 20f $ window line along the arrays
+Cwwd wd vss 20f $ window line along the arrays
+Cwwpb wpb vss 10f $ offset gate line
+Cwwdb wdb vss 10f $ offset gate line
 
 * array 1
-XA15 d1_5 wor vss vss vdd vdd on1_5 sky130_fd_sc_hd__and2_4
-XN15 d1_5 wand vss vss vdd vdd off1_5 sky130_fd_sc_hd__nand2_4
-XA14 d1_4 wor vss vss vdd vdd on1_4 sky130_fd_sc_hd__and2_2
-XN14 d1_4 wand vss vss vdd vdd off1_4 sky130_fd_sc_hd__nand2_2
-XA13 d1_3 wor vss vss vdd vdd on1_3 sky130_fd_sc_hd__and2_1
-XN13 d1_3 wand vss vss vdd vdd off1_3 sky130_fd_sc_hd__nand2_1
-XA12 d1_2 wor vss vss vdd vdd on1_2 sky130_fd_sc_hd__and2_1
-XN12 d1_2 wand vss vss vdd vdd off1_2 sky130_fd_sc_hd__nand2_1
-XA11 d1_1 wor vss vss vdd vdd on1_1 sky130_fd_sc_hd__and2_1
-XN11 d1_1 wand vss vss vdd vdd off1_1 sky130_fd_sc_hd__nand2_1
-XA10 d1_0 wor vss vss vdd vdd on1_0 sky130_fd_sc_hd__and2_1
-XN10 d1_0 wand vss vss vdd vdd off1_0 sky130_fd_sc_hd__nand2_1
-XC15 on1_5 off1_5 pump dump nb vss dad_ncell mult=32
-XC14 on1_4 off1_4 pump dump nb vss dad_ncell mult=16
-XC13 on1_3 off1_3 pump dump nb vss dad_ncell mult=8
-XC12 on1_2 off1_2 pump dump nb vss dad_ncell mult=4
-XC11 on1_1 off1_1 pump dump nb vss dad_ncell mult=2
-XC10 on1_0 off1_0 pump dump nb vss dad_ncell mult=1
-XL12 on1_2 off1_2 vss dad_load mult=4
-XL11 on1_1 off1_1 vss dad_load mult=6
-XL10 on1_0 off1_0 vss dad_load mult=7
+XB15 d1_5 com1 dump nb vss dad_bit mult=32
+XB14 d1_4 com1 dump nb vss dad_bit mult=16
+XB13 d1_3 com1 dump nb vss dad_bit mult=8
+XB12 d1_2 com1 dump nb vss dad_bit mult=4
+XB11 d1_1 com1 dump nb vss dad_bit mult=2
+XB10 d1_0 com1 dump nb vss dad_bit mult=1
+XW1p pump wp com1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ lvt against body effect, 40 mV across at 50 uA (tt)
+XW1d dump wd com1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ same as pump side
 
 * array 2
-XA25 d2_5 wor vss vss vdd vdd on2_5 sky130_fd_sc_hd__and2_4
-XN25 d2_5 wand vss vss vdd vdd off2_5 sky130_fd_sc_hd__nand2_4
-XA24 d2_4 wor vss vss vdd vdd on2_4 sky130_fd_sc_hd__and2_2
-XN24 d2_4 wand vss vss vdd vdd off2_4 sky130_fd_sc_hd__nand2_2
-XA23 d2_3 wor vss vss vdd vdd on2_3 sky130_fd_sc_hd__and2_1
-XN23 d2_3 wand vss vss vdd vdd off2_3 sky130_fd_sc_hd__nand2_1
-XA22 d2_2 wor vss vss vdd vdd on2_2 sky130_fd_sc_hd__and2_1
-XN22 d2_2 wand vss vss vdd vdd off2_2 sky130_fd_sc_hd__nand2_1
-XA21 d2_1 wor vss vss vdd vdd on2_1 sky130_fd_sc_hd__and2_1
-XN21 d2_1 wand vss vss vdd vdd off2_1 sky130_fd_sc_hd__nand2_1
-XA20 d2_0 wor vss vss vdd vdd on2_0 sky130_fd_sc_hd__and2_1
-XN20 d2_0 wand vss vss vdd vdd off2_0 sky130_fd_sc_hd__nand2_1
-XC25 on2_5 off2_5 pump dump nb vss dad_ncell mult=32
-XC24 on2_4 off2_4 pump dump nb vss dad_ncell mult=16
-XC23 on2_3 off2_3 pump dump nb vss dad_ncell mult=8
-XC22 on2_2 off2_2 pump dump nb vss dad_ncell mult=4
-XC21 on2_1 off2_1 pump dump nb vss dad_ncell mult=2
-XC20 on2_0 off2_0 pump dump nb vss dad_ncell mult=1
-XL22 on2_2 off2_2 vss dad_load mult=4
-XL21 on2_1 off2_1 vss dad_load mult=6
-XL20 on2_0 off2_0 vss dad_load mult=7
+XB25 d2_5 com2 dump nb vss dad_bit mult=32
+XB24 d2_4 com2 dump nb vss dad_bit mult=16
+XB23 d2_3 com2 dump nb vss dad_bit mult=8
+XB22 d2_2 com2 dump nb vss dad_bit mult=4
+XB21 d2_1 com2 dump nb vss dad_bit mult=2
+XB20 d2_0 com2 dump nb vss dad_bit mult=1
+XW2p pump wp com2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as array 1
+XW2d dump wd com2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as array 1
 
 * array 3
-XA35 d3_5 wor vss vss vdd vdd on3_5 sky130_fd_sc_hd__and2_4
-XN35 d3_5 wand vss vss vdd vdd off3_5 sky130_fd_sc_hd__nand2_4
-XA34 d3_4 wor vss vss vdd vdd on3_4 sky130_fd_sc_hd__and2_2
-XN34 d3_4 wand vss vss vdd vdd off3_4 sky130_fd_sc_hd__nand2_2
-XA33 d3_3 wor vss vss vdd vdd on3_3 sky130_fd_sc_hd__and2_1
-XN33 d3_3 wand vss vss vdd vdd off3_3 sky130_fd_sc_hd__nand2_1
-XA32 d3_2 wor vss vss vdd vdd on3_2 sky130_fd_sc_hd__and2_1
-XN32 d3_2 wand vss vss vdd vdd off3_2 sky130_fd_sc_hd__nand2_1
-XA31 d3_1 wor vss vss vdd vdd on3_1 sky130_fd_sc_hd__and2_1
-XN31 d3_1 wand vss vss vdd vdd off3_1 sky130_fd_sc_hd__nand2_1
-XA30 d3_0 wor vss vss vdd vdd on3_0 sky130_fd_sc_hd__and2_1
-XN30 d3_0 wand vss vss vdd vdd off3_0 sky130_fd_sc_hd__nand2_1
-XC35 on3_5 off3_5 pump dump nb vss dad_ncell mult=32
-XC34 on3_4 off3_4 pump dump nb vss dad_ncell mult=16
-XC33 on3_3 off3_3 pump dump nb vss dad_ncell mult=8
-XC32 on3_2 off3_2 pump dump nb vss dad_ncell mult=4
-XC31 on3_1 off3_1 pump dump nb vss dad_ncell mult=2
-XC30 on3_0 off3_0 pump dump nb vss dad_ncell mult=1
-XL32 on3_2 off3_2 vss dad_load mult=4
-XL31 on3_1 off3_1 vss dad_load mult=6
-XL30 on3_0 off3_0 vss dad_load mult=7
+XB35 d3_5 com3 dump nb vss dad_bit mult=32
+XB34 d3_4 com3 dump nb vss dad_bit mult=16
+XB33 d3_3 com3 dump nb vss dad_bit mult=8
+XB32 d3_2 com3 dump nb vss dad_bit mult=4
+XB31 d3_1 com3 dump nb vss dad_bit mult=2
+XB30 d3_0 com3 dump nb vss dad_bit mult=1
+XW3p pump wp com3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as array 1
+XW3d dump wd com3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as array 1
 
 * array 4
-XA45 d4_5 wor vss vss vdd vdd on4_5 sky130_fd_sc_hd__and2_4
-XN45 d4_5 wand vss vss vdd vdd off4_5 sky130_fd_sc_hd__nand2_4
-XA44 d4_4 wor vss vss vdd vdd on4_4 sky130_fd_sc_hd__and2_2
-XN44 d4_4 wand vss vss vdd vdd off4_4 sky130_fd_sc_hd__nand2_2
-XA43 d4_3 wor vss vss vdd vdd on4_3 sky130_fd_sc_hd__and2_1
-XN43 d4_3 wand vss vss vdd vdd off4_3 sky130_fd_sc_hd__nand2_1
-XA42 d4_2 wor vss vss vdd vdd on4_2 sky130_fd_sc_hd__and2_1
-XN42 d4_2 wand vss vss vdd vdd off4_2 sky130_fd_sc_hd__nand2_1
-XA41 d4_1 wor vss vss vdd vdd on4_1 sky130_fd_sc_hd__and2_1
-XN41 d4_1 wand vss vss vdd vdd off4_1 sky130_fd_sc_hd__nand2_1
-XA40 d4_0 wor vss vss vdd vdd on4_0 sky130_fd_sc_hd__and2_1
-XN40 d4_0 wand vss vss vdd vdd off4_0 sky130_fd_sc_hd__nand2_1
-XC45 on4_5 off4_5 pump dump nb vss dad_ncell mult=32
-XC44 on4_4 off4_4 pump dump nb vss dad_ncell mult=16
-XC43 on4_3 off4_3 pump dump nb vss dad_ncell mult=8
-XC42 on4_2 off4_2 pump dump nb vss dad_ncell mult=4
-XC41 on4_1 off4_1 pump dump nb vss dad_ncell mult=2
-XC40 on4_0 off4_0 pump dump nb vss dad_ncell mult=1
-XL42 on4_2 off4_2 vss dad_load mult=4
-XL41 on4_1 off4_1 vss dad_load mult=6
-XL40 on4_0 off4_0 vss dad_load mult=7
-* offset source, 126 LSB slaved to a full-scale replica array
-XGoa vdd wand vss vss vdd vdd offoff sky130_fd_sc_hd__and2_4 $ 126 units, strongest and2
-XGon vdd wor vss vss vdd vdd offon sky130_fd_sc_hd__nand2_8 $ 126 units, about 16 a drive strength
-XCo offon offoff pump dump pg vdd dad_pcell mult=126
-XCrn vdd vss rep rep nb vss dad_ncell mult=64
-XCrp vss vdd rep rep pg vdd dad_pcell mult=64
-XAs rep pump pg nb vdd vss dad_ota
+XB45 d4_5 com4 dump nb vss dad_bit mult=32
+XB44 d4_4 com4 dump nb vss dad_bit mult=16
+XB43 d4_3 com4 dump nb vss dad_bit mult=8
+XB42 d4_2 com4 dump nb vss dad_bit mult=4
+XB41 d4_1 com4 dump nb vss dad_bit mult=2
+XB40 d4_0 com4 dump nb vss dad_bit mult=1
+XW4p pump wp com4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as array 1
+XW4d dump wd com4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as array 1
+Cwcom com1 vss 10f $ array node wiring, one each
+Cwcom2 com2 vss 10f $ array node wiring
+Cwcom3 com3 vss 10f $ array node wiring
+Cwcom4 com4 vss 10f $ array node wiring
+
+* offset source, 126 LSB slaved to a replica of one MSB cell
+XMo ofs pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=126 mult=126 $ W/L 1 keeps Vsd low for pump 1.25 V at 1.71 V
+XWop pump wpb ofs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 4x the replica switch for 3.9x its current
+XWod dump wdb ofs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ same as pump side
+XMrn rn1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ replica of an MSB cell, 25 uA
+XMrc rn2 vdd rn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32 $ its bit switch, on
+XMrw rep vdd rn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ half an array switch for half its current
+XMrp rp1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32 $ 32 units against the offset's 126
+XMrs rep vss rp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ a quarter of the offset switch
+XAs rep pump pg nb vdd vss dad_ota_rep
 XCcs pg rep sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF Miller, about 2 MHz loop
 Cwrep rep vss 10f $ replica node
 
 * dump servo, holds dump at v(pump)
-XAd dump pump gd nb vdd vss dad_ota
-XMo dump gd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ up to 250 uA with 0.46 V across at 1.71 V
+XAd dump pump gd nb vdd vss dad_ota_dump
+XMsv dump gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ 64 OTA loads for the 99 uA standing current
 XCcd gd dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller
-XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF holds dump within tens of mV through a window
+XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF: dump moves about 20 mV in an idle window
 Cwdump dump vss 30f $ dump line along the arrays
 Cwpump pump vss 30f $ pump line along the arrays
 

@@ -3,20 +3,21 @@
 
 .subckt lpf pump vctrl vmid hold holdb vss
 
-* zero, C1 = 195 pF in four plates
-XR1 pump zero vss sky130_fd_pr__res_high_po_0p35 l=3.15 $ 4.1 kOhm
-XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=156 l=156 $ 48.75 pF
-XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=156 l=156 $ 48.75 pF
-XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=156 l=156 $ 48.75 pF
-XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=156 l=156 $ 48.75 pF
+* zero, rescaled to the oscillator's measured k of 0.56 per volt at typical (0.37 planned):
+* R1 down and C1 up by 0.66 keep the zero and the crossover near 1.2 MHz
+XR1 pump zero vss sky130_fd_pr__res_high_po_0p35 l=1.73 $ 2.68 kOhm
+XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
+XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
+XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
+XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
 
 * C2 pole
 XC2 pump vss sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8 $ 5.4 pF
 
 * third pole
-* C3 is 1.0 pF so that with the oscillator's input (taken as 0.1 pF) the node holds 1.1 pF.
+* C3 is 1.07 pF. With the oscillator's tuning gate (about 20 fF) and the wire, vctrl holds 1.1 pF.
 XR3 pump vctrl vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF
 
 * hold switches
 * The block has no vdd, so the PMOS wells sit at vmid. In lock the nodes stay within 0.35 V of it,

@@ -1,106 +1,159 @@
-* Multi-modulus divider: 2/3 chain, modulus = p[4:0] (4 to 31), retimed div and win
+* Multi-modulus divider: four TSPC 2/3 cells, modulus = p[4:0] (4 to 31), retimed div and win
 
-* plain 2/3 cell for the two fast stages
-.subckt mmd_cell ck p modin fo mod swallowb vdd vss
-Xstb q1 q2 vss vss vdd vdd stb sky130_fd_sc_hd__nor2_1
-Xnsw p modin vss vss vdd vdd nsw sky130_fd_sc_hd__nand2_1
-Xd1 q2 nsw q1 vss vss vdd vdd d1 sky130_fd_sc_hd__o21ba_1
-Xd2 stb p modin vss vss vdd vdd d2 sky130_fd_sc_hd__and3_1
-Xdm stb modin vss vss vdd vdd dm sky130_fd_sc_hd__and2_1
-Xq1 ck d1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
-Xq2 ck d2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
-Xm ck dm vss vss vdd vdd mod sky130_fd_sc_hd__dfxtp_1
-Xfo q1 vss vss vdd vdd fo sky130_fd_sc_hd__buf_2
-Xsw q2 vss vss vdd vdd swallowb sky130_fd_sc_hd__inv_1
+.subckt mmd_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+.ends mmd_inv
+
+* TSPC stages 2 and 3: q takes the level of x at the rising clock edge
+.subckt mmd_tail x ck q vdd vss wn=0.42 wp=0.84
+XMP1 y ck vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ precharge
+XMN1 y x n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+XMN2 n1 ck vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+XMP2 q y vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMN3 q ck n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+XMN4 n2 y vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+.ends mmd_tail
+
+* 2/3 cell, states (f, m): decide (0, 0), swallow request (1, 1), then (1, 0) when p is set
+* next fb = not (fb or (m and p)), next mb = not (fb and mi)
+.subckt mmd_cell ck p mi fb f mb m vdd vss wn=0.42 wp=0.84 wo=0.42
+XMF1 xf ck a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ three in series: same width as the stack
+XMF2 b fb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMF3 a m b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMF4 a p b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMF5 xf fb vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+XMF6 xf m c vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+XMF7 c p vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+Xtf xf ck fb vdd vss mmd_tail wn={wn} wp={wp}
+XMM1 xm ck d vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMM2 d fb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMM3 d mi vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMM4 xm fb e vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+XMM5 e mi vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+Xtm xm ck mb vdd vss mmd_tail wn={wn} wp={wp}
+Xif fb f vdd vss mmd_inv wn={wo} wp={2*wo}
+Xim mb m vdd vss mmd_inv wn={wo} wp={2*wo}
 .ends mmd_cell
-
-* 2/3 cell with a hold flag and forced state, for the two slow stages
-* While hold is high the cell state is forced through set/reset to (q1, q2, mod) given by
-* s1/r1, s2/r2, sm/rm. The flag is set when the cell decides while nact is high. It clears on the
-* next clock once nact is low, or at once through releaseb.
-.subckt mmd_cell_hold ck p modin nact releaseb s1 r1 s2 r2 sm rm fo mod hold swallowb vdd vss
-Xstb q1 q2 vss vss vdd vdd stb sky130_fd_sc_hd__nor2_1
-Xnsw p modin vss vss vdd vdd nsw sky130_fd_sc_hd__nand2_1
-Xd1 q2 nsw q1 vss vss vdd vdd d1 sky130_fd_sc_hd__o21ba_1
-Xd2 stb p modin vss vss vdd vdd d2 sky130_fd_sc_hd__and3_1
-Xdm stb modin vss vss vdd vdd dm sky130_fd_sc_hd__and2_1
-Xdh hold dm nact vss vss vdd vdd dh sky130_fd_sc_hd__o21a_1
-Xq1 ck d1 r1 s1 vss vss vdd vdd q1 q1n sky130_fd_sc_hd__dfbbp_1
-Xq2 ck d2 r2 s2 vss vss vdd vdd q2 swallowb sky130_fd_sc_hd__dfbbp_1
-Xm ck dm rm sm vss vss vdd vdd mod modn sky130_fd_sc_hd__dfbbp_1
-Xh ck dh releaseb vss vss vdd vdd hold sky130_fd_sc_hd__dfrtp_1
-Xfo q1 vss vss vdd vdd fo sky130_fd_sc_hd__buf_2
-.ends mmd_cell_hold
 
 .subckt mmd clk clkb p4 p3 p2 p1 p0 div win vdd vss
 
 * differential to CMOS, self-biased complementary pair
-XM1 bias clk ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: enough gain to square a 1.5 GHz ring swing of 0.1 to 1.3 V
+XM1 bias clk ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: enough gain to square the ring swing at its top frequency
 XM2 amp clkb ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1
 XM3 bias clk ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x XM1 for pmos mobility
 XM4 amp clkb ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM3
 XM5 ns bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail carries both sides
 XM6 ps bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x XM5 for pmos mobility
-Xsq amp vss vss vdd vdd ckn sky130_fd_sc_hd__inv_2
-Xck ckn vss vss vdd vdd ck sky130_fd_sc_hd__clkinv_4
-Cwck ck vss 10f $ clock spine to eight flops
+Xsq amp ckn vdd vss mmd_inv wn=1 wp=2 $ squares the pair output into the clock driver
+Xck ckn ck vdd vss mmd_inv wn=3 wp=6 $ 3x: cell 0 and the three retiming flops, about 40 fF
+Cwck ck vss 8f $ clock spine to five flops
 
-* chain: cell 0 at the VCO rate, cell 3 last
-Xc0 ck pr0 m1 fo0 m0 sw0b vdd vss mmd_cell
-Xc1 fo0 pr1 m2 fo1 m1 sw1b vdd vss mmd_cell
-Xc2 fo1 pr2 m3 nact2 rel2b s21 r21 r21 s21 nhold2 vdd fo2 m2 hold2 sw2b vdd vss mmd_cell_hold
-Xc3 fo2 pr3 vdd npr4 rel3b s31 r31 s32 r32 s3m r3m fo3 m3 hold3 sw3b vdd vss mmd_cell_hold
-Cwfo0 fo0 vss 3f $ cell 0 to cell 1
+* chain: cell 0 at the VCO rate, cell 3 last; a cell reads mi from the cell above
+Xc0 ck pr0 m1 fb0 f0 mb0 m0 vdd vss mmd_cell wn=0.84 wp=1.26 wo=0.84 $ top rate: stage delays near 60 ps at 1.5 GHz; f0 clocks cell 1
+Xc1 f0 pr1 m2 fb1 f1 mb1 m1 vdd vss mmd_cell wn=0.64 wp=1 wo=0.42 $ half rate
+Xc2 ck2 pr2 m3 fb2 f2 mb2 m2 vdd vss mmd_cell wn=0.42 wp=0.84 wo=0.42 $ quarter rate, minimum
+Xc3 ck3 pr3 vdd fb3 f3 mb3 m3 vdd vss mmd_cell wn=0.42 wp=0.84 wo=0.42 $ last cell: mi tied high
+Cwf0 f0 vss 3f $ cell 0 to cell 1
 
-* forced state of cell 2: as just after a decision, (q1 q2 mod) = (~p2 p2 1)
-Xf2a hold2 pr2 vss vss vdd vdd r21 sky130_fd_sc_hd__nand2_1
-Xf2b hold2 npr2 vss vss vdd vdd s21 sky130_fd_sc_hd__nand2_1
-Xf2c hold2 vss vss vdd vdd nhold2 sky130_fd_sc_hd__inv_1
+* Cells 2 and 3 stop with a low clock while held, so weak keepers hold their outputs.
+Xk2f f2 fb2 vdd vss mmd_inv wn=0.42 wp=0.42 l=1 $ weak: stage 3 must overdrive it
+Xk2m m2 mb2 vdd vss mmd_inv wn=0.42 wp=0.42 l=1 $ weak: stage 3 must overdrive it
+Xk3f f3 fb3 vdd vss mmd_inv wn=0.42 wp=0.42 l=1 $ weak: stage 3 must overdrive it
+Xk3m m3 mb3 vdd vss mmd_inv wn=0.42 wp=0.42 l=1 $ weak: stage 3 must overdrive it
 
-* forced state of cell 3: as just after a decision, or one step on when cell 2 is held
-* and the new modulus needs all four cells with p2 = 0
-Xf3 hold3 hold2 vss vss vdd vdd f3 sky130_fd_sc_hd__or2_1
-Xadv hold2 pr4 npr2 vss vss vdd vdd adv sky130_fd_sc_hd__and3_1
-Xnadv adv vss vss vdd vdd nadv sky130_fd_sc_hd__inv_1
-Xx1 pr3 adv vss vss vdd vdd x1 sky130_fd_sc_hd__xnor2_1
-Xt1 npr4 x1 vss vss vdd vdd t1 sky130_fd_sc_hd__or2_1
-Xnt1 t1 vss vss vdd vdd nt1 sky130_fd_sc_hd__inv_1
-Xt2 nadv pr3 pr4 vss vss vdd vdd t2 sky130_fd_sc_hd__and3_1
-Xnt2 t2 vss vss vdd vdd nt2 sky130_fd_sc_hd__inv_1
-Xs31 f3 t1 vss vss vdd vdd s31 sky130_fd_sc_hd__nand2_1
-Xr31 f3 nt1 vss vss vdd vdd r31 sky130_fd_sc_hd__nand2_1
-Xs32 f3 t2 vss vss vdd vdd s32 sky130_fd_sc_hd__nand2_1
-Xr32 f3 nt2 vss vss vdd vdd r32 sky130_fd_sc_hd__nand2_1
-Xs3m f3 nadv vss vss vdd vdd s3m sky130_fd_sc_hd__nand2_1
-Xr3m f3 adv vss vss vdd vdd r3m sky130_fd_sc_hd__nand2_1
+* hold of cell 2: swallow request (m2) while p4 = p3 = 0, latched while f1 is high
+XH2P1 hb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XH2P2 hb2 npr4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XH2P3 hb2 npr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XH2N1 hb2 m2 h2a vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ three in series
+XH2N2 h2a npr4 h2b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ three in series
+XH2N3 h2b npr3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ three in series
+XL2P1 hl2 f1 l2a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch open while f1 is low
+XL2P2 l2a hb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XL2N1 l2b hb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XL2N2 hl2 fb1 l2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XG2P1 g2a fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series drive the 8 clock gates of cell 2
+XG2P2 ck2 hl2 g2a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+XG2N1 ck2 fb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XG2N2 ck2 hl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* modulus register, loaded as win rises
-Xp0 winq p0 vss vss vdd vdd pr0 npr0 sky130_fd_sc_hd__dfxbp_1
-Xp1 winq p1 vss vss vdd vdd pr1 npr1 sky130_fd_sc_hd__dfxbp_1
-Xp2 winq p2 vss vss vdd vdd pr2 npr2 sky130_fd_sc_hd__dfxbp_1
-Xp3 winq p3 vss vss vdd vdd pr3 npr3 sky130_fd_sc_hd__dfxbp_1
-Xp4 winq p4 vss vss vdd vdd pr4 npr4 sky130_fd_sc_hd__dfxbp_1
+* hold of cell 3: swallow request (m3) while p4 = 0, latched while cell 2 is in (1, 0)
+* The latch stays open through cell 2's swallow request, so releasing cell 3 while cell 2 is
+* held there gives cell 3 one clock edge. That edge is the step it needs to rejoin a four-cell chain.
+XH3P1 hb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XH3P2 hb3 npr4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XH3N1 hb3 m3 h3a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XH3N2 h3a npr4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XL3P1 hl3 f2 l3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ open while f2 is low
+XL3P2 hl3 mb2 l3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ or while m2 is high
+XL3P3 l3a hb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XL3N1 l3b hb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XL3N2 hl3 fb2 l3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open while f2 is low
+XL3N3 hl3 m2 l3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ or while m2 is high
+XG3P1 g3a fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series drive the 8 clock gates of cell 3
+XG3P2 ck3 hl3 g3a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+XG3N1 ck3 fb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XG3N2 ck3 hl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* release of the held cells
-* A held cell must not see the clock edge that ends the swallow of the cell below it, so its
-* release waits while that cell is in its extra state and is otherwise immediate: cell 3 as the
-* register loads, cell 2 one VCO period later as div rises. A held cell 2 stands for a decision of
-* the coming cycle, so cell 3 is then released with it and steps on at its next edge.
-* Deactivation takes the register's value at once, so the cell drops out at its next decision.
-Xe pr4 pr3 vss vss vdd vdd e sky130_fd_sc_hd__or2_1
-Xad divq e vss vss vdd vdd act2d sky130_fd_sc_hd__dfxtp_1
-Xna e act2d vss vss vdd vdd nact2 sky130_fd_sc_hd__nand2_1
-Xrel2 e act2d sw1b vss vss vdd vdd rel2b sky130_fd_sc_hd__nand3_1
-Xrel3 sw2b hold2 pr4 vss vss vdd vdd rel3b sky130_fd_sc_hd__o21ai_1
+* modulus register: clocked inverters open while win is high
+* p changes only after div falls, never while win is high, so a latch loads what a flop on win's
+* rising edge would. Its output node is dynamic for at most one divider cycle.
+XR0P1 npr0 winb r0a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR0P2 r0a p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR0N1 r0b p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: two periods to settle
+XR0N2 npr0 win r0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xr0 npr0 pr0 vdd vss mmd_inv wn=0.42 wp=0.84 $ drives two gates of cell 0
+XR1P1 npr1 winb r1a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR1P2 r1a p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR1N1 r1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR1N2 npr1 win r1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xr1 npr1 pr1 vdd vss mmd_inv wn=0.42 wp=0.84 $ minimum
+XR2P1 npr2 winb r2a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR2P2 r2a p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR2N1 r2b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR2N2 npr2 win r2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xr2 npr2 pr2 vdd vss mmd_inv wn=0.42 wp=0.84 $ minimum
+XR3P1 npr3 winb r3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR3P2 r3a p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR3N1 r3b p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR3N2 npr3 win r3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xr3 npr3 pr3 vdd vss mmd_inv wn=0.42 wp=0.84 $ minimum
+XR4P1 npr4 winb r4a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR4P2 r4a p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR4N1 r4b p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR4N2 npr4 win r4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Cwp npr4 vss 1f $ register to both hold gates
 
-* retiming: win on the first flop, div one period later, div three periods long
-Xa1 ck m0 vss vss vdd vdd a1 sky130_fd_sc_hd__dfxtp_1
-Xa2 ck a1 vss vss vdd vdd a2 sky130_fd_sc_hd__dfxtp_1
-Xa3 ck a2 vss vss vdd vdd a3 sky130_fd_sc_hd__dfxtp_1
-Xwd m0 a1 vss vss vdd vdd wd sky130_fd_sc_hd__or2_1
-Xdd a1 a2 a3 vss vss vdd vdd dd sky130_fd_sc_hd__or3_1
-Xwq ck wd vss vss vdd vdd winq sky130_fd_sc_hd__dfxtp_1
-Xdq ck dd vss vss vdd vdd divq sky130_fd_sc_hd__dfxtp_1
-Xwo winq vss vss vdd vdd win sky130_fd_sc_hd__buf_2
-Xdo divq vss vss vdd vdd div sky130_fd_sc_hd__buf_2
+* retiming on the VCO clock: win rises one period after m0, div one period later,
+* win is two periods long and div three; x marks div's last period
+* next winb = not (m0 or (win and divb))
+XW1 xw ck w1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XW2 w2 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XW3 w1 win w2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XW4 w1 divb w2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XW5 xw m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+XW6 xw win w3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+XW7 w3 divb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+Xtw xw ck winb vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0; winb also opens the register
+* next divb = not (win or (div and xb))
+XD1 xd ck d1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XD2 d2 win vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XD3 d1 div d2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XD4 d1 xb d2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XD5 xd win vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+XD6 xd div d3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+XD7 d3 xb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+Xtd xd ck divb vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0
+* next xb = not (winb and div and xb)
+XX1 xx ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XX2 x1 winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
+XX3 x1 div vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
+XX4 x1 xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
+XX5 xx winb x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+XX6 x2 div x3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+XX7 x3 xb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+Xtx xx ck xb vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0
+Xwo winb win vdd vss mmd_inv wn=1.5 wp=3 $ 20 fF of DAD switches and ten register gates in 60 ps
+Xdo divb div vdd vss mmd_inv wn=1 wp=2 $ detector input, logic clock buffer and two flops
 .ends mmd

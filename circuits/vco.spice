@@ -38,14 +38,16 @@ X5 outn on0 on1 on2 vss vco_bank
 .subckt vco vctrl b2 b1 b0 outp outn iref vdd vss
 
 * bias unit and fixed ring current
-XMB iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA at about 0.15 V overdrive, long for matching
-XMF ring iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=46 $ 46 units, 0.46 mA sets the bottom of the window
+* Every mirror device carries mult as well as m, because the kit scales a FET's mismatch by its own
+* area times mult only. With m alone each array matched like one finger.
+XMB iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ 4 units of 2.5 uA, 40 um2: about 1% current matching
+XMF ring iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=184 mult=184 $ 46x XMB, 0.46 mA sets the bottom of the window
 
 * tuning current
-XMT tune vctrl tsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: conducts at 0.55 V; gm*R about 3 at mid window
+XMT tune vctrl tsrc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt: conducts at 0.55 V, 8 um2 keeps its offset near 2 mV
 XRT tsrc vss vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kOhm sets the slope, so Kvco tracks the loop filter's R1
-XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ lvt: leaves XMT in saturation at 1.25 V
-XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=58 $ 7.25x: tuning ratio about 1.45 over the window
+XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 $ lvt leaves XMT in saturation at 1.25 V, l=2 and 80 um2 for matching
+XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=58 mult=58 $ 7.25x XMTD: Kvco/f 0.56 per volt at mid window
 
 * band bits to switch gates
 XMI0N on0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, static

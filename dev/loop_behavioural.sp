@@ -1,13 +1,14 @@
 Behavioural loop around the real div-domain logic, 617.28 MHz
-* Development deck only: ideal stand-ins for every analog block. Run from build/dev/.
+* Design aid only, no figure of it is signed off: ideal stand-ins for every analog block
+* around the real logic and the behavioural divider. make dev-loop runs it in build/dev/.
 
 .param vdd = 1.8
 .param icp = 100u
 .param fref = 50e6
 .param ftarget = 617.28e6
-.param kvco = 0.37
+.param kvco = 0.565
 .param vlock = 0.9
-.param tstart = 23.5n
+.param tstart = 21.1n
 
 * reference
 vref ref 0 pulse(0 {vdd} {tstart} 50p 50p 9.95n 20n)
@@ -43,8 +44,8 @@ bdad 0 pump i = {icp / 128} * v(winv) * (126
 + - (32*v(c4_5) + 16*v(c4_4) + 8*v(c4_3) + 4*v(c4_2) + 2*v(c4_1) + v(c4_0)))
 
 * filter
-r1 pump c1top 4.1k
-c1 c1top 0 195p
+r1 pump c1top 2.68k
+c1 c1top 0 298p
 c2 pump 0 5.4p
 r3 pump vctrl 10k
 c3 vctrl 0 1.1p
@@ -59,7 +60,7 @@ avco [vco_out] [vco] to_logic
 * logic and behavioural divider
 alogic [channel_in channel_in channel_in en_in rst_in vco] [div win p4 p3 p2 p1 p0
 + d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d3_5 d3_4 d3_3 d3_2 d3_1 d3_0 d4_5 d4_4 d4_3 d4_2 d4_1 d4_0] dev_logic
-.model dev_logic d_cosim simulation="./dev_loop.so" delay=100p
+.model dev_logic d_cosim simulation="../cosim/cosim_settle.so" delay=100p
 adivd div divd buffer
 aview [div refd] [divv refv] to_volts
 

@@ -112,3 +112,50 @@ Second review
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - The DAD window is centred on the divider edge, but the detector pulse runs from that edge to the
+       reference edge, so their centroids differ by q*Tvco/2. Equal charges then leave a dipole of
+       Icp*Tvco^2*q^2/2 on the pump node, an unshaped q^2 term. At 617.28 MHz with k = 0.565 per volt
+       and C2 = 5.4 pF it moves the oscillator by about 0.0085 cycles per unit q^2, which is as large as
+       the uncancelled noise at 1 MHz offset. A model that sums charge per cycle passes the row.
+     - high
+     - Not fixed. The proposed cure is a sampled filter: both charges collect on a capacitor that is
+       connected to the filter at a fixed reference phase after both pulses end. It changes the pump
+       and filter architecture and needs the same review.
+     - Still open, listed as ``review_dad_centring`` in the pending list. The loop model must time the
+       pulses as they occur, not sum charge per cycle.
+   * - 2
+     - With the target just out of a band's reach, each 32-cycle window counts 31 or 32 edges, so a
+       rule that acts only on a difference of two leaves locked high on a wrong clock and never steps
+       the band.
+     - high
+     - Not built yet. The lock detector will treat any window without exactly 32 edges as loss of
+       lock, and band stepping will use the signed error summed over several windows with settling
+       time after each step.
+     - Logic bench case with the oscillator 2% slow at the end of its range: not built yet, listed as
+       ``review_lock_tolerance``.
+   * - 3
+     - If the DAD codes were registered on the divider edge, they would change about 1 ns into a
+       window that stays open 2 ns after that edge, an error of 0.25*(q[n+1] - q[n]).
+     - high
+     - Already handled by the timing of the logic. It clocks on the falling edge of ``div``, three VCO
+       periods after the detector's edge and two after ``win`` closes, so the codes are steady while
+       the window is open. The DAD's pump side closes about 150 ps after ``win`` falls.
+     - ``loop`` bench: ``code_changes_in_window`` counts code changes inside a window or within
+       0.3 ns after it, on transistors, at every corner (row ``dad_code_hold``).
+   * - 4
+     - The 0.3% up/down agreement was asked of nominal devices only. A 2% random mismatch raises the
+       folded term from -24 to -7.5 dB, and the static phase error row does not see it.
+     - high
+     - Not fixed. With nominal devices the pump holds 0.21% at every corner, but over ten fixed seeds at
+       typical it spans -2.7 to +3.3% (sigma 1.7%), ten times the limit. Sizing cannot close a factor of
+       ten, so an up/down current trim is needed.
+     - Rows ``pump_matching`` (nominal, every corner) and ``pump_matching_mismatch`` (ten seeds at
+       typical, listed as a miss in the pending list).
+   * - 5
+     - One trim step moves the comparator input by about 0.4 mV at q = 1, so a 10 mV offset leaves
+       the correlation at zero for any gain error under 22%, and the trim does not converge.
+     - high
+     - Not built yet. The trim control will include a slow offset loop or an auto-zero phase, and the
+       model's trim and cancellation runs will carry the comparator's mismatch offset.
+     - Listed as ``review_trim_offset`` until the trim and its model exist.

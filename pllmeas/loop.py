@@ -87,3 +87,22 @@ def correction_sign(time_error, charge):
     if time_error == 0 or charge == 0:
         raise MeasureError("a zero time error or charge has no sign")
     return int(np.sign(time_error) == np.sign(charge))
+
+
+def changes_in_windows(changes, win_rises, win_falls, guard=0.3e-9):
+    """Code changes that fall inside a DAD window or within guard after it closes.
+
+    Each window runs from a rising edge of win to the next falling edge. A run
+    that ends with win high closes that window at the last change.
+    """
+    changes = np.sort(np.asarray(changes, dtype=float))
+    rises = np.asarray(win_rises, dtype=float)
+    falls = np.asarray(win_falls, dtype=float)
+    if rises.size == 0:
+        raise MeasureError("no DAD window opened")
+    inside = 0
+    for rise in rises:
+        later = falls[falls > rise]
+        close = (later[0] if later.size else np.inf) + guard
+        inside += int(np.count_nonzero((changes >= rise) & (changes <= close)))
+    return inside

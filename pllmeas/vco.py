@@ -48,13 +48,19 @@ class TuningTable:
     def tuning_ratios(self):
         return self.freq[:, -1] / self.freq[:, 0]
 
+    def local_gain_ratios(self):
+        """Kvco/f per volt of every band at each inner control voltage (central differences).
+
+        Column i belongs to vctrl[i + 1].
+        """
+        span = self.vctrl[2:] - self.vctrl[:-2]
+        return (self.freq[:, 2:] - self.freq[:, :-2]) / (span * self.freq[:, 1:-1])
+
     def gain_ratio(self):
-        """Kvco/f per volt of every band at the middle control voltage (central difference)."""
-        mid = self.vctrl.size // 2
+        """Kvco/f per volt of every band at the middle control voltage."""
         if self.vctrl.size % 2 == 0:
             raise MeasureError("an odd number of control voltages is needed for a middle point")
-        span = self.vctrl[mid + 1] - self.vctrl[mid - 1]
-        return (self.freq[:, mid + 1] - self.freq[:, mid - 1]) / (span * self.freq[:, mid])
+        return self.local_gain_ratios()[:, self.vctrl.size // 2 - 1]
 
 
 def read_tuning(path):

@@ -6,7 +6,7 @@ COSIM_DIR       := $(BUILD)/cosim
 SMOKE_DIR       := $(BUILD)/cosim_smoke
 TB_DIR          := $(BUILD)/rtl_tb
 SYNTH_DIR       := $(BUILD)/rtl_synth
-DIVIDER_LATENCY ?= 1
+DIVIDER_LATENCY ?= 2
 
 RTL       := mash111.sv dad_codes.sv pll_div.sv
 COSIM_TOP := cosim_div.v

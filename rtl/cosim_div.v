@@ -4,7 +4,7 @@
 // and the constant gain code is therefore left out.
 
 module cosim_div #(
-    parameter int DIVIDER_LATENCY = 1
+    parameter int DIVIDER_LATENCY = 2
 ) (
     input  logic [5:0]  in,
     output logic [28:0] out

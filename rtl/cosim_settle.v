@@ -2,7 +2,7 @@
 // clocked by the behavioural oscillator. Same channel presets as cosim_div.
 
 module cosim_settle #(
-    parameter int DIVIDER_LATENCY = 1
+    parameter int DIVIDER_LATENCY = 2
 ) (
     input  logic [5:0]  in,
     output logic [30:0] out
@@ -19,7 +19,9 @@ module cosim_settle #(
     assign {channel, dad_en, rst, vco} = in;
     assign out = {div, win, p, d1, d2, d3, d4};
 
-    divider_model divider (
+    divider_model #(
+        .LATENCY (DIVIDER_LATENCY)
+    ) divider (
         .vco     (vco),
         .modulus (p),
         .div     (div),

@@ -2,7 +2,7 @@
 // clocked on the falling edge of div.
 
 module pll_div_channels #(
-    parameter int DIVIDER_LATENCY = 1
+    parameter int DIVIDER_LATENCY = 2
 ) (
     input  logic       div,
     input  logic       rst,

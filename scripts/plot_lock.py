@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lock-transient plot from a closed-loop run folder: time error per reference cycle and vctrl."""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -9,14 +10,24 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from pllmeas import loop, waves  # noqa: E402
 
-VECTORS = ["ref", "div", "outp", "outn", "pump", "vctrl", "p4", "p3", "p2", "p1", "p0", "c1top"]
+# the vector lists of the closed-loop bench
+_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 
 def main(folder, output, title):
-    run = waves.read_wrdata(Path(folder) / "loop.data", VECTORS)
+    """Plot the whole transistor run where the folder has one, else the settling run."""
+    folder = Path(folder)
+    full = folder / "loop.data"
+    if full.is_file() and "settle.data" not in {path.name for path in folder.iterdir()}:
+        run = waves.read_wrdata(full, bench.VECTORS)
+    else:
+        run = waves.read_wrdata(folder / "settle.data", bench.SETTLE_VECTORS)
     vdd = max(run["ref"].max(), 1.0)
     time = run["time"]
     ref = waves.crossings(time, run["ref"], vdd / 2)
@@ -35,7 +46,7 @@ def main(folder, output, title):
     top.grid(True, alpha=0.3)
     top.set_title(title, fontsize=9)
     bottom.plot(time * 1e6, run["vctrl"], linewidth=0.6, label="vctrl")
-    bottom.plot(time * 1e6, run["c1top"], linewidth=1.0, label="C1")
+    bottom.plot(time * 1e6, run["c1"], linewidth=1.0, label="C1")
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right", fontsize=8)

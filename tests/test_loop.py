@@ -102,3 +102,25 @@ def test_correction_sign_refuses_nan_and_zero():
         correction_sign(np.nan, 1.0)
     with pytest.raises(MeasureError):
         correction_sign(1e-9, 0.0)
+
+
+def test_code_change_outside_windows_passes():
+    from pllmeas.loop import changes_in_windows
+    rises = np.array([10.0, 30.0]) * 1e-9
+    falls = rises + 3e-9
+    changes = np.array([16.0, 36.0]) * 1e-9
+    assert changes_in_windows(changes, rises, falls) == 0
+
+
+def test_code_change_inside_and_just_after_window_counted():
+    from pllmeas.loop import changes_in_windows
+    rises = np.array([10.0, 30.0]) * 1e-9
+    falls = rises + 3e-9
+    changes = np.array([12.0, 33.1, 50.0]) * 1e-9
+    assert changes_in_windows(changes, rises, falls) == 2
+
+
+def test_code_change_needs_windows():
+    from pllmeas.loop import changes_in_windows
+    with pytest.raises(MeasureError):
+        changes_in_windows([1e-9], [], [])

@@ -81,9 +81,9 @@ def test_recorded_typical_run():
     assert table.freq.shape == (8, 7)
     assert np.all(np.diff(table.freq, axis=0) > 0)
     assert np.all(np.diff(table.freq, axis=1) > 0)
-    assert table.fmin() == pytest.approx(362.32e6, rel=1e-4)
-    assert table.fmax() == pytest.approx(1253.21e6, rel=1e-4)
-    assert table.overlap_min() == pytest.approx(0.18086, rel=1e-3)
+    assert table.fmin() == pytest.approx(307.02e6, rel=1e-4)
+    assert table.fmax() == pytest.approx(1207.85e6, rel=1e-4)
+    assert table.overlap_min() == pytest.approx(0.19482, rel=1e-3)
     assert np.argmin(table.overlaps()) == 6
 
 
@@ -126,3 +126,31 @@ def test_failed_measurement_raises(tmp_path):
 def test_wrong_header_raises(tmp_path):
     with pytest.raises(MeasureError):
         read_tuning(write_table(tmp_path / "t.txt", exponential_table(), header="band vctrl freq"))
+
+
+def test_local_gain_follows_each_point():
+    # Kvco/f = 2 a v for f = exp(a v^2), so it doubles from 0.6 V to 1.2 V
+    vctrl = np.linspace(0.6, 1.2, 7)
+    freq = np.tile(5e8 * np.exp(0.5 * vctrl**2), (BANDS, 1))
+    table = TuningTable(vctrl, freq, freq, freq, freq)
+    local = table.local_gain_ratios()
+    assert local.shape == (BANDS, 5)
+    assert np.allclose(local[0], vctrl[1:-1], rtol=1e-2)
+    assert np.allclose(table.gain_ratio(), 0.9, rtol=1e-2)
+
+
+def test_local_gain_sign_of_a_falling_band():
+    freq = exponential_table()
+    freq[3] = freq[3, ::-1].copy()
+    table = TuningTable(VCTRL, freq, freq, freq, freq)
+    assert np.allclose(table.local_gain_ratios()[3], -0.4, rtol=2e-3)
+    assert np.allclose(table.local_gain_ratios()[2], 0.4, rtol=2e-3)
+
+
+def test_even_grid_has_no_middle_point():
+    vctrl = np.linspace(0.55, 1.25, 6)
+    freq = np.tile(5e8 * np.exp(0.4 * vctrl), (BANDS, 1))
+    table = TuningTable(vctrl, freq, freq, freq, freq)
+    assert table.local_gain_ratios().shape == (BANDS, 4)
+    with pytest.raises(MeasureError):
+        table.gain_ratio()

@@ -35,3 +35,7 @@ At this crossing (outside the CI corners) the lvt input pair left too little vol
 at a pump voltage of 0.55 V, the loop lost its range and the mismatch jumped to about 20%. The
 input pairs of both amplifiers were doubled in width, so they run deeper in weak inversion with
 about 25 mV less gate voltage, and the mismatch at 0.55 V is now about 0.1%.
+
+## 0.39% at ff, 1.71 V, 125 C
+At this crossing (outside the CI corners) the mismatch with both switches on is 0.22% across
+the window, rising to 0.39% at 1.25 V. This is still open.

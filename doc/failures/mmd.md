@@ -45,3 +45,37 @@ raised to 25 ps (27 steps a cycle, enough to count edges).
 ## State file not found
 The d_state sequencer runs in the bench's own run folder, so a relative path to its table failed.
 The deck names it through $ROOT.
+
+## Kit flip-flops made the closed loop too slow
+The kit version (dfxtp, dfbbp and dfrtp cells with kit gates) came to about 1,030 transistors, and
+each transient step cost 27 ms, which the transistor loop cannot afford over microseconds. The
+divider was rewritten with TSPC flops and gates of its own, 229 transistors, and the bench now
+runs the whole sequence behind the real ring in about 4 minutes at typical.
+
+## Forced states need set and reset on dynamic flops
+The kit version held an unused cell in its post-decision state, which depends on p (swallow or
+not), so every held flop needed a set and a reset that follow the register. On TSPC flops that
+means extra devices on every internal node. The cells now read p one input period after the
+decision, so the waiting state (f, m) = (1, 1) is the same for either p and a waiting cell only
+needs its clock stopped.
+
+## Waiting cell 3 gave a stale mod pulse after a jump from 4..7 to 16..31
+In the cycle model, releasing both upper cells as the register loads counted 8 short for every
+jump from the two-cell range to the four-cell range. Cell 2 left its wait, made its next decision
+with m3 still high from cell 3's wait, and ended the period one cell-3 step early. Cell 3 must
+stand one step further on. Its clock latch is therefore also open while cell 2 waits (m2 high),
+so the release gives cell 3 that step at once, while cell 2 holds f2 high.
+
+## Release edges broke the other range changes
+An ungated AND clock for cell 2 gave it an extra edge whenever the release came while f1 was high,
+and the cycle model then missed most changes from 4..7 to 8..15. Cell 2's gate is latched while f1
+is high, and cell 3's is latched while cell 2 passes (f2 high, m2 low).
+
+## Charge sharing in the first stage stopped the chain
+The first schematic run at typical gave only three div edges. The clock PMOS of each first stage
+sat at the supply end of its stack. Once the clock rose and the stored node was low, the next PMOS
+turned on and shared the charged internal node with it, lifting it to 0.75 V. Stage 2 then slowly
+discharged and cell 3's mb output rose again within the same clock phase, so m3 never reached
+cell 2. The clock PMOS now sits next to the stored node in every first stage, and the clock
+devices of the clocked inverters (register and hold latches) sit next to their outputs for the
+same reason. The next run counted every period.
