@@ -17,6 +17,8 @@ XMN4 n2 y vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 
 * 2/3 cell, states (f, m): decide (0, 0), swallow request (1, 1), then (1, 0) when p is set
 * next fb = not (fb or (m and p)), next mb = not (fb and mi)
+* The clock PMOS of each first stage sits next to the stored node. At the supply end its stack
+* node would share charge with a low stored node once the clock is high and flip the flop.
 .subckt mmd_cell ck p mi fb f mb m vdd vss wn=0.42 wp=0.84 wo=0.42
 XMF1 xf ck a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ three in series: same width as the stack
 XMF2 b fb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
@@ -49,7 +51,7 @@ Xsq amp ckn vdd vss mmd_inv wn=1 wp=2 $ squares the pair output into the clock d
 Xck ckn ck vdd vss mmd_inv wn=3 wp=6 $ 3x: cell 0 and the three retiming flops, about 40 fF
 Cwck ck vss 8f $ clock spine to five flops
 
-* chain: cell 0 at the VCO rate, cell 3 last; a cell reads mi from the cell above
+* chain, cell 0 at the VCO rate and cell 3 last, each reading mi from the cell above
 Xc0 ck pr0 m1 fb0 f0 mb0 m0 vdd vss mmd_cell wn=0.84 wp=1.26 wo=0.84 $ top rate: stage delays near 60 ps at 1.5 GHz; f0 clocks cell 1
 Xc1 f0 pr1 m2 fb1 f1 mb1 m1 vdd vss mmd_cell wn=0.64 wp=1 wo=0.42 $ half rate
 Xc2 ck2 pr2 m3 fb2 f2 mb2 m2 vdd vss mmd_cell wn=0.42 wp=0.84 wo=0.42 $ quarter rate, minimum
@@ -125,8 +127,8 @@ XR4N1 r4b p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XR4N2 npr4 win r4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Cwp npr4 vss 1f $ register to both hold gates
 
-* retiming on the VCO clock: win rises one period after m0, div one period later,
-* win is two periods long and div three; x marks div's last period
+* retiming on the VCO clock: win rises one period after m0 and div one period later
+* win lasts two periods and div three, with x marking div's last period
 * next winb = not (m0 or (win and divb))
 XW1 xw ck w1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
 XW2 w2 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0

@@ -2,12 +2,14 @@
 
 The divider (`circuits/mmd.spice`) counts the ring's clock down by the modulus on p[4:0], from 4 to
 31, and gives the detector its `div` edge and the DAD its `win` window. It contains a
-differential-to-CMOS input stage, a chain of four 2/3 cells with range extension, a 5-bit modulus
-register and a retiming shift register on the VCO clock.
+differential-to-CMOS input stage, a chain of four TSPC 2/3 cells with range extension, a 5-bit
+modulus register and three retiming flip-flops on the VCO clock. Everything is hand-written
+transistors, 229 devices in all (every transistor of every subcircuit instance counted once, no
+kit cells).
 
 | Port | Direction | Meaning |
 |---|---|---|
-| clk, clkb | in | two complementary ring nodes, about 0.1 V to 1.1-1.5 V |
+| clk, clkb | in | two complementary ring nodes, about 0 V to 1.25 V |
 | p4 .. p0 | in | modulus, full-swing from kit buffers |
 | div | out | divided clock, rises on a VCO edge, three VCO periods high |
 | win | out | DAD window, two VCO periods centred on div's rising edge |
@@ -17,39 +19,100 @@ register and a retiming shift register on the VCO clock.
 
 The ring nodes never reach the rails, so a self-biased complementary pair (NMOS and PMOS pairs
 sharing one gate bias taken from their own left branch) turns the difference into a CMOS clock.
-Two inverters then drive the eight flip-flops on the VCO clock.
+Two inverters then drive cell 0 and the three retiming flip-flops.
+
+## Flip-flops
+
+Every flip-flop is a true single-phase-clock (TSPC) flop. Its first stage is a static gate that
+computes the next state with the clock PMOS in its pull-up, so the gate is transparent while the
+clock is low. The second stage is precharged while the clock is low and evaluates on the rising
+edge, and the third stage passes the result to the output while the clock is high. Each first
+stage is an inverting gate, so a flop stores the complement of the signal it is named after (fb,
+mb, winb, divb, xb), and an inverter gives the true signal.
+
+The clock PMOS of each first stage sits next to the stage output. At the supply end, the node
+inside the PMOS stack would share its charge with a low output once the clock is high, and in the
+first schematic run this lifted the node to 0.75 V and flipped cell 3's mod output back within
+one period. The clocked inverters of the register and the hold latches have their clock devices
+next to the output for the same reason.
 
 ## Chain
 
-Cell i divides its input clock by 2, or by 3 once per output cycle when p_i is set and its mod
-input is high. Its mod output goes high for one input period when it decides, and that pulse runs
-down the chain to cell 0, whose mod output ends the cycle. With all four cells active the modulus
-is 16 + 8p3 + 4p2 + 2p1 + p0. For moduli 8 to 15 cell 3 is not needed and for 4 to 7 neither is
-cell 2. An unused cell decides once more and then holds its post-decision state with its mod
-output high, which makes the cell below it the last of the chain. A cell leaves this hold with the
-state it would have in steady operation, so the period in which the chain length changes still
-counts exactly.
+Cell i is clocked by the `f` output of cell i−1 (cell 0 by the VCO clock). Its two flops hold
+(f, m) and step through three states:
 
-Cells 0 and 1 use plain kit flip-flops. Cells 2 and 3 use kit flip-flops with set and reset,
-because a held cell keeps its state for as long as the modulus stays in the shorter range.
+| State | f | m | Next |
+|---|---|---|---|
+| decide | 0 | 0 | swallow request if mi is high, otherwise pass |
+| swallow request | 1 | 1 | pass if p is set, otherwise decide |
+| pass | 1 | 0 | decide |
+
+So a cell divides by 2, or by 3 once per cycle of the cell above when p is set. The m output is
+high for one input period after a decision with mi high, and that pulse runs down the chain to
+cell 0, whose m output (m0) ends the divider cycle. With all four cells active the modulus is
+16 + 8p3 + 4p2 + 2p1 + p0. Cell 3 is only needed for 16 to 31 and cell 2 for 8 to 31.
+
+The cell reads p one input period after its decision rather than at the decision. This keeps the
+state in which a cell waits (swallow request) independent of p, so a waiting cell needs no preset.
+
+## Range extension
+
+A cell that is not needed stops in the swallow-request state: its hold condition is
+m AND (p4 = p3 = 0) for cell 2 and m AND (p4 = 0) for cell 3. The cell's clock is then gated low,
+so its m output stays high and makes the cell below it the last of the chain. Keepers (weak
+inverters, L = 1 µm) hold the outputs of cells 2 and 3, because a TSPC output floats while its
+clock is low.
+
+Each clock gate is a latch and a NOR. Cell 2's latch is open while f1 is low, so a release while f1
+is high waits for the next rising edge, exactly as an ungated cell would. Cell 3's latch is open
+while f2 is low and also while cell 2 sits in its swallow request. When both upper cells wait and
+the new modulus needs all four, the release therefore gives cell 3 one clock edge at once. That
+edge is the step cell 3 needs to stand where it would be in a steady four-cell chain, so the
+period in which the chain length changes still counts exactly. An active cell 2 is never in its
+swallow request at the moment the register loads, so cell 3 then sees no extra edge.
+
+A cycle-level model of the chain with these rules (a scratch script, not kept in the project) gave
+no miscount over all 21,952 sequences a, b, c, a of moduli from 4 to 31, and it never found an
+active cell 2 in its swallow request when the register loaded.
 
 ## Modulus register and latency
 
-The register loads p[4:0] as `win` rises, one VCO period before `div` rises. Cell 3 is released
-at that moment and cell 2 one VCO period later, as `div` rises. A held cell must not take the
-clock edge that ends a swallow of the cell below it, so while that cell is in its extra state the
-release waits, and the held cell then clears its hold on that edge. The contract is:
+The register is five clocked inverters open while `win` is high. p[4:0] changes only after `div`
+falls and never while `win` is high, so the register takes the same value as a flop on `win`'s
+rising edge would, and its output node is dynamic for at most one divider cycle. The hold
+conditions follow the register at once, so the upper cells are released (or stopped at their next
+swallow request) as `win` rises. The first clock edge of cell 2 after that comes at least one VCO
+period later. The contract is:
 
 A modulus written after div's falling edge k sets the period from div's rising edge k + 2 to
 k + 3 (L = 2).
 
 The latency cannot be one period because the last cell of a four-cell chain decides 14 VCO periods
-before the output edge. The register needs p[4:0] stable at the first rising edge of `win` after
-the write. At 1.5 GHz with modulus 7 that leaves 2.0 ns after div falls, of which the logic uses
+before the output edge. The register needs p[4:0] stable from the first rising edge of `win` after
+the write until `win` falls. At 1.5 GHz with modulus 7 that leaves 2.0 ns after div falls, of which the logic uses
 about 1 ns.
 
 ## Output timing
 
-`win` rises on the first retiming flip-flop one VCO period after the chain's output, `div` rises
-one period later on the second, `win` falls one period after that and `div` falls three periods
-after it rose. Both outputs leave through `buf_2` cells.
+The retiming flops hold (winb, divb, xb). `win` rises one VCO period after m0, `div` rises one
+period later, `win` falls one period after that and `div` falls three periods after it rose. The
+third flop marks div's last period. Both outputs leave through inverters of the divider's own
+(1.5/3 µm for `win`, 1/2 µm for `div`).
+
+## Results
+
+The testbench (`benches/mmd.sp`) runs the ring oscillator at band 7 with vctrl at 1.25 V through
+10 kΩ, 15 fF on each ring output for the output buffer, and the divider behind it. After a short
+run that measures the ring's frequency, it steps through the modulus sequence (every modulus from 7
+to 20 and the jumps 7→20, 20→7, 7→7 and 20→20) at 40 time steps a VCO cycle. Each period from
+`div` rising edge to rising edge is counted in ring cycles and compared with the modulus written
+two periods earlier. The power run then picks the band nearest 800 MHz at mid window and sets
+vctrl by interpolating between the window ends.
+
+| Corner | Ring top frequency | Periods checked | Miscounts | Divider power | Run time |
+|---|---|---|---|---|---|
+| tt | 1109 MHz | 34 | 0 | 0.365 mW at 796 MHz | 311 s |
+| ss | 1015 MHz | 35 | 0 | 0.341 mW at 798 MHz | 284 s |
+| ff | 1242 MHz | 36 | 0 | 0.386 mW at 788 MHz | 457 s |
+
+Schematic, `signoff sim signoff/pll.toml mmd --corner` at each corner, 2026-12-20, one core each.

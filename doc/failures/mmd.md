@@ -79,3 +79,9 @@ discharged and cell 3's mb output rose again within the same clock phase, so m3 
 cell 2. The clock PMOS now sits next to the stored node in every first stage, and the clock
 devices of the clocked inverters (register and hold latches) sit next to their outputs for the
 same reason. The next run counted every period.
+
+## Band search for the power run left a failed measure
+The first slow-corner run searched bands 7 to 3 for the one nearest 800 MHz with 30 ns runs and
+ten periods after the eighth. Band 3 and band 4 never reached the eighteenth edge, and signoff
+rejected the run for the failed measure. Each trial now runs 40 ns and times six periods after the
+fourth, and band 3 is left out because 800 MHz never falls in it.
