@@ -25,6 +25,7 @@ INITIAL_ERROR = -2e-9        # the divider edge starts 2 ns ahead of the referen
 SETTLE_CYCLES = 160          # 3.2 us: settling, then two lock windows of 32 cycles
 SHORT_CYCLES = 10
 CORRECTION_CYCLES = 4
+FILTER_CAPACITORS = {"c1": 298e-12, "pump": 5.4e-12, "vctrl": 1.1e-12}
 WINDOW = (0.55, 1.25)
 CURVE_POINTS = 7
 MAX_STEP = "20p"
@@ -219,26 +220,41 @@ def buffered(names):
     ]
 
 
-def reference_lines(ref_start):
-    return [
-        "* crystal reference through 50 ohm and a kit buffer",
-        f"vcrystal xtal 0 pulse(0 {{vdd}} {ref_start:.5e} 100p 100p 9.9n 20n)",
-        "rcrystal xtal ref_in 50",
-        "xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
-    ]
+def reference_lines(first_edges, stop):
+    """The crystal reference through 50 ohm and a kit buffer.
+
+    The divider's first period after power-up is short, so the reference's first two edges each
+    follow one of the divider's first two edges by the same time error, and the reference runs at
+    50 MHz from its second edge on. Without first_edges the reference stays low.
+    """
+    lines = ["* crystal reference through 50 ohm and a kit buffer"]
+    if first_edges is None:
+        lines.append("vcrystal xtal 0 0")
+    else:
+        first, second = first_edges
+        edges = [first] + list(np.arange(second, stop + TREF, TREF))
+        widths = [min(TREF / 2, (second - first) / 2)] + [TREF / 2] * (len(edges) - 1)
+        points = ["0 0"]
+        for edge, width in zip(edges, widths):
+            for at, level in ((edge - 50e-12, "0"), (edge + 50e-12, "{vdd}"),
+                              (edge + width - 50e-12, "{vdd}"), (edge + width + 50e-12, "0")):
+                points.append(f"{at * 1e12:.1f}p {level}")
+        lines.append("vcrystal xtal 0 pwl(" + " ".join(points) + ")")
+    lines += ["rcrystal xtal ref_in 50", "xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
+    return lines
 
 
 def initial(vctrl, node_c1):
     return f".ic v(pump)={vctrl:.4f} v(vctrl)={vctrl:.4f} v({node_c1})={vctrl:.4f}"
 
 
-def transistor_deck(osc, ref_start, stop, reset_until):
+def transistor_deck(osc, first_edges, stop, reset_until):
     codes = " ".join(CODES)
     saved = "v(ref) v(div) v(outp) v(outn) v(pump) v(vctrl) " + " ".join(f"v({name})" for name in [*MODULUS, "win", *CODES])
     c1 = "xcore.xfront.xlpf.zero"
     lines = [
         SUPPLY,
-        *reference_lines(ref_start),
+        *reference_lines(first_edges, stop),
         "* logic: div and reset in, modulus and DAD codes out",
         ".param logic_delay=600p",
         *logic_lines("cosim_div.so", MODULUS + CODES, "div", reset_until),
@@ -262,7 +278,7 @@ def transistor_deck(osc, ref_start, stop, reset_until):
     return "\n".join(lines)
 
 
-def settle_deck(osc, ref_start, stop, reset_until, logic_delay):
+def settle_deck(osc, first_edges, stop, reset_until, logic_delay):
     """The settling run: oscillator and divider behavioural, every other block transistors."""
     codes = " ".join(CODES)
     c1 = "xfront.xlpf.zero"
@@ -270,7 +286,7 @@ def settle_deck(osc, ref_start, stop, reset_until, logic_delay):
     frequency = " ".join(f"{value:.6e}" for value in osc["curve"])
     lines = [
         SUPPLY,
-        *reference_lines(ref_start),
+        *reference_lines(first_edges, stop),
         "* oscillator fitted to its own curve at this corner",
         "aosc vctrl lclk oscillator",
         f".model oscillator d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0"
@@ -299,18 +315,18 @@ def settle_deck(osc, ref_start, stop, reset_until, logic_delay):
 
 
 def start_times(folder, name, deck_for, data, vectors, vdd, env):
-    """First divider pulse with the reference held off and the logic in reset.
+    """The divider's first two edges with the reference held off and the logic in reset.
 
-    The run proper releases reset 1 ns after div first falls and starts the
-    reference so that its first edge lags div's first edge by 2 ns.
+    The run proper releases reset 1 ns after div first falls, and its reference edges follow the
+    divider's first two edges by the initial error.
     """
-    run_deck(folder, name, deck_for(1.0, 60e-9, 1.0), env)
+    run_deck(folder, name, deck_for(None, 60e-9, 1.0), env)
     first = waves.read_wrdata(folder / data, vectors)
     rises = waves.crossings(first["time"], first["div"], vdd / 2)
     falls = waves.crossings(first["time"], first["div"], vdd / 2, rising=False)
-    if rises.size == 0 or falls[falls > rises[0]].size == 0:
-        raise BenchError(f"{name}: the divider gave no whole pulse in 60 ns")
-    return rises[0] - INITIAL_ERROR, falls[falls > rises[0]][0] + 1e-9
+    if rises.size < 2 or falls[falls > rises[0]].size == 0:
+        raise BenchError(f"{name}: the divider gave fewer than two edges in 60 ns")
+    return (rises[0] - INITIAL_ERROR, rises[1] - INITIAL_ERROR), falls[falls > rises[0]][0] + 1e-9
 
 
 def moduli_at(run, edges, vdd):
@@ -335,20 +351,25 @@ def transistor_figures(run, vdd, reset_until):
     vco_edges = waves.crossings(t, run["outp"] - run["outn"], 0.0)
 
     # period j, from div edge j to j+1, runs at the modulus read at edge j - L + 1
+    # only periods that the VCO edges span: the run may end just after a divider edge
     offset = DIVIDER_LATENCY - 1
     first = int(np.argmax(div_edges > reset_until)) + offset
+    last = int(np.searchsorted(div_edges, vco_edges[-1], side="right"))
     moduli = moduli_at(run, div_edges, vdd)
-    edges = div_edges[first:]
-    applied = moduli[first - offset:div_edges.size - 1 - offset]
+    edges = div_edges[first:last]
+    applied = moduli[first - offset:last - 1 - offset]
     count_errors, _ = loop.count_errors(vco_edges, edges, applied)
 
     errors, _ = loop.time_errors(ref_edges, div_edges, TREF)
     finite = np.nonzero(np.isfinite(errors))[0]
     if finite.size == 0 or ref_edges.size <= CORRECTION_CYCLES:
         raise BenchError("no paired reference and divider edges for the correction")
-    start = np.searchsorted(t, ref_edges[0]) - 1
-    after = np.searchsorted(t, ref_edges[CORRECTION_CYCLES]) - 1
-    charge = run["c1"][after] - run["c1"][start]
+    # filter charge between quiet points 5 ns ahead of reference edges 0 and CORRECTION_CYCLES,
+    # before each cycle's window and detector pulses
+    start = np.searchsorted(t, ref_edges[0] - 5e-9)
+    after = np.searchsorted(t, ref_edges[CORRECTION_CYCLES] - 5e-9)
+    charge = sum(capacitance * (run[node][after] - run[node][start])
+                 for node, capacitance in FILTER_CAPACITORS.items())
 
     # DAD codes must hold while a window is open
     after_reset = t > reset_until
@@ -365,6 +386,7 @@ def transistor_figures(run, vdd, reset_until):
         "periods_counted": applied.size,
         "initial_error": errors[finite[0]],
         "correction_sign": loop.correction_sign(errors[finite[0]], charge),
+        "correction_charge": charge,
         "divider_delay": float(np.median(div_edges - before)),
         "code_changes_in_window": code_changes,
         "code_changes": changes.size,
@@ -396,13 +418,13 @@ def main():
     print(f"icp_dn_ua = {icp_dn * 1e6:.3f}")
 
     # transistors: ten reference cycles from near lock, or the whole run
-    def transistor(ref_start, stop, reset_until):
-        return transistor_deck(osc, ref_start, stop, reset_until)
+    def transistor(first_edges, stop, reset_until):
+        return transistor_deck(osc, first_edges, stop, reset_until)
 
-    ref_start, reset_until = start_times(folder, "start", transistor, "loop.data", VECTORS, vdd, env)
+    first_edges, reset_until = start_times(folder, "start", transistor, "loop.data", VECTORS, vdd, env)
     cycles = SETTLE_CYCLES if full else SHORT_CYCLES
     started = time.time()
-    text = run_deck(folder, "loop", transistor(ref_start, ref_start + cycles * TREF, reset_until), env)
+    text = run_deck(folder, "loop", transistor(first_edges, first_edges[1] + cycles * TREF, reset_until), env)
     minutes = (time.time() - started) / 60
     run = waves.read_wrdata(folder / "loop.data", VECTORS)
     figures = transistor_figures(run, vdd, reset_until)
@@ -410,6 +432,7 @@ def main():
     print(f"transistor_steps = {int(values(text, 'loop_steps')[-1])}")
     print(f"transistor_minutes = {minutes:.2f}")
     print(f"initial_error_ns = {figures['initial_error'] * 1e9:.3f}")
+    print(f"correction_charge_fc = {figures['correction_charge'] * 1e15:.1f}")
     print(f"correction_sign = {figures['correction_sign']}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"periods_counted = {figures['periods_counted']}")
@@ -421,12 +444,12 @@ def main():
         state = loop.lock_state(figures["ref_edges"], figures["div_edges"], TREF)
         print("locked_from_transistors = 1")
     else:
-        def settle(ref_start, stop, reset_until):
-            return settle_deck(osc, ref_start, stop, reset_until, figures["divider_delay"])
+        def settle(first_edges, stop, reset_until):
+            return settle_deck(osc, first_edges, stop, reset_until, figures["divider_delay"])
 
-        ref_start, reset_until = start_times(folder, "settle_start", settle, "settle.data", SETTLE_VECTORS, vdd, env)
+        first_edges, reset_until = start_times(folder, "settle_start", settle, "settle.data", SETTLE_VECTORS, vdd, env)
         started = time.time()
-        text = run_deck(folder, "settle", settle(ref_start, ref_start + SETTLE_CYCLES * TREF, reset_until), env)
+        text = run_deck(folder, "settle", settle(first_edges, first_edges[1] + SETTLE_CYCLES * TREF, reset_until), env)
         print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
         print(f"settle_steps = {int(values(text, 'loop_steps')[-1])}")
         settled = waves.read_wrdata(folder / "settle.data", SETTLE_VECTORS)
