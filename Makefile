@@ -30,12 +30,15 @@ test: cosim rtl-test pytest
 
 # closed loop at typical, 617.28 MHz, with the lock-transient plot
 lock: cosim
-	signoff sim signoff/pll.toml loop --corner tt
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt doc/img/lock_tt.png
+	signoff sim signoff/pll.toml loop --corner tt --out build/signoff/lock
+	$(PYTHON) scripts/plot_lock.py build/signoff/lock/spec/loop/tt doc/img/lock_tt.png \
+	  "617.28 MHz at tt, settling run: oscillator and divider behavioural, other blocks transistors"
 
 # whole transistor loop at one corner, kept as a recorded run
 loop-full: cosim
-	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(or $(CORNER),tt)
+	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/loop-full
+	$(PYTHON) scripts/plot_lock.py build/signoff/loop-full/spec/loop/$(or $(CORNER),tt) doc/img/lock_full_$(or $(CORNER),tt).png \
+	  "617.28 MHz at $(or $(CORNER),tt), whole loop in transistors"
 
 # behavioural loop around the real logic, a design aid
 dev-loop: cosim
@@ -43,7 +46,8 @@ dev-loop: cosim
 	cd build/dev && ngspice -b ../../dev/loop_behavioural.sp > loop_behavioural.log 2>&1
 
 plots:
-	$(PYTHON) scripts/plot_vco.py build/signoff/pll.sim.vco/spec/vco/tt doc/img/vco_tuning.png
+	signoff sim signoff/pll.toml vco --corner tt --out build/signoff/plots
+	$(PYTHON) scripts/plot_vco.py build/signoff/plots/spec/vco/tt/vco_tuning.txt --out doc/img/vco_tuning.png --title "vco bench, tt, schematic"
 
 clean:
 	rm -rf build spec
