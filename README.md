@@ -19,7 +19,56 @@ synthesisable SystemVerilog on sky130_fd_sc_hd, co-simulated through d_cosim wit
                   pll_div (SystemVerilog): MASH-111, DAD codes and pair swap, modulus register
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the CI run of 2026-12-20 on a clean clone (`.ci/run`, `signoff run
+signoff/pll.toml`, verdict SIGNOFF OPEN), on the schematic with junction areas and estimated wire
+loads. No block is drawn yet. The worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R
+and C) and ff (1.89 V, −40 °C, low R and C) is given, with the corner or sample where it occurred.
+
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| vco_fmin | ≤ 500 MHz | 326.6 MHz | ff | `vco` bench, transistors |
+| vco_fmax | ≥ 800 MHz | 1031.9 MHz | ss | `vco` bench, transistors |
+| band_overlap | ≥ 3% | 7.7% | ss | `vco` bench, transistors |
+| divider_moduli | 0 miscounts | 0 | all | `mmd` bench, ring at its top frequency |
+| duty_cycle | 47 to 53% | 49.05% (range 49.05 to 50.89) | ff sample 9 | `outbuf` bench, 10 seeds a corner |
+| static_phase_error | ≤ 150 ps | 79.0 ps | ss sample 4 | `spe` bench, 10 seeds a corner |
+| power | ≤ 22 mW | pending | | bench not built yet |
+| lock_tt | locked | 1 | tt | `loop`, settling run (two-run form) |
+| lock_corners | locked | 1 | tt, ss, ff | `loop`, settling run (two-run form) |
+| loop_count | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors |
+| loop_correction | 1 | 1 | tt, ss, ff | `loop`, ten reference cycles on transistors |
+| model_agreement | ≤ 20% | pending | | the loop model is not built yet |
+| lock_time, trim_time, bandwidth, phase_margin, jitter, cancellation | | pending | | the loop model and noise budget are not built yet |
+| ref_spur, frac_spur (stretch) | ≤ −40 dBc | pending | | the loop model is not built yet |
+| logic_bench, logic_cases, reset_test | | pending | | the reference-domain logic is not built yet |
+| ref_period to logic_power (flow rows) | | pending | | the OpenROAD flow script is not built yet |
+| pump_matching (own) | ±0.3% | 0.21% | ss | `cp` bench, nominal devices |
+| pump_matching_mismatch (own) | ±0.3% | −2.70 to +3.29%, missed | tt, 10 seeds | `cp` bench; needs an up/down trim |
+| dad_code_hold (own) | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors |
+
+The settling run locks with a mean time error of the last 32 cycles of 73.7 ps at tt, 54.8 ps at
+ss and 45.9 ps at ff, and the last two windows differ by 9.3, −9.2 and 30.9 ps. The oscillator's
+gain at the lock point is 0.60, 0.44 and 0.75 per volt of the output frequency, and the pump gives
+93.5, 101.5 and 90.9 µA.
+
+![Lock transient at typical](doc/img/lock_tt.png)
+
+![Tuning curves at typical](doc/img/vco_tuning.png)
+
+## CPU time
+
+One time step of the whole loop in transistors (about 850 devices with the logic's kit buffers)
+takes about 30 ms on one core here. Ten reference cycles at tt took 14,045 steps and 7.0 minutes
+in the CI run, so the whole 160-cycle run needs about 225,000 steps and close to two hours a
+corner. A whole run at tt was started during this session with `LOOP_FULL=1` and had not finished
+when the session ended, so no whole-run figure is recorded yet. CI therefore uses the two-run form described in `doc/loop.md`: the settling run took 42,526
+steps and 7.4 minutes at tt, and the whole `loop` bench, characterisation included, about
+22 minutes a corner. `make loop-full` keeps the whole transistor run as a make target.
+
+The CI run of 2026-12-20 took 2,401 s (40 minutes) of wall time on 8 cores, while other
+simulations shared the machine.
 
 ## Using it
 
