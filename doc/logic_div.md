@@ -88,8 +88,10 @@ evaluation at time zero when `div` starts low.
 | 6 | 500.00005 MHz | 10 + 2⁻²⁰ | 10 | 1 |
 | 7 | 800.0 MHz | 16.0 | 16 | 0 |
 
-`make -C rtl cosim` builds `build/cosim/cosim_div.so` (with `DIVIDER_LATENCY=2` for a two-period
-divider). `make -C rtl smoke` runs `benches/cosim_smoke.sp` in `build/cosim_smoke/`, which clocks
+`make -C rtl cosim` builds `build/cosim/cosim_div.so` with `DIVIDER_LATENCY=2`, the latency of the
+transistor divider, which loads p[4:0] as `win` rises. It also builds `build/cosim/cosim_settle.so`,
+the same logic around the behavioural divider `rtl/divider_model.sv`, for the loop bench's settling
+run. The channel table lives in `rtl/pll_div_channels.sv` and serves both tops. `make -C rtl smoke` runs `benches/cosim_smoke.sp` in `build/cosim_smoke/`, which clocks
 the library from a 50 MHz pulse source and prints the mean modulus over 4,096 cycles of channel 0.
 
 ## Verification
