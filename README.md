@@ -62,8 +62,9 @@ gain at the lock point is 0.60, 0.44 and 0.75 per volt of the output frequency, 
 One time step of the whole loop in transistors (about 850 devices with the logic's kit buffers)
 takes about 30 ms on one core here. Ten reference cycles at tt took 14,045 steps and 7.0 minutes
 in the CI run, so the whole 160-cycle run needs about 225,000 steps and close to two hours a
-corner. A whole run at tt was started during this session with `LOOP_FULL=1` and had not finished
-when the session ended, so no whole-run figure is recorded yet. CI therefore uses the two-run form described in `doc/loop.md`: the settling run took 42,526
+corner. A whole run at tt (`make loop-full`, bench as of commit 60c3424, 2026-12-20) was stopped
+by the bench's 90-minute limit before it ended, with other simulations sharing the machine, so no
+whole-run figure is recorded yet and the limit is now 180 minutes. CI therefore uses the two-run form described in `doc/loop.md`: the settling run took 42,526
 steps and 7.4 minutes at tt, and the whole `loop` bench, characterisation included, about
 22 minutes a corner. `make loop-full` keeps the whole transistor run as a make target.
 

@@ -64,3 +64,10 @@ modulus for one extra terminal count.
 
 The reset source's two time points were printed with four digits, so a release at 1 s gave two
 equal points and ngspice warned. Times are now written in picoseconds.
+
+## Whole transistor run stopped by the time limit
+
+The first whole run at tt (`LOOP_FULL=1`, 160 reference cycles) was stopped by the bench's
+90-minute limit, with the CI run and three corner runs sharing the machine. At about 30 ms a step
+it needs close to two hours alone. The bench's limit is now 180 minutes, which bounds only a run
+that hangs, because the two-run form finishes in about 22 minutes a corner.
