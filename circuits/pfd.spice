@@ -2,13 +2,13 @@
 .subckt pfd ref div up upb dn dnb vdd vss
 
 * edge flip-flops
-XFU ref vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
-XFD div vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
+XFU ref vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1 $ smallest kit flop: drives only the output inverter
+XFD div vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1 $ as XFU, so both paths match
 
 * reset with delay
 * The delay lets both outputs reach the rails before the reset, so the pump sees no dead zone.
-XRN qu qd vss vss vdd vdd rst0 sky130_fd_sc_hd__nand2_1
-XRD rst0 vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1
+XRN qu qd vss vss vdd vdd rst0 sky130_fd_sc_hd__nand2_1 $ x1: two reset pins of load
+XRD rst0 vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1 $ x1 buffer sets the reset pulse near 250 ps
 
 * up and upb, aligned
 XUA1 una qu vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the last stage and pass gate

@@ -20,12 +20,7 @@ xcmp pump vctrl divb cmpq vdd vss trimcmp
 
 xlpf pump vctrl vmid hold holdb vss lpf
 
-* wire estimates
-cw_pump pump vss 30f
-cw_up up vss 4f
-cw_upb upb vss 4f
-cw_dn dn vss 4f
-cw_dnb dnb vss 4f
+* wire estimates between blocks; pump, vctrl, up and dn carry theirs inside the blocks
 cw_win win vss 10f
 cw_div div vss 10f
 cw_ref ref vss 5f
@@ -47,7 +42,6 @@ xmmd outp outn p4 p3 p2 p1 p0 div win vdd vss mmd
 xbuf outp outn clk_out vdd vss outbuf
 
 * wire estimates
-cw_vctrl vctrl vss 15f
 cw_outp outp vss 8f
 cw_outn outn vss 8f
 .ends

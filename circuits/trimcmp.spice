@@ -22,10 +22,10 @@ XMr4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * hold the decision while the stage precharges
 * Inverters isolate o1 and o2 from the latch. A NAND input loads its node differently in
 * each state, which showed up as 6.6 mV of hysteresis.
-XIs o1 vss vss vdd vdd s1 sky130_fd_sc_hd__inv_1
-XIr o2 vss vss vdd vdd s2 sky130_fd_sc_hd__inv_1
-XLs s2 qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
-XLr s1 q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
+XIs o1 vss vss vdd vdd s1 sky130_fd_sc_hd__inv_1 $ x1: isolates the latch node
+XIr o2 vss vss vdd vdd s2 sky130_fd_sc_hd__inv_1 $ as XIs
+XLs s2 qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1 $ x1: q drives one logic input
+XLr s1 q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1 $ as XLs
 
 Cwinp inp vss 5f $ input line from the pump
 Cwinn inn vss 5f $ input line from vctrl
