@@ -19,9 +19,9 @@ Xcp up upb dn dnb pump iref_cp vdd vss cp
 icp iref_cp vss 10u
 Xdad vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vdd vss vss vss vss pumpdad iref_dad vdd vss dad
++ vss vdd vss vss vss vss pump iref_dad vdd vss dad
 idad iref_dad vss 10u
-vqd pumpdad pump 0
+* ammeter of the net charge into the filter
 vq pump pumpf 0
 Xlpf pumpf vctrl vmid hold holdb vss lpf
 vhold hold 0 0
