@@ -21,8 +21,8 @@ synthesisable SystemVerilog on sky130_fd_sc_hd, co-simulated through d_cosim wit
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-20 on a clean clone (`.ci/run`, `signoff run
-signoff/pll.toml`, verdict SIGNOFF OPEN), on the schematic with junction areas and estimated wire
+Every figure below comes from the CI run of 2026-12-20 on a clean clone of commit be8dabe (`.ci/run`,
+`signoff run signoff/pll.toml`, verdict SIGNOFF OPEN), on the schematic with junction areas and estimated wire
 loads. No block is drawn yet. The worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R
 and C) and ff (1.89 V, −40 °C, low R and C) is given, with the corner or sample where it occurred.
 
@@ -48,8 +48,8 @@ and C) and ff (1.89 V, −40 °C, low R and C) is given, with the corner or samp
 | pump_matching_mismatch (own) | ±0.3% | −2.70 to +3.29%, missed | tt, 10 seeds | `cp` bench; needs an up/down trim |
 | dad_code_hold (own) | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors |
 
-The settling run locks with a mean time error of the last 32 cycles of 73.7 ps at tt, 54.8 ps at
-ss and 45.9 ps at ff, and the last two windows differ by 9.3, −9.2 and 30.9 ps. The oscillator's
+The settling run locks with a mean time error of the last 32 cycles of 72.0 ps at tt, 52.8 ps at
+ss and 43.4 ps at ff, and the last two windows differ by 9.4, −10.0 and 32.1 ps. The oscillator's
 gain at the lock point is 0.60, 0.44 and 0.75 per volt of the output frequency, and the pump gives
 93.5, 101.5 and 90.9 µA.
 
@@ -60,16 +60,15 @@ gain at the lock point is 0.60, 0.44 and 0.75 per volt of the output frequency, 
 ## CPU time
 
 One time step of the whole loop in transistors (about 850 devices with the logic's kit buffers)
-takes about 30 ms on one core here. Ten reference cycles at tt took 14,045 steps and 7.0 minutes
+takes about 30 ms on one core here. Ten reference cycles at tt took 14,055 steps and 4.4 minutes
 in the CI run, so the whole 160-cycle run needs about 225,000 steps and close to two hours a
 corner. A whole run at tt (`make loop-full`, bench as of commit 60c3424, 2026-12-20) was stopped
 by the bench's 90-minute limit before it ended, with other simulations sharing the machine, so no
-whole-run figure is recorded yet and the limit is now 180 minutes. CI therefore uses the two-run form described in `doc/loop.md`: the settling run took 42,526
-steps and 7.4 minutes at tt, and the whole `loop` bench, characterisation included, about
-22 minutes a corner. `make loop-full` keeps the whole transistor run as a make target.
+whole-run figure is recorded yet and the limit is now 180 minutes. CI therefore uses the two-run form described in `doc/loop.md`: the settling run took 42,810
+steps and 7.1 minutes at tt, and the whole `loop` bench, characterisation included, about
+17 minutes a corner. `make loop-full` keeps the whole transistor run as a make target.
 
-The CI run of 2026-12-20 took 2,401 s (40 minutes) of wall time on 8 cores, while other
-simulations shared the machine.
+The CI run of 2026-12-20 took 1,813 s (30 minutes) of wall time on 8 cores.
 
 ## Using it
 
