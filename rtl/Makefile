@@ -6,12 +6,13 @@ COSIM_DIR       := $(BUILD)/cosim
 SMOKE_DIR       := $(BUILD)/cosim_smoke
 TB_DIR          := $(BUILD)/rtl_tb
 SYNTH_DIR       := $(BUILD)/rtl_synth
-DIVIDER_LATENCY ?= 2
+DIVIDER_LATENCY := $(shell sed -n 's/.*DIVIDER_LATENCY *= *\([0-9]*\).*/\1/p' pll_pkg.sv)
 
-RTL       := mash111.sv dad_codes.sv pll_div.sv
+RTL       := pll_pkg.sv mash111.sv dad_codes.sv pll_div.sv
 COSIM_TOP := cosim_div.v
 CHANNELS  := pll_div_channels.sv
 SETTLE    := cosim_settle.v divider_model.sv
+CTRL      := $(addprefix ../,$(shell cat pll_ctrl.f))
 
 .PHONY: all cosim smoke test synth clean FORCE
 
@@ -55,9 +56,9 @@ MAP_SCRIPT  := dfflibmap -liberty $(TYPICAL_LIB); abc -liberty $(TYPICAL_LIB); o
 
 synth:
 	@mkdir -p $(SYNTH_DIR)
-	yosys -q -l $(SYNTH_DIR)/synth.log -p 'read_slang $(RTL); synth -top pll_div; stat' > /dev/null
+	yosys -q -l $(SYNTH_DIR)/synth.log -p 'read_slang $(CTRL); synth -top pll_ctrl; stat' > /dev/null
 	@grep -E '^ +[0-9]+ cells$$' $(SYNTH_DIR)/synth.log | tail -1 | sed 's/^ */generic: /'
-	yosys -q -l $(SYNTH_DIR)/mapped.log -p 'read_slang $(RTL); synth -top pll_div; $(MAP_SCRIPT)' > /dev/null
+	yosys -q -l $(SYNTH_DIR)/mapped.log -p 'read_slang $(CTRL); synth -top pll_ctrl; $(MAP_SCRIPT)' > /dev/null
 	@grep -E '^ +[0-9]+ .*cells$$' $(SYNTH_DIR)/mapped.log | tail -1 | awk '{print "sky130_fd_sc_hd: " $$1 " cells"}'
 	@grep -E 'Chip area' $(SYNTH_DIR)/mapped.log | tail -1
 

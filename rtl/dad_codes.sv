@@ -3,7 +3,8 @@
 // form -(x[n-1] - x[n-2]), and within each pair the two terms change arrays every cycle, so
 // the array that sank +x[n] sinks -x[n] one cycle later and its gain error is shaped.
 // A positive term is sunk as 63 - x, and the offset source returns 126 LSB, so the pump
-// receives 126 - (d1 + d2 + d3 + d4) = x[n] - 2 x[n-1] + x[n-2] LSB.
+// receives q = 126 - (d1 + d2 + d3 + d4) = x[n] - 2 x[n-1] + x[n-2] LSB, which is also
+// put out beside the codes for the gain trim.
 
 module dad_codes (
     input  logic       clk,
@@ -13,7 +14,8 @@ module dad_codes (
     output logic [5:0] d1,
     output logic [5:0] d2,
     output logic [5:0] d3,
-    output logic [5:0] d4
+    output logic [5:0] d4,
+    output logic signed [7:0] q
 );
 
     logic [5:0] x_last, x_before;
@@ -30,10 +32,13 @@ module dad_codes (
             d2       <= 6'd0;
             d3       <= 6'd0;
             d4       <= 6'd63;
+            q        <= '0;
         end else begin
             x_last   <= x;
             x_before <= x_last;
             swap     <= ~swap;
+            q        <= enable ? $signed({2'b00, x}) - $signed({1'b0, x_last, 1'b0}) + $signed({2'b00, x_before})
+                               : 8'sd0;
             if (!enable) begin
                 d1 <= 6'd63;
                 d2 <= 6'd0;

@@ -28,7 +28,7 @@ module mash111 (
     logic [WIDTH:0]      sum1  [SEGMENTS];
     logic [WIDTH:0]      sum2  [SEGMENTS];
     logic [WIDTH:0]      sum3  [SEGMENTS];
-    logic [2:0]          carry_in [SEGMENTS+1];
+    logic [2:0]          carry [SEGMENTS];
     logic                c2_last, c3_last, c3_before;
     logic [2:0]          rising, falling;
 
@@ -36,13 +36,20 @@ module mash111 (
 
     always_ff @(posedge clk) held_late <= held[SEGMENTS:0];
 
-    assign carry_in[0] = '0;
-
     // accumulator segments, stage 2 and 3 add the previous stage's new residue
     for (genvar j = 0; j < SEGMENTS; j++) begin : segment
-        assign sum1[j] = {1'b0, part1[j]} + {1'b0, frac[j*WIDTH +: WIDTH]} + {{WIDTH{1'b0}}, carry_in[j][0]};
-        assign sum2[j] = {1'b0, part2[j]} + {1'b0, sum1[j][WIDTH-1:0]} + {{WIDTH{1'b0}}, carry_in[j][1]};
-        assign sum3[j] = {1'b0, part3[j]} + {1'b0, sum2[j][WIDTH-1:0]} + {{WIDTH{1'b0}}, carry_in[j][2]};
+        logic [2:0] carry_in;
+
+        // Icarus rejects a continuous assignment to one element of a variable array
+        if (j == 0) begin : first
+            assign carry_in = '0;
+        end else begin : later
+            assign carry_in = carry[j-1];
+        end
+
+        assign sum1[j] = {1'b0, part1[j]} + {1'b0, frac[j*WIDTH +: WIDTH]} + {{WIDTH{1'b0}}, carry_in[0]};
+        assign sum2[j] = {1'b0, part2[j]} + {1'b0, sum1[j][WIDTH-1:0]} + {{WIDTH{1'b0}}, carry_in[1]};
+        assign sum3[j] = {1'b0, part3[j]} + {1'b0, sum2[j][WIDTH-1:0]} + {{WIDTH{1'b0}}, carry_in[2]};
 
         always_ff @(posedge clk) begin
             if (held[j]) begin
@@ -58,25 +65,30 @@ module mash111 (
 
         // carries into the next segment, or the stage carries from the top one
         always_ff @(posedge clk) begin
-            if (held[j]) carry_in[j+1] <= '0;
-            else         carry_in[j+1] <= {sum3[j][WIDTH], sum2[j][WIDTH], sum1[j][WIDTH]};
+            if (held[j]) carry[j] <= '0;
+            else         carry[j] <= {sum3[j][WIDTH], sum2[j][WIDTH], sum1[j][WIDTH]};
         end
 
         // residue e3 brought to skew SEGMENTS
-        logic [WIDTH-1:0] aligned [SEGMENTS-j+1];
-        assign aligned[0] = part3[j];
+        logic [WIDTH-1:0] aligned [1:SEGMENTS-j];
         for (genvar i = 1; i <= SEGMENTS - j; i++) begin : delay
+            logic [WIDTH-1:0] source;
+            if (i == 1) begin : from_segment
+                assign source = part3[j];
+            end else begin : from_delay
+                assign source = aligned[i-1];
+            end
             always_ff @(posedge clk) begin
                 if (held[j+i]) aligned[i] <= '0;
-                else           aligned[i] <= aligned[i-1];
+                else           aligned[i] <= source;
             end
         end
         assign e3[j*WIDTH +: WIDTH] = aligned[SEGMENTS-j];
     end
 
     // recombination, stage carries in skew SEGMENTS - 1, y in skew SEGMENTS
-    assign rising  = {2'b00, carry_in[SEGMENTS][0]} + {2'b00, carry_in[SEGMENTS][1]}
-                   + {2'b00, carry_in[SEGMENTS][2]} + {2'b00, c3_before};
+    assign rising  = {2'b00, carry[SEGMENTS-1][0]} + {2'b00, carry[SEGMENTS-1][1]}
+                   + {2'b00, carry[SEGMENTS-1][2]} + {2'b00, c3_before};
     assign falling = {2'b00, c2_last} + {1'b0, c3_last, 1'b0};
 
     always_ff @(posedge clk) begin
@@ -90,8 +102,8 @@ module mash111 (
             c3_last <= 1'b0;
             y       <= '0;
         end else begin
-            c2_last <= carry_in[SEGMENTS][1];
-            c3_last <= carry_in[SEGMENTS][2];
+            c2_last <= carry[SEGMENTS-1][1];
+            c3_last <= carry[SEGMENTS-1][2];
             y       <= $signed({1'b0, rising}) - $signed({1'b0, falling});
         end
     end

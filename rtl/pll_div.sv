@@ -4,13 +4,15 @@
 // after it enters the MASH and acts DIVIDER_LATENCY divider periods later, while codes are
 // used at the very next divider edge, so the residue is delayed by DIVIDER_LATENCY edges
 // on its way to the DAD. The DAD charge at every divider edge then equals minus that
-// edge's accumulated phase error.
+// edge's accumulated phase error. With slow high the modulus is held at 20, the longest
+// divider cycle, as band search needs.
 
 module pll_div #(
-    parameter int DIVIDER_LATENCY = 1
+    parameter int DIVIDER_LATENCY = pll_pkg::DIVIDER_LATENCY
 ) (
     input  logic        clk,
     input  logic        rst,
+    input  logic        slow,
     input  logic [4:0]  nint,
     input  logic [19:0] frac,
     input  logic        dad_en,
@@ -19,7 +21,7 @@ module pll_div #(
     output logic [5:0]  d2,
     output logic [5:0]  d3,
     output logic [5:0]  d4,
-    output logic [4:0]  gain
+    output logic signed [7:0] q
 );
 
     // edges from the first edge out of reset to the modulus of the first sample, read by the testbench
@@ -42,8 +44,9 @@ module pll_div #(
     );
 
     always_ff @(posedge clk) begin
-        if (rst) p <= nint;
-        else     p <= nint + {y[3], y};
+        if (slow)     p <= 5'd20;
+        else if (rst) p <= nint;
+        else          p <= nint + {y[3], y};
     end
 
     // residue delay to match the divider
@@ -70,10 +73,8 @@ module pll_div #(
         .d1     (d1),
         .d2     (d2),
         .d3     (d3),
-        .d4     (d4)
+        .d4     (d4),
+        .q      (q)
     );
-
-    // mid scale until the trim loop drives it
-    assign gain = 5'd16;
 
 endmodule

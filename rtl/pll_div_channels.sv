@@ -2,7 +2,7 @@
 // clocked on the falling edge of div.
 
 module pll_div_channels #(
-    parameter int DIVIDER_LATENCY = 2
+    parameter int DIVIDER_LATENCY = pll_pkg::DIVIDER_LATENCY
 ) (
     input  logic       div,
     input  logic       rst,
@@ -18,6 +18,12 @@ module pll_div_channels #(
 
     logic [4:0]  nint;
     logic [19:0] frac;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [7:0] q;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    // the transistor loop runs without the gain trim
+    assign gain = 5'd16;
 
     // N = nint + frac / 2^20
     always_comb begin
@@ -38,6 +44,7 @@ module pll_div_channels #(
     ) logic_div (
         .clk    (~div),
         .rst    (rst),
+        .slow   (1'b0),
         .nint   (nint),
         .frac   (frac),
         .dad_en (dad_en),
@@ -46,7 +53,7 @@ module pll_div_channels #(
         .d2     (d2),
         .d3     (d3),
         .d4     (d4),
-        .gain   (gain)
+        .q      (q)
     );
 
 endmodule

@@ -7,7 +7,7 @@ build=${BUILD:-$rtl/../build}/rtl_tb
 jobs=${JOBS:-3}
 mkdir -p "$build"
 
-sources=("$rtl/mash111.sv" "$rtl/dad_codes.sv" "$rtl/pll_div.sv")
+sources=("$rtl/pll_pkg.sv" "$rtl/mash111.sv" "$rtl/dad_codes.sv" "$rtl/pll_div.sv")
 
 # name, top module, extra Verilator options, extra sources
 benches=(
@@ -42,6 +42,7 @@ run_bench() {
 lint_log=$build/lint.log
 if verilator --lint-only -Wall --top-module pll_div "${sources[@]}" > "$lint_log" 2>&1 \
         && verilator --lint-only -Wall --top-module cosim_div "$rtl/cosim_div.v" "$rtl/pll_div_channels.sv" "${sources[@]}" >> "$lint_log" 2>&1 \
+        && verilator --lint-only -Wall --top-module pll_ctrl $(sed "s|^|$rtl/../|" "$rtl/pll_ctrl.f") >> "$lint_log" 2>&1 \
         && verilator --lint-only -Wall --top-module cosim_settle "$rtl/cosim_settle.v" "$rtl/divider_model.sv" "$rtl/pll_div_channels.sv" "${sources[@]}" >> "$lint_log" 2>&1; then
     echo "PASS lint: verilator -Wall clean" > "$build/lint.result"
 else

@@ -25,7 +25,7 @@ module tb_pll_div;
     logic        dad_en = 1'b1;
     logic [4:0]  p;
     logic [5:0]  d1, d2, d3, d4;
-    logic [4:0]  gain;
+    logic signed [7:0] q;
 
     int passed = 0;
     int failed = 0;
@@ -35,6 +35,7 @@ module tb_pll_div;
     ) dut (
         .clk    (clk),
         .rst    (rst),
+        .slow   (1'b0),
         .nint   (nint),
         .frac   (frac),
         .dad_en (dad_en),
@@ -43,7 +44,7 @@ module tb_pll_div;
         .d2     (d2),
         .d3     (d3),
         .d4     (d4),
-        .gain   (gain)
+        .q      (q)
     );
 
     initial clk = 1'b0;
@@ -109,6 +110,7 @@ module tb_pll_div;
         int     idle_misses = 0, idle_checked = 0;
         int     swap_misses = 0, role_misses = 0, swap_checked = 0;
         int     mapping_misses = 0;
+        int     charge_port_misses = 0;
         int     last_role = -1;
 
         int     start = dut.MODULUS_DELAY + DIV_L;
@@ -121,6 +123,7 @@ module tb_pll_div;
             logic enable = !(k >= gap_start && k < gap_start + gap_length);
             step(enable);
 
+            if (int'(q) != charge(0)) charge_port_misses++;
             if (int'(p) < p_low)  p_low  = int'(p);
             if (int'(p) > p_high) p_high = int'(p);
 
@@ -191,6 +194,7 @@ module tb_pll_div;
                p_low >= int'(integer_part) - 3 && p_high <= int'(integer_part) + 4,
                $sformatf("p in %0d..%0d", p_low, p_high));
         report({name, "_code_mapping"}, mapping_misses == 0, $sformatf("misses=%0d", mapping_misses));
+        report({name, "_charge_port"}, charge_port_misses == 0, $sformatf("misses=%0d", charge_port_misses));
         report({name, "_pair_swap"}, role_misses == 0 && swap_misses == 0 && swap_checked > CYCLES,
                $sformatf("reversals checked=%0d repeated roles=%0d arrays not reversing=%0d",
                          swap_checked, role_misses, swap_misses));
@@ -209,8 +213,8 @@ module tb_pll_div;
             if (k > 0 && (p != 5'd13 || d1 != 6'd63 || d2 != 6'd0 || d3 != 6'd0 || d4 != 6'd63))
                 misses++;
         end
-        report("reset_state", misses == 0 && gain == 5'd16,
-               $sformatf("misses=%0d gain=%0d", misses, gain));
+        report("reset_state", misses == 0 && q == 8'sd0,
+               $sformatf("misses=%0d q=%0d", misses, q));
     endtask
 
     initial begin

@@ -2,9 +2,9 @@
 
 The divider-domain logic (`rtl/pll_div.sv`) runs on the falling edge of `div`. It holds the
 MASH-111 modulator that sets the divider modulus and the code generator of the second-order DAD,
-which returns the modulator's quantization charge at the pump. The reference-domain logic
-(sequencer, band search, lock detector, trim control) is not part of it yet, so the DAD gain is a
-constant 16.
+which returns the modulator's quantization charge at the pump. It is part of `pll_ctrl`, whose
+sequencer holds it in reset until acquisition and whose gain trim sets the DAD gain (see
+`doc/logic.md`). With `slow` high the modulus is held at 20 for band search.
 
 ## Modulator
 
@@ -27,7 +27,8 @@ form x[n] − x[n−1] and arrays 3 and 4 form −(x[n−1] − x[n−2]), as in
 Fractional-N PLL for Multiband (0.8–6 GHz) Communications Using Binary-Weighted D/A Differentiator
 and Offset-Frequency Delta-Sigma Modulator" (section II.C). A positive term is sunk as 63 − x, and
 the analog offset source returns 126 LSB, so the pump receives q = 126 − (d1 + d2 + d3 + d4) =
-x[n] − 2x[n−1] + x[n−2] LSB, one LSB being 1/64 of Icp·Tvco.
+x[n] − 2x[n−1] + x[n−2] LSB, one LSB being 1/64 of Icp·Tvco. The module also puts out q itself,
+registered with the codes, for the gain trim.
 
 Within each pair the two terms change arrays on every divider cycle:
 
@@ -44,7 +45,8 @@ idle swapping would put the arrays' mismatch at half the reference rate.
 ## Timing and alignment
 
 A modulus written at logic edge k sets the divider period from rising edge k + L to k + L + 1,
-where L is the divider's latency (`DIVIDER_LATENCY`, 1 or 2). The modulus of sample n is written
+where L is the divider's latency (`DIVIDER_LATENCY`, defined as 2 in `rtl/pll_pkg.sv`; the
+testbenches also run 1). The modulus of sample n is written
 five edges after the sample enters the modulator (`MODULUS_DELAY`). Codes written at edge k are
 used in the window around rising edge k + 1. The residue is delayed by L edges on its way to the
 DAD, so the charge at divider edge m is
@@ -71,9 +73,9 @@ listed is the top bit.
 | in[5:0] | channel[2:0], dad_en, rst, div |
 | out[28:0] | p[4:0], d1[5:0], d2[5:0], d3[5:0], d4[5:0] |
 
-The wrapper inverts `div` into the logic clock. The constant gain code is left out, because the
-d_cosim shim builds each output bit with an `int` shift and cannot pass more than 32 bits; the
-DAD's g4..g0 inputs are tied to 10000 by kit tie cells. Outputs follow the falling edge of `div`
+The wrapper inverts `div` into the logic clock. The gain code is left out, because the d_cosim
+shim builds each output bit with an `int` shift and cannot pass more than 32 bits. The channel
+table ties it to 16, and the DAD's g4..g0 inputs are tied to 10000 by kit tie cells. Outputs follow the falling edge of `div`
 after the model's `delay`. A reset is taken on any clock edge with `rst` high, including the
 evaluation at time zero when `div` starts low.
 
@@ -88,8 +90,8 @@ evaluation at time zero when `div` starts low.
 | 6 | 500.00005 MHz | 10 + 2⁻²⁰ | 10 | 1 |
 | 7 | 800.0 MHz | 16.0 | 16 | 0 |
 
-`make -C rtl cosim` builds `build/cosim/cosim_div.so` with `DIVIDER_LATENCY=2`, the latency of the
-transistor divider, which loads p[4:0] as `win` rises. It also builds `build/cosim/cosim_settle.so`,
+`make -C rtl cosim` builds `build/cosim/cosim_div.so` with the latency read from `rtl/pll_pkg.sv`,
+the latency of the transistor divider, which loads p[4:0] as `win` rises. It also builds `build/cosim/cosim_settle.so`,
 the same logic around the behavioural divider `rtl/divider_model.sv`, for the loop bench's settling
 run. The channel table lives in `rtl/pll_div_channels.sv` and serves both tops. `make -C rtl smoke` runs `benches/cosim_smoke.sp` in `build/cosim_smoke/`, which clocks
 the library from a 50 MHz pulse source and prints the mean modulus over 4,096 cycles of channel 0.
@@ -101,14 +103,12 @@ the library from a 50 MHz pulse source and prints the mean modulus over 4,096 cy
 | Testbench | Checks |
 |---|---|
 | `tb_mash` | y = frac − (1 − z⁻¹)³e3 on every sample, y within −3..+4, every level reached, and the sum of y within 2 of 65,536·frac, for ten fractions |
-| `tb_pll_div`, L = 1 and 2 | the alignment above within the bound on every edge of 65,536, the modulus range, the code table, the pair swap, zero net charge with `dad_en` low, the reset state, and restarts after resets of eight edges and of one |
+| `tb_pll_div`, L = 1 and 2 | the alignment above within the bound on every edge of 65,536, the modulus range, the code table, q equal to the codes' charge, the pair swap, zero net charge with `dad_en` low, the reset state, and restarts after resets of eight edges and of one |
 | `tb_pll_div`, L = 1 on 2 and 2 on 1 | the same bench with the wrong latency must find the misalignment |
 | `tb_cosim_div` | vector packing, outputs steady while `div` is high, and the mean modulus of every preset within 2/65,536 + 2⁻²¹ of N |
 
-Results of the RTL run on 2026-12-20 (`make -C rtl test`, Verilator 5.046): 146 passed, 0 failed.
-The largest alignment error was 1.965 LSB, at 530.0 MHz. The smoke deck (ngspice 45, same date)
+Results of the RTL run (`rtl/tb/run_tests.sh`, Verilator 5.046): 170 passed, 0 failed, with the
+lint of `pll_ctrl` among them. The largest alignment error was 1.965 LSB, at 530.0 MHz. The smoke deck (ngspice 45)
 printed a mean modulus of 12.3455739 over 4,096 cycles, against N = 12.3456001.
 
-`make -C rtl synth` reads the sources with Yosys's `read_slang`. With `DIVIDER_LATENCY` = 1 the
-generic synthesis has 514 cells, and abc mapped to the typical sky130_fd_sc_hd library gives 526
-cells and 5,821 µm² (Yosys 0.69, 2026-12-20, before placement).
+`make -C rtl synth` synthesises the whole of `pll_ctrl`, and its figures are in `doc/logic.md`.
