@@ -4,12 +4,15 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim rtl-test pytest signoff test lock loop-full dev-loop plots clean
+.PHONY: all cosim model rtl-test pytest signoff test lock loop-full dev-loop plots clean
 
-all: cosim
+all: cosim model
 
 cosim:
 	$(MAKE) -C rtl cosim
+
+model:
+	$(MAKE) -C model
 
 rtl-test:
 	$(MAKE) -C rtl test
@@ -17,25 +20,25 @@ rtl-test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: cosim rtl-test pytest
+test: cosim model rtl-test pytest
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # closed loop at typical, 617.28 MHz, with the lock-transient plot
-lock: cosim
+lock: cosim model
 	signoff sim signoff/pll.toml loop --corner tt --out build/signoff/lock
 	$(PYTHON) scripts/plot_lock.py build/signoff/lock/spec/loop/tt doc/img/lock_tt.png \
 	  "617.28 MHz at tt, settling run: oscillator and divider behavioural, other blocks transistors"
 
 # whole transistor loop at one corner, kept as a recorded run
-loop-full: cosim
+loop-full: cosim model
 	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/loop-full
 	$(PYTHON) scripts/plot_lock.py build/signoff/loop-full/spec/loop/$(or $(CORNER),tt) doc/img/lock_full_$(or $(CORNER),tt).png \
 	  "617.28 MHz at $(or $(CORNER),tt), whole loop in transistors"

@@ -15,17 +15,26 @@ sys.path.insert(0, str(ROOT))
 
 from pllmeas import loop, waves  # noqa: E402
 
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+import characterize  # noqa: E402
+import run as model_run  # noqa: E402
+
 FREF = 50e6
 TREF = 1 / FREF
 CHANNEL = 0                  # preset 0 of the co-simulation tops: N = 12.3456
 N_DIV = 12 + 362388 / 2**20
 F_TARGET = N_DIV * FREF
-DIVIDER_LATENCY = 2          # p read at div edge j sets the period from edge j+1 to j+2
 INITIAL_ERROR = -2e-9        # the divider edge starts 2 ns ahead of the reference
 SETTLE_CYCLES = 160          # 3.2 us: settling, then two lock windows of 32 cycles
 SHORT_CYCLES = 10
 CORRECTION_CYCLES = 4
-FILTER_CAPACITORS = {"c1": 298e-12, "pump": 5.4e-12, "vctrl": 1.1e-12}
+QUIET_BEFORE = 8e-9          # before a reference edge: the last share has ended, the next window is shut
+LOCK_CYCLES = 64
+FILTER_CAPACITORS = {"c1": 285e-12, "filt": 2.9e-12, "pump": 2.35e-12, "vctrl": 1.1e-12}
+PRESETS = {"force": 0, "share_en": 1, "hold": 0, "holdb": 1}
+START_RUN = 120e-9
+ENABLE_LEAD = 3e-9           # the detector is enabled this long before the divider edge it first sees
+MID_CODE = 16
 WINDOW = (0.55, 1.25)
 CURVE_POINTS = 7
 MAX_STEP = "20p"
@@ -35,8 +44,12 @@ ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep
                         r"unable to open|undefined parameter|could not find|unknown subckt", re.I | re.M)
 CODES = [f"d{array}_{bit}" for array in range(1, 5) for bit in range(5, -1, -1)]
 MODULUS = ["p4", "p3", "p2", "p1", "p0"]
-VECTORS = ["ref", "div", "outp", "outn", "pump", "vctrl", *MODULUS, "win", *CODES, "c1"]
-SETTLE_VECTORS = ["ref", "div", "pump", "vctrl", "c1"]
+GAIN = ["g4", "g3", "g2", "g1", "g0"]
+UPDN = ["updn4", "updn3", "updn2", "updn1", "updn0"]
+OFFSET = ["ofs4", "ofs3", "ofs2", "ofs1", "ofs0"]
+CURRENTS = ["up", "dn", "wing"]
+VECTORS = ["ref", "div", "outp", "outn", "pump", "filt", "vctrl", *MODULUS, "win", "share", *CODES, "c1", *CURRENTS]
+SETTLE_VECTORS = ["ref", "div", "share", "pump", "filt", "vctrl", "c1", *CURRENTS]
 
 
 class BenchError(RuntimeError):
@@ -77,16 +90,6 @@ def run_deck(folder, name, body, env):
     return text
 
 
-def values(text, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
-    if not found:
-        raise BenchError(f"no value printed for {name}")
-    numbers = [float(value) for value in found]
-    if not all(np.isfinite(numbers)):
-        raise BenchError(f"{name} is not finite")
-    return numbers
-
-
 def bits(value, names):
     width = len(names)
     return {name: (value >> (width - 1 - index)) & 1 for index, name in enumerate(names)}
@@ -105,6 +108,12 @@ def ties(value, names):
 SUPPLY = "vsupply vdd 0 {vdd}\nvground vss 0 0"
 
 
+def presets():
+    """Reference-domain codes held by tie cells: detector on, loop released, trims at mid scale."""
+    return [*[tie(name, level) for name, level in PRESETS.items()],
+            *ties(MID_CODE, GAIN), *ties(MID_CODE, UPDN), *ties(MID_CODE, OFFSET)]
+
+
 # oscillator with the divider and output buffer as its loads
 def oscillator_deck(band, points):
     lines = [
@@ -113,7 +122,8 @@ def oscillator_deck(band, points):
         "vctrl vset 0 {vc}",
         "xbias iref_cp iref_dad iref_vco vmid vdd vss bias",
         "xvco vctrl b2 b1 b0 outp outn iref_vco vdd vss vco",
-        "xmmd outp outn p4 p3 p2 p1 p0 div win vdd vss mmd",
+        "xmmd outp outn p4 p3 p2 p1 p0 div win share vdd vss mmd",
+        "cshare share vss 20f",
         "xbuf outp outn clk_out vdd vss outbuf",
         "cload clk_out vss 50f",
         *ties(band, ["b2", "b1", "b0"]),
@@ -126,16 +136,17 @@ def oscillator_deck(band, points):
     ]
     for index, vctrl in enumerate(points):
         lines += [f"alterparam vc={vctrl:.4f}", "reset", f"tran 10p 50n 0 {MAX_STEP}",
+                  "let ta = -1", "let tb = -1",
                   "meas tran ta when v(outp)=v(outn) rise=4",
                   "meas tran tb when v(outp)=v(outn) rise=14",
-                  f"let f{index} = 10 / (tb - ta)", f"print f{index}"]
+                  "if tb > ta", f"  let f{index} = 10 / (tb - ta)", f"  print f{index}", "end"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
 def frequencies(folder, name, band, points, env):
     text = run_deck(folder, name, oscillator_deck(band, points), env)
-    return [values(text, f"f{index}")[0] for index in range(len(points))]
+    return [loop.printed_values(text, f"f{index}")[0] for index in range(len(points))]
 
 
 def measure_oscillator(folder, env):
@@ -147,34 +158,23 @@ def measure_oscillator(folder, env):
             mids[band] = frequencies(folder, f"band{band}", band, [0.9], env)[0]
         return mids[band]
 
-    # bands rise with their code: bisect for the pair around the target
-    low, high = 0, 7
-    while high - low > 1:
-        middle = (low + high) // 2
-        if mid(middle) > F_TARGET:
-            high = middle
-        else:
-            low = middle
-    band = min((low, high), key=lambda code: abs(np.log(mid(code) / F_TARGET)))
-
+    band = loop.band_for(F_TARGET, mid)
     points = np.linspace(*WINDOW, CURVE_POINTS)
     curve = np.array(frequencies(folder, "curve", band, points, env))
-    if not curve[0] < F_TARGET < curve[-1] or np.any(np.diff(curve) <= 0):
-        raise BenchError(f"band {band} tunes {curve[0]/1e6:.1f} to {curve[-1]/1e6:.1f} MHz, not across the channel")
-    vctrl = float(np.interp(np.log(F_TARGET), np.log(curve), points))
+    vctrl = loop.lock_point(points, curve, F_TARGET)
     f_minus, f_plus = frequencies(folder, "slope", band, [vctrl - 0.02, vctrl + 0.02], env)
-    kvco = (f_plus - f_minus) / 0.04
-    vctrl += (F_TARGET - (f_plus + f_minus) / 2) / kvco
+    kvco, vctrl = loop.secant(vctrl, 0.02, f_minus, f_plus, F_TARGET)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "points": points, "curve": curve}
 
 
 def measure_pump(folder, vctrl, env):
-    """Up and down currents with the filter's node held at the lock voltage."""
+    """Up and down currents at mid trim with the pump node held at the lock voltage."""
     body = "\n".join([
         SUPPLY,
         "xbias iref_cp iref_dad iref_vco vmid vdd vss bias",
         "rvco vdd iref_vco 20k",
-        "xcp up upb dn dnb pump iref_cp vdd vss cp",
+        f"xcp up upb dn dnb {' '.join(UPDN)} pump iref_cp vdd vss cp",
+        *ties(MID_CODE, UPDN),
         f"vpump pump 0 {vctrl:.4f}",
         ".param upv=0 dnv=0",
         "rup upsrc up 1k", "vup upsrc 0 {upv*vdd}",
@@ -187,7 +187,7 @@ def measure_pump(folder, vctrl, env):
         ".endc",
     ])
     text = run_deck(folder, "pump", body, env)
-    return values(text, "iup")[0], values(text, "idn")[0]
+    return loop.printed_values(text, "iup")[0], loop.printed_values(text, "idn")[0]
 
 
 def logic_lines(library, outputs, clock, reset_until):
@@ -220,73 +220,84 @@ def buffered(names):
     ]
 
 
-def reference_lines(first_edges, stop):
-    """The crystal reference through 50 ohm and a kit buffer.
-
-    The divider's first period after power-up is short, so the reference's first two edges each
-    follow one of the divider's first two edges by the same time error, and the reference runs at
-    50 MHz from its second edge on. Without first_edges the reference stays low.
-    """
+def reference_lines(start, stop):
+    """The crystal reference through 50 ohm and a kit buffer, low until its first edge."""
     lines = ["* crystal reference through 50 ohm and a kit buffer"]
-    if first_edges is None:
+    if start is None:
         lines.append("vcrystal xtal 0 0")
     else:
-        first, second = first_edges
-        edges = [first] + list(np.arange(second, stop + TREF, TREF))
-        widths = [min(TREF / 2, (second - first) / 2)] + [TREF / 2] * (len(edges) - 1)
         points = ["0 0"]
-        for edge, width in zip(edges, widths):
+        for edge in np.arange(start["reference"], stop + TREF, TREF):
             for at, level in ((edge - 50e-12, "0"), (edge + 50e-12, "{vdd}"),
-                              (edge + width - 50e-12, "{vdd}"), (edge + width + 50e-12, "0")):
+                              (edge + TREF / 2 - 50e-12, "{vdd}"), (edge + TREF / 2 + 50e-12, "0")):
                 points.append(f"{at * 1e12:.1f}p {level}")
         lines.append("vcrystal xtal 0 pwl(" + " ".join(points) + ")")
     lines += ["rcrystal xtal ref_in 50", "xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
     return lines
 
 
-def initial(vctrl, node_c1):
-    return f".ic v(pump)={vctrl:.4f} v(vctrl)={vctrl:.4f} v({node_c1})={vctrl:.4f}"
+def enable_lines(start):
+    """The detector enable, as the sequencer raises it: low until just before the first divider edge
+    that the detector is to see, so the divider's power-up periods fire nothing into the filter."""
+    at = start["enable"] if start else 1.0
+    return [f"vpfden pfden_src 0 pwl(0 0 {at * 1e12:.1f}p 0 {at * 1e12 + 100:.1f}p {{vdd}})",
+            "xbuf_pfden pfden_src vss vss vdd vdd pfd_en sky130_fd_sc_hd__buf_1"]
 
 
-def transistor_deck(osc, first_edges, stop, reset_until):
+def initial(vctrl, nodes):
+    return ".ic " + " ".join(f"v({node})={vctrl:.4f}" for node in nodes)
+
+
+def saved(prefix, names, inner):
+    """Node names for .save and wrdata: the block-internal ones carry the instance path."""
+    paths = {"c1": f"{prefix}xlpf.zero", "up": f"{prefix}up", "dn": f"{prefix}dn", "wing": f"{prefix}wing"}
+    return " ".join(f"v({paths[name] if name in inner else name})" for name in names)
+
+
+def transistor_deck(osc, start, stop):
     codes = " ".join(CODES)
-    saved = "v(ref) v(div) v(outp) v(outn) v(pump) v(vctrl) " + " ".join(f"v({name})" for name in [*MODULUS, "win", *CODES])
-    c1 = "xcore.xfront.xlpf.zero"
+    prefix = "xcore.xfront."
+    vectors = saved(prefix, VECTORS, ("c1", "up", "dn", "wing"))
     lines = [
         SUPPLY,
-        *reference_lines(first_edges, stop),
+        *reference_lines(start, stop),
+        *enable_lines(start),
         "* logic: div and reset in, modulus and DAD codes out",
         ".param logic_delay=600p",
-        *logic_lines("cosim_div.so", MODULUS + CODES, "div", reset_until),
+        *logic_lines("cosim_div.so", MODULUS + CODES, "div", start["reset"] if start else 1.0),
         *buffered(MODULUS + CODES),
         *ties(osc["band"], ["b2", "b1", "b0"]),
-        *ties(16, ["g4", "g3", "g2", "g1", "g0"]),
-        tie("hold", 0), tie("holdb", 1),
-        f"xcore ref {' '.join(MODULUS)} {codes} g4 g3 g2 g1 g0 b2 b1 b0 hold holdb div win clk_out cmpq pump vctrl outp outn vdd vss pll_core",
+        *presets(),
+        f"xcore ref {' '.join(MODULUS)} {codes} {' '.join(GAIN)} b2 b1 b0 pfd_en force {' '.join(UPDN)}"
+        f" {' '.join(OFFSET)} share_en hold holdb div win share clk_out cmpq pump filt vctrl outp outn vdd vss pll_core",
         "cload clk_out vss 50f",
+        "ccmpq cmpq vss 2f",
         f'.include "{ROOT}/circuits/pll_core.spice"',
-        initial(osc["vctrl"], c1) + " v(outp)=0 v(outn)=1",
-        f".save {saved} v({c1})",
+        initial(osc["vctrl"], ["pump", "filt", "vctrl", f"{prefix}xlpf.zero"]) + " v(outp)=0 v(outn)=1",
+        f".save {vectors}",
+        ".option klu",
         ".control",
         "set num_threads=1",
         f"tran 10p {stop:.5e} 0 {MAX_STEP}",
         "let loop_steps = length(time)",
         "print loop_steps",
-        f"wrdata loop.data {saved} v({c1})",
+        f"wrdata loop.data {vectors}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def settle_deck(osc, first_edges, stop, reset_until, logic_delay):
+def settle_deck(osc, start, stop, logic_delay):
     """The settling run: oscillator and divider behavioural, every other block transistors."""
     codes = " ".join(CODES)
-    c1 = "xfront.xlpf.zero"
+    prefix = "xfront."
+    vectors = saved(prefix, SETTLE_VECTORS, ("c1", "up", "dn", "wing"))
     control = " ".join(f"{point:.4f}" for point in osc["points"])
     frequency = " ".join(f"{value:.6e}" for value in osc["curve"])
     lines = [
         SUPPLY,
-        *reference_lines(first_edges, stop),
+        *reference_lines(start, stop),
+        *enable_lines(start),
         "* oscillator fitted to its own curve at this corner",
         "aosc vctrl lclk oscillator",
         f".model oscillator d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0"
@@ -294,112 +305,57 @@ def settle_deck(osc, first_edges, stop, reset_until, logic_delay):
         "rvco vdd iref_vco 20k",
         "* behavioural divider and the real logic",
         f".param logic_delay={logic_delay:.4e}",
-        *logic_lines("cosim_settle.so", ["div", "win", *MODULUS, *CODES], None, reset_until),
-        *buffered(["div", "win", *CODES]),
-        *ties(16, ["g4", "g3", "g2", "g1", "g0"]),
-        tie("hold", 0), tie("holdb", 1),
-        f"xfront ref div win {codes} g4 g3 g2 g1 g0 hold holdb cmpq pump vctrl iref_vco vdd vss pll_front",
+        *logic_lines("cosim_settle.so", ["div", "win", "share", *MODULUS, *CODES], None,
+                     start["reset"] if start else 1.0),
+        *buffered(["div", "win", "share", *CODES]),
+        *presets(),
+        f"xfront ref div win share {codes} {' '.join(GAIN)} pfd_en force {' '.join(UPDN)} {' '.join(OFFSET)}"
+        " share_en hold holdb cmpq pump filt vctrl iref_vco vdd vss pll_front",
         "cw_vctrl vctrl vss 15f",
+        "ccmpq cmpq vss 2f",
         f'.include "{ROOT}/circuits/pll_core.spice"',
-        initial(osc["vctrl"], c1),
-        f".save v(ref) v(div) v(pump) v(vctrl) v({c1})",
+        initial(osc["vctrl"], ["pump", "filt", "vctrl", f"{prefix}xlpf.zero"]),
+        f".save {vectors}",
+        ".option klu",
         ".control",
         "set num_threads=1",
         f"tran 10p {stop:.5e} 0 1n",
         "let loop_steps = length(time)",
         "print loop_steps",
-        f"wrdata settle.data v(ref) v(div) v(pump) v(vctrl) v({c1})",
+        f"wrdata settle.data {vectors}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
 def start_times(folder, name, deck_for, data, vectors, vdd, env):
-    """The divider's first two edges with the reference held off and the logic in reset.
+    """Reset release, detector enable and the reference's first edge, from a run with the
+    reference held off and the logic in reset.
 
-    The run proper releases reset 1 ns after div first falls, and its reference edges follow the
-    divider's first two edges by the initial error.
+    The divider's first periods after power-up are irregular. The run proper therefore starts at
+    the first divider edge between two periods of the nominal length: the detector is enabled just
+    before it, the reference follows it by the initial error, and the logic leaves reset 1 ns after
+    div falls, so that the edges up to the next one are the same as in this run.
     """
-    run_deck(folder, name, deck_for(None, 60e-9, 1.0), env)
+    run_deck(folder, name, deck_for(None, START_RUN), env)
     first = waves.read_wrdata(folder / data, vectors)
     rises = waves.crossings(first["time"], first["div"], vdd / 2)
     falls = waves.crossings(first["time"], first["div"], vdd / 2, rising=False)
-    if rises.size < 2 or falls[falls > rises[0]].size == 0:
-        raise BenchError(f"{name}: the divider gave fewer than two edges in 60 ns")
-    return (rises[0] - INITIAL_ERROR, rises[1] - INITIAL_ERROR), falls[falls > rises[0]][0] + 1e-9
+    edge = loop.first_regular_edge(rises, N_DIV / F_TARGET)
+    if falls[falls > edge].size == 0:
+        raise BenchError(f"{name}: div did not fall after its edge at {edge * 1e9:.2f} ns")
+    reset = falls[falls > edge][0] + 1e-9
+    return {"reset": reset, "enable": edge - ENABLE_LEAD, "reference": edge - INITIAL_ERROR}
 
 
-def moduli_at(run, edges, vdd):
-    """The modulus on p[4:0] just before each divider edge."""
-    result = []
-    for edge in edges:
-        index = max(np.searchsorted(run["time"], edge) - 1, 0)
-        word = 0
-        for name in MODULUS:
-            level = run[name][index] / vdd
-            if 0.2 < level < 0.8:
-                raise BenchError(f"{name} at {level * vdd:.2f} V at a divider edge")
-            word = 2 * word + int(level > 0.5)
-        result.append(word)
-    return np.array(result)
+def clearance(run, vdd, after):
+    """Share clearance in a run, from share intervals that start after the given time."""
+    shares = loop.high_intervals(run["time"], run["share"], vdd / 2)
+    currents = loop.current_intervals(run, vdd, CURRENTS)
+    return loop.share_clearance(shares, currents, after)
 
 
-def transistor_figures(run, vdd, reset_until):
-    t = run["time"]
-    ref_edges = waves.crossings(t, run["ref"], vdd / 2)
-    div_edges = waves.crossings(t, run["div"], vdd / 2)
-    vco_edges = waves.crossings(t, run["outp"] - run["outn"], 0.0)
-
-    # period j, from div edge j to j+1, runs at the modulus read at edge j - L + 1
-    # only periods that the VCO edges span: the run may end just after a divider edge
-    offset = DIVIDER_LATENCY - 1
-    first = int(np.argmax(div_edges > reset_until)) + offset
-    last = int(np.searchsorted(div_edges, vco_edges[-1], side="right"))
-    moduli = moduli_at(run, div_edges, vdd)
-    edges = div_edges[first:last]
-    applied = moduli[first - offset:last - 1 - offset]
-    count_errors, _ = loop.count_errors(vco_edges, edges, applied)
-
-    errors, _ = loop.time_errors(ref_edges, div_edges, TREF)
-    finite = np.nonzero(np.isfinite(errors))[0]
-    if finite.size == 0 or ref_edges.size <= CORRECTION_CYCLES:
-        raise BenchError("no paired reference and divider edges for the correction")
-    # filter charge between quiet points 5 ns ahead of reference edges 0 and CORRECTION_CYCLES,
-    # before each cycle's window and detector pulses
-    start = np.searchsorted(t, ref_edges[0] - 5e-9)
-    after = np.searchsorted(t, ref_edges[CORRECTION_CYCLES] - 5e-9)
-    charge = sum(capacitance * (run[node][after] - run[node][start])
-                 for node, capacitance in FILTER_CAPACITORS.items())
-
-    # DAD codes must hold while a window is open
-    after_reset = t > reset_until
-    changes = np.concatenate([waves.crossings(t[after_reset], run[name][after_reset], vdd / 2, rising)
-                              for name in CODES for rising in (True, False)])
-    win_rises = waves.crossings(t, run["win"], vdd / 2)
-    win_falls = waves.crossings(t, run["win"], vdd / 2, rising=False)
-    code_changes = loop.changes_in_windows(changes, win_rises, win_falls)
-
-    # retiming delay of the divider: from the VCO edge before each divider edge
-    before = vco_edges[np.searchsorted(vco_edges, div_edges) - 1]
-    return {
-        "count_errors": count_errors,
-        "periods_counted": applied.size,
-        "initial_error": errors[finite[0]],
-        "correction_sign": loop.correction_sign(errors[finite[0]], charge),
-        "correction_charge": charge,
-        "divider_delay": float(np.median(div_edges - before)),
-        "code_changes_in_window": code_changes,
-        "code_changes": changes.size,
-        "ref_edges": ref_edges,
-        "div_edges": div_edges,
-    }
-
-
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    full = os.environ.get("LOOP_FULL") == "1"
+def link_libraries(folder):
     for library in ("cosim_div.so", "cosim_settle.so"):
         built = ROOT / "build/cosim" / library
         if not built.is_file():
@@ -407,6 +363,15 @@ def main():
         link = folder / library
         link.unlink(missing_ok=True)
         link.symlink_to(built)
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    full = os.environ.get("LOOP_FULL") == "1"
+    latency = loop.read_latency(ROOT / "rtl/pll_pkg.sv")
+    link_libraries(folder)
 
     osc = measure_oscillator(folder, env)
     icp_up, icp_dn = measure_pump(folder, osc["vctrl"], env)
@@ -418,18 +383,19 @@ def main():
     print(f"icp_dn_ua = {icp_dn * 1e6:.3f}")
 
     # transistors: ten reference cycles from near lock, or the whole run
-    def transistor(first_edges, stop, reset_until):
-        return transistor_deck(osc, first_edges, stop, reset_until)
+    def transistor(start, stop):
+        return transistor_deck(osc, start, stop)
 
-    first_edges, reset_until = start_times(folder, "start", transistor, "loop.data", VECTORS, vdd, env)
+    start = start_times(folder, "start", transistor, "loop.data", VECTORS, vdd, env)
     cycles = SETTLE_CYCLES if full else SHORT_CYCLES
     started = time.time()
-    text = run_deck(folder, "loop", transistor(first_edges, first_edges[1] + cycles * TREF, reset_until), env)
+    text = run_deck(folder, "loop", transistor(start, start["reference"] + cycles * TREF), env)
     minutes = (time.time() - started) / 60
     run = waves.read_wrdata(folder / "loop.data", VECTORS)
-    figures = transistor_figures(run, vdd, reset_until)
+    figures = loop.transistor_figures(run, vdd, TREF, start["reset"], latency, FILTER_CAPACITORS, CODES, MODULUS,
+                                      CORRECTION_CYCLES, QUIET_BEFORE)
     print(f"transistor_cycles = {cycles}")
-    print(f"transistor_steps = {int(values(text, 'loop_steps')[-1])}")
+    print(f"transistor_steps = {int(loop.printed_values(text, 'loop_steps')[-1])}")
     print(f"transistor_minutes = {minutes:.2f}")
     print(f"initial_error_ns = {figures['initial_error'] * 1e9:.3f}")
     print(f"correction_charge_fc = {figures['correction_charge'] * 1e15:.1f}")
@@ -439,34 +405,48 @@ def main():
     print(f"divider_delay_ps = {figures['divider_delay'] * 1e12:.1f}")
     print(f"code_changes = {figures['code_changes']}")
     print(f"code_changes_in_window = {figures['code_changes_in_window']}")
+    print(f"transistor_share_clearance_ns = {clearance(run, vdd, start['enable'] + ENABLE_LEAD) * 1e9:.3f}")
 
     if full:
-        state = loop.lock_state(figures["ref_edges"], figures["div_edges"], TREF)
+        ref_edges, div_edges, settled = figures["ref_edges"], figures["div_edges"], run
         print("locked_from_transistors = 1")
     else:
-        def settle(first_edges, stop, reset_until):
-            return settle_deck(osc, first_edges, stop, reset_until, figures["divider_delay"])
+        def settle(start, stop):
+            return settle_deck(osc, start, stop, figures["divider_delay"])
 
-        first_edges, reset_until = start_times(folder, "settle_start", settle, "settle.data", SETTLE_VECTORS, vdd, env)
+        start = start_times(folder, "settle_start", settle, "settle.data", SETTLE_VECTORS, vdd, env)
         started = time.time()
-        text = run_deck(folder, "settle", settle(first_edges, first_edges[1] + SETTLE_CYCLES * TREF, reset_until), env)
+        text = run_deck(folder, "settle", settle(start, start["reference"] + SETTLE_CYCLES * TREF), env)
         print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
-        print(f"settle_steps = {int(values(text, 'loop_steps')[-1])}")
+        print(f"settle_steps = {int(loop.printed_values(text, 'loop_steps')[-1])}")
         settled = waves.read_wrdata(folder / "settle.data", SETTLE_VECTORS)
         ref_edges = waves.crossings(settled["time"], settled["ref"], vdd / 2)
         div_edges = waves.crossings(settled["time"], settled["div"], vdd / 2)
-        state = loop.lock_state(ref_edges, div_edges, TREF)
         print("locked_from_transistors = 0")
 
+    state = loop.lock_state(ref_edges, div_edges, TREF)
     print(f"lock_mean_ps = {state['mean_last'] * 1e12:.1f}")
     print(f"lock_drift_ps = {(state['mean_last'] - state['mean_before']) * 1e12:.1f}")
     print(f"slips = {state['slips']}")
     print(f"locked = {state['locked']}")
+    if ref_edges.size < LOCK_CYCLES:
+        raise BenchError("the run is shorter than the lock windows")
+    print(f"share_clearance_ns = {clearance(settled, vdd, ref_edges[-LOCK_CYCLES]) * 1e9:.3f}")
+
+    # the loop model on the same phase step, from its own characterization at this corner
+    params = characterize.main(full=False)
+    band, vctrl = model_run.step_start(params, F_TARGET)
+    model = model_run.phase_step(params, folder / "model", band, vctrl)
+    transistors = loop.step_response(ref_edges, div_edges, TREF)
+    for at in loop.AGREEMENT_TIMES:
+        print(f"model_step_{at * 1e9:.0f}ns_ns = {loop.mean_error_at(*model, at, loop.AGREEMENT_HALF_WIDTH) * 1e9:.3f}")
+        print(f"loop_step_{at * 1e9:.0f}ns_ns = {loop.mean_error_at(*transistors, at, loop.AGREEMENT_HALF_WIDTH) * 1e9:.3f}")
+    print(f"model_error_pct = {loop.model_error_pct(model, transistors, INITIAL_ERROR):.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waves.MeasureError) as error:
+    except (BenchError, waves.MeasureError, characterize.BenchError, model_run.RunError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

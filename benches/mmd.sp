@@ -1,6 +1,6 @@
-multi-modulus divider: every modulus 7 to 20 clocked by the ring at its top frequency, and power at 800 MHz
+multi-modulus divider: every modulus 7 to 20 clocked by the ring at its top frequency, output timing, and power at 800 MHz
 
-.param band=7 vc=1.25 iunit=10u
+.param band=7 vc=1.25
 .param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
 
 Vsup vdd 0 {vdd}
@@ -17,15 +17,18 @@ Xband0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 Vctl vsrc 0 {vc}
 Rfilter vsrc vctrl 10k $ R3
 Cfilter vctrl 0 1p $ C3 less the ring's own input
-Iref iref 0 {iunit} $ bias block stand-in
+Xbias icp idad iref vmid vdd 0 bias
+Rcp vdd icp 20k $ pump mirror stand-in
+Rdad vdd idad 20k $ DAD mirror stand-in
 Xring vctrl b2 b1 b0 outp outn iref vddr 0 vco
 Cbufp outp 0 15f $ output buffer input, estimate
 Cbufn outn 0 15f $ output buffer input, estimate
 .ic v(outp)=0 v(outn)=1
 
-Xdut outp outn p4 p3 p2 p1 p0 div win vddm 0 mmd
+Xdut outp outn p4 p3 p2 p1 p0 div win share vddm 0 mmd
 Cdiv div 0 10f $ detector input and logic clock buffer, estimate
 Cwin win 0 20f $ DAD array window switches, estimate
+Cshare share 0 15f $ filter switch gate and comparator clock, estimate
 
 * modulus sequence, clocked on div's falling edge and written about 1 ns later through kit buffers
 Vzero zero 0 0
@@ -66,7 +69,7 @@ let tstep = 1/(40*ftop)
 let tstop = 20n + 560/ftop
 reset
 tran $&tstep $&tstop 0 $&tstep
-wrdata mmd_waves.txt v(outp) v(outn) v(div) v(win) v(p4) v(p3) v(p2) v(p1) v(p0)
+wrdata mmd_waves.txt v(outp) v(outn) v(div) v(win) v(share) v(p4) v(p3) v(p2) v(p1) v(p0)
 destroy all
 
 * power at 800 MHz: the band nearest 800 MHz at mid window, then the control voltage interpolated

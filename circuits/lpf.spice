@@ -1,35 +1,50 @@
-* third-order loop filter with hold switches to vmid
+* sampled third-order loop filter: Cs at pump, share switch to filt, hold switches to vmid
 * R(l) = 0.96 k + 0.995 k/um x l for res_high_po_0p35, C = 2.0 fF/um2 + 0.15 fF/um of edge (tt)
 
-.subckt lpf pump vctrl vmid hold holdb vss
+.subckt lpf pump filt vctrl vmid share share_en hold holdb vdd vss
+* pins: pump in (pump and DAD current), filt vctrl out, vmid in (hold level), share share_en in (sampling switch), hold holdb in (hold switches), vdd vss
 
-* zero, rescaled to the oscillator's measured k of 0.56 per volt at typical (0.37 planned):
-* R1 down and C1 up by 0.66 keep the zero and the crossover near 1.2 MHz
-XR1 pump zero vss sky130_fd_pr__res_high_po_0p35 l=1.73 $ 2.68 kOhm
-XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
-XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
-XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
-XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=193 l=193 $ 74.6 pF
+* sampling capacitor
+* 2.3 pF plus about 0.2 pF of pump, DAD, comparator and wire gives Cs = 2.5 pF. The share pole
+* leaves 61 to 64 deg of margin there, and 3.5 pF would take the fast corner down to 57 deg.
+XCs pump vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9 $ 2.3 pF
 
-* C2 pole
-XC2 pump vss sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8 $ 5.4 pF
+* share switch, closed from about 0.2 ns after share rises, so the comparator decides first
+* A transmission gate at mid rail is weak at 1.8 V. Low-Vt and wide devices hold the charge-sharing
+* time constant (Ron with Cs and C2 in series) near 0.28 ns, about 1% left after one period at 800 MHz.
+Xgate share share_en vss vss vdd vdd swn sky130_fd_sc_hd__nand2_1 $ x1: one buffer of load
+Xdelay swn vss vss vdd vdd swd sky130_fd_sc_hd__buf_1 $ x1: the delay, about 0.1 ns
+Xdrv swd vss vss vdd vdd sw sky130_fd_sc_hd__inv_4 $ x4: 20 um NMOS gate and the PMOS driver
+Xdrvb sw vss vss vdd vdd swb sky130_fd_sc_hd__inv_8 $ x8: 60 um PMOS gate
+XMsn pump sw filt vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low Vt: with XMsp at most about 210 Ohm over 0.55 to 1.25 V at tt
+XMsp pump swb filt vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 3x the NMOS: carries the top of the window
+
+* zero, refitted to k = 0.60 per volt at typical and the share pole
+XR1 filt zero vss sky130_fd_pr__res_high_po_0p35 l=1.85 $ 2.8 kOhm: 1.97 MHz closed loop at typical
+XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
+XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
+XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
+XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
+
+* C2 pole, with Cs the 5.4 pF of the continuous filter
+XC2 filt vss sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9 $ 2.9 pF
 
 * third pole
 * C3 is 1.07 pF. With the oscillator's tuning gate (about 20 fF) and the wire, vctrl holds 1.1 pF.
-XR3 pump vctrl vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm
+XR3 filt vctrl vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm
 XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF
 
 * hold switches
-* The block has no vdd, so the PMOS wells sit at vmid. In lock the nodes stay within 0.35 V of it,
-* which keeps the well junctions below conduction.
-* C1 is switched directly, because through R1 alone it would take 0.8 us a time constant.
+* C1 is switched directly, because through R1 alone it would take 0.8 us a time constant. Cs is
+* reset through the share switch while share_en is high.
 XMzn zero hold vmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ C1 within 1 mV of vmid 2 us after 0 V
-XMzp zero holdb vmid vmid sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
-XMpn pump hold vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5.4 pF settles in tens of ns
-XMpp pump holdb vmid vmid sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+XMzp zero holdb vmid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
+XMfn filt hold vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5.4 pF with Cs settles in tens of ns
+XMfp filt holdb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 XMcn vctrl hold vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, small injection into 1.1 pF
-XMcp vctrl holdb vmid vmid sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ twice the NMOS
+XMcp vctrl holdb vmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ twice the NMOS
 
-Cwpump pump vss 20f $ pump line to the filter
+Cwpump pump vss 20f $ pump line to the switch
+Cwfilt filt vss 10f $ switch to the filter and the comparator
 Cwvctrl vctrl vss 10f $ control line to the oscillator
 .ends lpf

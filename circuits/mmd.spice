@@ -1,4 +1,4 @@
-* Multi-modulus divider: four TSPC 2/3 cells, modulus = p[4:0] (4 to 31), retimed div and win
+* Multi-modulus divider: four TSPC 2/3 cells, modulus = p[4:0] (7 to 31), retimed div, win and share
 
 .subckt mmd_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
@@ -14,6 +14,14 @@ XMP2 q y vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMN3 q ck n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
 XMN4 n2 y vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
 .ends mmd_tail
+
+* TSPC delay flop: q takes the complement of a at the rising clock edge
+.subckt mmd_shift a ck q vdd vss wn=0.42 wp=0.84
+XMP1 x ck n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ clock device next to the stored node
+XMP2 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
+XMN1 x a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
+Xt x ck q vdd vss mmd_tail wn={wn} wp={wp}
+.ends mmd_shift
 
 * 2/3 cell, states (f, m): decide (0, 0), swallow request (1, 1), then (1, 0) when p is set
 * next fb = not (fb or (m and p)), next mb = not (fb and mi)
@@ -38,7 +46,8 @@ Xif fb f vdd vss mmd_inv wn={wo} wp={2*wo}
 Xim mb m vdd vss mmd_inv wn={wo} wp={2*wo}
 .ends mmd_cell
 
-.subckt mmd clk clkb p4 p3 p2 p1 p0 div win vdd vss
+.subckt mmd clk clkb p4 p3 p2 p1 p0 div win share vdd vss
+* pins: clk clkb in (ring nodes), p4..p0 in (modulus), div out (detector and logic clock), win out (DAD window), share out (sampling switch and comparator clock)
 
 * differential to CMOS, self-biased complementary pair
 XM1 bias clk ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: enough gain to square the ring swing at its top frequency
@@ -48,7 +57,7 @@ XM4 amp clkb ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XM5 ns bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail carries both sides
 XM6 ps bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x XM5 for pmos mobility
 Xsq amp ckn vdd vss mmd_inv wn=1 wp=2 $ squares the pair output into the clock driver
-Xck ckn ck vdd vss mmd_inv wn=3 wp=6 $ 3x: cell 0 and the three retiming flops, about 40 fF
+Xck ckn ck vdd vss mmd_inv wn=3 wp=6 $ 3x: cell 0, three retiming flops and the inverted clock, about 45 fF
 Cwck ck vss 8f $ clock spine to five flops
 
 * chain, cell 0 at the VCO rate and cell 3 last, each reading mi from the cell above
@@ -98,64 +107,82 @@ XG3P2 ck3 hl3 g3a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 XG3N1 ck3 fb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XG3N2 ck3 hl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* modulus register: clocked inverters open while win is high
-* p changes only after div falls, never while win is high, so a latch loads what a flop on win's
+* modulus register: clocked inverters open while load is high, the first four periods of win
+* p changes only after div falls, a period after load falls, so a latch loads what a flop on load's
 * rising edge would. Its output node is dynamic for at most one divider cycle.
-XR0P1 npr0 winb r0a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR0P1 npr0 loadb r0a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR0P2 r0a p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR0N1 r0b p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: two periods to settle
-XR0N2 npr0 win r0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR0N2 npr0 load r0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xr0 npr0 pr0 vdd vss mmd_inv wn=0.42 wp=0.84 $ drives two gates of cell 0
-XR1P1 npr1 winb r1a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR1P1 npr1 loadb r1a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR1P2 r1a p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR1N1 r1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XR1N2 npr1 win r1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR1N2 npr1 load r1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xr1 npr1 pr1 vdd vss mmd_inv wn=0.42 wp=0.84 $ minimum
-XR2P1 npr2 winb r2a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR2P1 npr2 loadb r2a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR2P2 r2a p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR2N1 r2b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XR2N2 npr2 win r2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR2N2 npr2 load r2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xr2 npr2 pr2 vdd vss mmd_inv wn=0.42 wp=0.84 $ minimum
-XR3P1 npr3 winb r3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR3P1 npr3 loadb r3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR3P2 r3a p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR3N1 r3b p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XR3N2 npr3 win r3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR3N2 npr3 load r3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xr3 npr3 pr3 vdd vss mmd_inv wn=0.42 wp=0.84 $ minimum
-XR4P1 npr4 winb r4a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
+XR4P1 npr4 loadb r4a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR4P2 r4a p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for mobility
 XR4N1 r4b p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XR4N2 npr4 win r4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR4N2 npr4 load r4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Cwp npr4 vss 1f $ register to both hold gates
 
-* retiming on the VCO clock: win rises one period after m0 and div one period later
-* win lasts two periods and div three, with x marking div's last period
-* next winb = not (m0 or (win and divb))
-XW1 xw ck w1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XW2 w2 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XW3 w1 win w2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XW4 w1 divb w2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XW5 xw m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
-XW6 xw win w3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
-XW7 w3 divb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
-Xtw xw ck winb vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0; winb also opens the register
-* next divb = not (win or (div and xb))
-XD1 xd ck d1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XD2 d2 win vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XD3 d1 div d2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XD4 d1 xb d2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XD5 xd win vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
-XD6 xd div d3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
-XD7 d3 xb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
-Xtd xd ck divb vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0
-* next xb = not (winb and div and xb)
-XX1 xx ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
-XX2 x1 winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
-XX3 x1 div vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
-XX4 x1 xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
-XX5 xx winb x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-XX6 x2 div x3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-XX7 x3 xb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xtx xx ck xb vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0
-Xwo winb win vdd vss mmd_inv wn=1.5 wp=3 $ 20 fF of DAD switches and ten register gates in 60 ps
+* retiming on both clock phases, m0 rising at VCO edge k: win from k+1 to k+6, div from k+3.5
+* to k+6, share from k+6.5 to k+7.5, so win sits 2.5 periods either side of div's rising edge
+* a, b and c form a one-shot Johnson counter on ck: 100, 110, 111, 011, 001, 000
+* next ab = not (m0 or (a and cb))
+XA1 xa ck a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XA2 a2 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XA3 a1 a a2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XA4 a1 cb a2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XA5 xa m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+XA6 xa a a3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+XA7 a3 cb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as cell 0
+Xta xa ck ab vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0
+Xa ab a vdd vss mmd_inv wn=0.84 wp=1.26 $ own first stage, win and load gates
+XB ab ck b vdd vss mmd_shift wn=0.84 wp=1.26 $ as cell 0
+XC b ck cb vdd vss mmd_shift wn=0.84 wp=1.26 $ as cell 0
+Xc cb c vdd vss mmd_inv wn=0.84 wp=1.26 $ win and div gates
+
+* falling-edge flops on an inverted clock
+Xckb ck ckb vdd vss mmd_inv wn=1 wp=2 $ two flops, about 15 fF
+XD cb ckb d vdd vss mmd_shift wn=0.84 wp=1.26 $ as cell 0
+* next shareb = not (d and cb)
+XS1 xs ckb s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as cell 0
+XS2 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
+XS3 s1 cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, one conducts
+XS4 xs d s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+XS5 s2 cb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+Xts xs ckb shareb vdd vss mmd_tail wn=0.84 wp=1.26 $ as cell 0
+
+* outputs: win = a or c, div = d and c, load = a or b
+XWP1 wn1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, 4x the NMOS
+XWP2 winb c wn1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series
+XWN1 winb a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ parallel
+XWN2 winb c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ parallel
+Xwo winb win vdd vss mmd_inv wn=1.5 wp=3 $ 20 fF of DAD switches in 60 ps
+XDP1 divb d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ parallel
+XDP2 divb c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ parallel
+XDN1 divb d dn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+XDN2 dn1 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
 Xdo divb div vdd vss mmd_inv wn=1 wp=2 $ detector input, logic clock buffer and two flops
+XLP1 ln1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, 4x the NMOS
+XLP2 loadb b ln1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+XLN1 loadb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLN2 loadb b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xlo loadb load vdd vss mmd_inv wn=0.84 wp=1.68 $ ten register gates
+* Two slow inverters hold share back by about 0.3 ns. Without them the window's fall and share's
+* rise came 0.28 periods apart in the divider bench instead of half a period, 0.49 ns at 617 MHz.
+Xsd1 shareb sd1 vdd vss mmd_inv wn=0.42 wp=0.84 l=0.5 $ long: the delay
+Xsd2 sd1 sd2 vdd vss mmd_inv wn=0.42 wp=0.84 l=0.5 $ long: the delay
+Xso sd2 share vdd vss mmd_inv wn=1 wp=2 $ inverting: filter switch gate and comparator clock
 .ends mmd

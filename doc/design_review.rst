@@ -159,3 +159,228 @@ Second review
      - Not built yet. The trim control will include a slow offset loop or an auto-zero phase, and the
        model's trim and cancellation runs will carry the comparator's mismatch offset.
      - Listed as ``review_trim_offset`` until the trim and its model exist.
+
+Third review
+------------
+
+The first closed loop was read as netlists and waveforms and rerun, and the plan was changed
+(sampled filter, trims). The rows keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The DAD window centred on the divider edge leaves a q^2 dipole against the detector pulse. An
+       event-accurate loop simulation gives only 4.3 to 7.4 dB of in-band reduction with ideal arrays.
+     - high
+     - Sampled filter: Cs at ``pump`` and a ``share`` switch to ``filt`` once a reference cycle after
+       every pulse has ended.
+     - Model ``cancellation`` row, whose model times every pulse. ``loop`` bench row
+       ``share_clearance``.
+   * - 14
+     - Cs swings about 100 mV within a cycle at 500 MHz, and about 730 fF of switched internal nodes
+       carry a q-dependent charge to dump (about 15 ps of jitter by hand estimate).
+     - high
+     - The DAD window encloses every detector pulse (5 VCO periods, 2.5 each side of the divider
+       edge), full scale Icp/5 per array, pump internal nodes kept small.
+     - ``qsweep`` bench (pump, DAD and Cs, q from -2 to +2, every corner), whose residual curve the
+       model takes.
+   * - 15
+     - With the reference running and the ring at modulus 20 the detector fires into the held pump
+       node, so the offset trim walks to a rail.
+     - high
+     - Detector enable and force inputs. ``share`` is gated while held.
+     - Logic bench start-up cases (offset code at the end of the search).
+   * - 16
+     - A background up/down trim needs 5,000 to 10,000 cycles a step.
+     - high
+     - Foreground search with up and dn forced on together for 10 ns with ``share`` open.
+     - ``cp`` bench search per sample (row ``pump_matching_mismatch``) and the logic bench.
+   * - 17
+     - Kvco/f at the top of the window gives 1.43 to 1.44 MHz.
+     - high
+     - Filter refitted to the measured k and the share pole.
+     - Model ``bandwidth`` and ``phase_margin`` rows at the lock points and the window's ends.
+   * - 18
+     - 64 decisions a step and 16 steps to a rail take 20.5 us for the comparator offset.
+     - medium
+     - Binary search through reset and band search.
+     - Model ``lock_time`` row and the logic bench case with the largest offset.
+   * - 19
+     - Pump up/down mismatch spans -2.7 to +3.3% over ten seeds.
+     - high
+     - 5-bit up/down trim, 0.25% steps.
+     - ``pump_matching_mismatch`` after the search, ten seeds at tt, ss and ff.
+   * - 20
+     - The static phase error bench left the DAD idle, hiding -230 to +158 ps.
+     - high
+     - The bench fires the DAD with the codes of q = 0 through a real window.
+     - ``static_phase_error``.
+   * - 21
+     - The static phase error bench held the pump at 0.9 V only.
+     - medium
+     - The bench runs at the lock voltages of 500, 617.28 and 800 MHz at the corner.
+     - ``static_phase_error``.
+   * - 22
+     - DAD units matched at 2.1%, not 1%.
+     - medium
+     - Units sized for 0.5% measured.
+     - Unit Monte Carlo in the ``dad`` bench and row ``dad_pair_matching``.
+   * - 23
+     - Differences between arrays 1 and 4 and between arrays 2 and 3 are shaped to first order only.
+     - medium
+     - Those pairs are interdigitated in the layout (drawn blocks).
+     - Model ``cancellation`` with independent unit errors. ``dad_pair_matching``.
+   * - 24
+     - The ring stays dead from a latched common-mode state at ss.
+     - medium
+     - Common-mode state removed in the ring.
+     - Row ``vco_startup``.
+   * - 25
+     - Benches took ideal reference currents and vmid.
+     - low
+     - The bias block in every bench.
+     - The benches themselves.
+   * - 26
+     - Icarus 13 rejects the modulator.
+     - medium
+     - No continuous assignment to one element of a variable array.
+     - ``reset_test``.
+   * - 27
+     - The divider latency is written in six places with two values.
+     - low
+     - One definition in the logic's package, read by every file and script.
+     - Logic bench alignment case.
+   * - 28
+     - DAD array pairs short pump to dump through their overlap.
+     - high
+     - Mended in the DAD by simulation.
+     - ``dad`` bench charge per code and ``dad_pair_matching``.
+   * - 29
+     - k*Icp spreads about +-21% over corners against +-15% budgeted.
+     - medium
+     - None yet. Judged by the bandwidth row at every corner.
+     - Model ``bandwidth``.
+   * - 30
+     - The ring's current feed gives 39 to 48 ps of jitter inside the loop.
+     - high
+     - Feed filtered well below the loop bandwidth, mirrors degenerated or enlarged, tuning
+       transconductor sized for noise.
+     - Model ``jitter`` with the noise budget by source.
+   * - 31
+     - The oscillator bench loaded the ring with an estimate of the divider.
+     - low
+     - The bench loads the ring with ``mmd`` and ``outbuf``.
+     - ``vco`` rows.
+   * - 32
+     - The oscillator in the loop runs about 2% slower at a given control voltage than the bench's
+       characterisation.
+     - medium
+     - The model's characterisation runs the oscillator as it runs in the loop.
+     - ``model_agreement``.
+
+Review of the calibrated loop's implementation plan
+---------------------------------------------------
+
+Before the sampled filter, the trims, the reference-domain logic and the loop model were built,
+their implementation plan (block ports, the divider's window and share timing, the trims'
+sequences, the model) was reviewed against the specification alone, by hand calculation, small
+kit decks and a sampled-data loop model. Numbers continue the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - A StrongARM clocked by ``share`` with its inputs at the lock voltage does not decide within
+       4 ns at 0.55 and 0.7 V common mode at ss, -40 C, 1.71 V (NMOS pair), and a PMOS pair fails at
+       0.9 and 1.25 V. The share switch closes 0.2 ns after the clock.
+     - high
+     - Not mended. ``trimcmp`` keeps an NMOS pair with a 5-bit offset trim, and its bench runs at the
+       CI corners only (ss is hot there). A sampling front end referred to vmid is the proposed cure.
+     - Listed under ``crossings`` in the pending list, to be run at ss, -40 C, 1.71 V.
+   * - 34
+     - The Gray edge counter changed on div's falling edge, 0.25 ns before the falling-reference
+       sample at 500.1 MHz with q near -2, so about 1% of windows would miscount in lock.
+     - high
+     - The counter counts div's rising edges, about 6 ns from the sample.
+     - Logic bench case ``lock_500p1`` (64 windows).
+   * - 35
+     - The plan's gain-trim rule raises the gain when the pump is left high on a positive q.
+     - medium
+     - The logic already lowers the gain when the decision agrees with the sign of q. The plan's text
+       was wrong.
+     - Logic bench cases ``gain_strong`` and ``gain_weak``.
+   * - 36
+     - The plan tied the code inversion to arrays 1 and 4, but the pair swap moves the positive terms
+       to arrays 2 and 3 on alternate cycles.
+     - medium
+     - The logic already inverts whichever array carries a positive term. The plan's text was wrong.
+     - ``tb_pll_div`` checks q against the four codes on every cycle.
+   * - 37
+     - The share pole raises the bandwidth by 8 to 10%, so the window end with Kvco/f 16% high reaches
+       2.54 to 2.68 MHz.
+     - medium
+     - Filter refitted with the share pole (R1 2.8 kOhm, C1 285 pF, C2 2.9 pF, Cs 2.35 pF).
+     - Model ``bandwidth`` row at the lock points and the window's ends.
+   * - 38
+     - With one draw in eight below 12 dB, the worst of ten seeds fails the cancellation row 74% of the
+       time.
+     - medium
+     - Not changed. Rotating the four arrays through the four roles would shape the 1-4 and 2-3
+       differences as well, and is kept as the next attempt if element mismatch limits the row.
+     - Model ``cancellation`` row, ten seeds.
+   * - 39
+     - A stopped reference freezes the synchronizers that carry locked and lol.
+     - medium
+     - locked and lol are cleared and set from the div-domain watchdog without the reference.
+     - Logic bench case ``reference_stop``.
+   * - 40
+     - Decisions arrive once a divider period, so a reference-domain majority votes mostly on stale
+       decisions.
+     - medium
+     - A Gray count of decisions crosses with them and only fresh decisions are counted.
+     - Logic bench case ``offset_largest`` and the start-up budget in the logic notes.
+   * - 41
+     - A ten-cycle transistor run cannot show a phase step's response.
+     - medium
+     - ``model_agreement`` compares the model with the settling run over 1 us.
+     - ``model_agreement``.
+   * - 42
+     - The divider's modulus capture instant was not specified against the new retiming depth.
+     - low
+     - The modulus register loads on its own ``load`` signal at the cycle boundary.
+     - ``divider_moduli``.
+   * - 43
+     - At 799.9 MHz the window ends 0.27 ns after the latest pulse at tt, and a longer reset delay at ss
+       cold would leave 0.12 ns.
+     - low
+     - Not changed.
+     - ``share_clearance`` at the CI corners; the cold slow crossing is listed under ``crossings``.
+   * - 44
+     - The CI budget counts the characterization twice (model and loop benches).
+     - low
+     - The loop bench runs a shorter characterization without the q sweep and the noise runs.
+     - CI time in the README.
+   * - 45
+     - An offset source that ignores the gain code leaves 62.5 ps of static phase error a code at
+       500 MHz.
+     - low
+     - The offset source is slaved to a full-array replica biased from the same gain-scaled line.
+     - ``static_phase_error`` (gain code 16 only).
+   * - 46
+     - Writing NINT and FRAC byte by byte applies an out-of-range division between writes.
+     - low
+     - NINT and FRAC are staged and applied together when the FRAC high byte is written.
+     - Logic bench cases ``channel_change`` and ``range_error``.

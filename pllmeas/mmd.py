@@ -107,3 +107,75 @@ def divider_figures(waves, vdd, lag=LAG, settle=SETTLE):
     if missing:
         raise MeasureError("sequence not covered: " + " ".join(missing))
     return miscounts, checked, pairs
+
+
+def _first_after(edges, times):
+    """The first of edges after each of times, NaN where there is none."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.searchsorted(edges, times, side="right")
+    found = np.full(len(times), np.nan)
+    inside = index < edges.size
+    found[inside] = edges[index[inside]]
+    return found
+
+
+def _last_before(edges, times):
+    edges = np.asarray(edges, dtype=float)
+    index = np.searchsorted(edges, times, side="left") - 1
+    found = np.full(len(times), np.nan)
+    inside = index >= 0
+    found[inside] = edges[index[inside]]
+    return found
+
+
+def timing_in_periods(clock_edges, div_rises, div_falls, win_rises, win_falls, share_rises, share_falls):
+    """Output edges of each divider cycle in VCO periods from div's rising edge.
+
+    The period is the mean VCO period over the cycle's window. Cycles whose edges are not all
+    inside the record are left out. Returns a dict of arrays, one value a cycle.
+    """
+    clock = np.asarray(clock_edges, dtype=float)
+    t0 = np.asarray(div_rises, dtype=float)
+    if clock.size < 8 or t0.size == 0:
+        raise MeasureError("too few VCO or div edges for the output timing")
+    win_open = _last_before(win_rises, t0)
+    win_close = _first_after(win_falls, t0)
+    div_close = _first_after(div_falls, t0)
+    share_open = _first_after(share_rises, t0)
+    share_close = _first_after(share_falls, share_open)
+    next_window = _first_after(win_rises, t0)
+    keep = np.all(np.isfinite([win_open, win_close, div_close, share_open, share_close, next_window]), axis=0)
+    keep &= (win_open > clock[0]) & (next_window < clock[-1])
+    if not np.any(keep):
+        raise MeasureError("no divider cycle with every output edge in the record")
+    start = np.searchsorted(clock, win_open[keep])
+    stop = np.searchsorted(clock, share_close[keep])
+    period = (clock[stop] - clock[start]) / np.maximum(stop - start, 1)
+    if np.any(stop - start < 4):
+        raise MeasureError("fewer than four VCO edges inside a divider cycle's outputs")
+    t0 = t0[keep]
+    return {
+        "win_lead": (t0 - win_open[keep]) / period,
+        "win_lag": (win_close[keep] - t0) / period,
+        "div_high": (div_close[keep] - t0) / period,
+        "share_start": (share_open[keep] - t0) / period,
+        "share_stop": (share_close[keep] - t0) / period,
+        "share_to_next_window": (next_window[keep] - share_close[keep]) / period,
+    }
+
+
+def output_timing(waves, vdd, settle=SETTLE):
+    """Worst output timing in VCO periods over the checked cycles: min and max of each edge."""
+    time = waves["time"]
+    clock_edges = crossings(time, waves["outp"] - waves["outn"], 0.0)
+    edges = {}
+    for name in ("div", "win", "share"):
+        edges[name] = (crossings(time, waves[name], vdd / 2), crossings(time, waves[name], vdd / 2, rising=False))
+    div_rises = edges["div"][0][settle:]
+    timing = timing_in_periods(clock_edges, div_rises, edges["div"][1], edges["win"][0], edges["win"][1],
+                               edges["share"][0], edges["share"][1])
+    figures = {}
+    for name, values in timing.items():
+        figures[f"{name}_min_periods"] = float(np.min(values))
+        figures[f"{name}_max_periods"] = float(np.max(values))
+    return figures

@@ -1,14 +1,15 @@
 // d_cosim top of the settling run: the real div-domain logic around the behavioural divider,
-// clocked by the behavioural oscillator. Same channel presets as cosim_div.
+// clocked by the behavioural oscillator. Same channel presets as cosim_div. The output vector
+// fills exactly the 32 bits that the d_cosim shim can carry.
 
 module cosim_settle #(
     parameter int DIVIDER_LATENCY = 2
 ) (
     input  logic [5:0]  in,
-    output logic [30:0] out
+    output logic [31:0] out
 );
 
-    logic       vco, rst, dad_en, div, win;
+    logic       vco, rst, dad_en, div, win, share;
     logic [2:0] channel;
     logic [4:0] p;
     logic [5:0] d1, d2, d3, d4;
@@ -17,7 +18,7 @@ module cosim_settle #(
     /* verilator lint_on UNUSEDSIGNAL */
 
     assign {channel, dad_en, rst, vco} = in;
-    assign out = {div, win, p, d1, d2, d3, d4};
+    assign out = {div, win, share, p, d1, d2, d3, d4};
 
     divider_model #(
         .LATENCY (DIVIDER_LATENCY)
@@ -25,7 +26,8 @@ module cosim_settle #(
         .vco     (vco),
         .modulus (p),
         .div     (div),
-        .win     (win)
+        .win     (win),
+        .share   (share)
     );
 
     pll_div_channels #(

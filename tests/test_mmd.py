@@ -130,3 +130,38 @@ def test_state_file_holds_last_state_and_lists_p4_first():
     assert rows[-1] == "1 0s 0s 1s 1s 1s 1 -> 1"
     with pytest.raises(ValueError):
         state_file_text((3,))
+
+
+def test_output_timing_in_periods():
+    from pllmeas.mmd import timing_in_periods
+    period = 1.25e-9
+    clock = np.arange(0, 60) * period
+    t0 = np.array([10.5, 22.5, 34.5]) * period
+    timing = timing_in_periods(clock, t0, t0 + 2.5 * period, t0 - 2.5 * period, t0 + 2.5 * period,
+                               t0 + 3 * period, t0 + 4 * period)
+    assert timing["win_lead"] == pytest.approx([2.5, 2.5])
+    assert timing["win_lag"] == pytest.approx([2.5, 2.5])
+    assert timing["div_high"] == pytest.approx([2.5, 2.5])
+    assert timing["share_start"] == pytest.approx([3.0, 3.0])
+    assert timing["share_stop"] == pytest.approx([4.0, 4.0])
+    assert timing["share_to_next_window"] == pytest.approx([5.5, 5.5])
+
+
+def test_output_timing_swapped_share_edges_show():
+    from pllmeas.mmd import timing_in_periods
+    period = 1e-9
+    clock = np.arange(0, 40) * period
+    t0 = np.array([10.5, 20.5]) * period
+    timing = timing_in_periods(clock, t0, t0 + 2.5 * period, t0 - 2.5 * period, t0 + 2.5 * period,
+                               t0 + 4 * period, t0 + 3 * period)
+    assert timing["share_start"][0] == pytest.approx(4.0)
+    assert timing["share_stop"][0] == pytest.approx(13.0)
+
+
+def test_output_timing_without_edges_fails():
+    from pllmeas.mmd import timing_in_periods
+    clock = np.arange(0, 40) * 1e-9
+    with pytest.raises(MeasureError):
+        timing_in_periods(clock, [], [], [], [], [], [])
+    with pytest.raises(MeasureError):
+        timing_in_periods(clock, [10.5e-9], [13e-9], [8e-9], [13e-9], [], [])

@@ -1,25 +1,27 @@
 # Multi-modulus divider
 
-The divider (`circuits/mmd.spice`) counts the ring's clock down by the modulus on p[4:0], from 4 to
-31, and gives the detector its `div` edge and the DAD its `win` window. It contains a
-differential-to-CMOS input stage, a chain of four TSPC 2/3 cells with range extension, a 5-bit
-modulus register and three retiming flip-flops on the VCO clock. Everything is hand-written
-transistors, 229 devices in all (every transistor of every subcircuit instance counted once, no
-kit cells).
+The divider (`circuits/mmd.spice`) counts the ring's clock down by the modulus on p[4:0], from 7 to
+31, and gives the detector its `div` edge, the DAD its `win` window, and the sampled filter and
+comparator their `share` pulse. It contains a differential-to-CMOS input stage, a chain of four
+TSPC 2/3 cells with range extension, a 5-bit modulus register and a retiming chain of five
+flip-flops on both phases of the VCO clock. Everything is hand-written transistors, with no kit
+cells.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | clk, clkb | in | two complementary ring nodes, about 0 V to 1.25 V |
 | p4 .. p0 | in | modulus, full-swing from kit buffers |
-| div | out | divided clock, rises on a VCO edge, three VCO periods high |
-| win | out | DAD window, two VCO periods centred on div's rising edge |
+| div | out | divided clock, rises on a falling VCO edge, 2.5 VCO periods high |
+| win | out | DAD window, five VCO periods centred on div's rising edge |
+| share | out | sampling switch and comparator clock, one VCO period from 3 periods after div rises |
 | vdd, vss | supply | |
 
 ## Input stage
 
 The ring nodes never reach the rails, so a self-biased complementary pair (NMOS and PMOS pairs
 sharing one gate bias taken from their own left branch) turns the difference into a CMOS clock.
-Two inverters then drive cell 0 and the three retiming flip-flops.
+Two inverters then drive cell 0 and the retiming flip-flops on the rising edge, and a third
+inverter gives the inverted clock for the two flip-flops of the falling edge.
 
 ## Flip-flops
 
@@ -28,7 +30,8 @@ computes the next state with the clock PMOS in its pull-up, so the gate is trans
 clock is low. The second stage is precharged while the clock is low and evaluates on the rising
 edge, and the third stage passes the result to the output while the clock is high. Each first
 stage is an inverting gate, so a flop stores the complement of the signal it is named after (fb,
-mb, winb, divb, xb), and an inverter gives the true signal.
+mb, ab, cb, shareb), and an inverter gives the true signal. The delay flops of the retiming chain
+(`mmd_shift`) have a plain clocked inverter as their first stage.
 
 The clock PMOS of each first stage sits next to the stage output. At the supply end, the node
 inside the PMOS stack would share its charge with a low output once the clock is high, and in the
@@ -77,42 +80,72 @@ active cell 2 in its swallow request when the register loaded.
 
 ## Modulus register and latency
 
-The register is five clocked inverters open while `win` is high. p[4:0] changes only after `div`
-falls and never while `win` is high, so the register takes the same value as a flop on `win`'s
-rising edge would, and its output node is dynamic for at most one divider cycle. The hold
-conditions follow the register at once, so the upper cells are released (or stopped at their next
-swallow request) as `win` rises. The first clock edge of cell 2 after that comes at least one VCO
-period later. The contract is:
+The register is five clocked inverters open while `load` is high, which is the first four periods
+of `win`. p[4:0] changes only after `div` falls, a period after `load` has closed, so the register
+takes the same value as a flop on `load`'s rising edge would, and its output node is dynamic for at
+most one divider cycle. The hold conditions follow the register at once, so the upper cells are
+released (or stopped at their next swallow request) as `win` rises. The first clock edge of cell 2
+after that comes at least one VCO period later. The contract is:
 
 A modulus written after div's falling edge k sets the period from div's rising edge k + 2 to
 k + 3 (L = 2).
 
 The latency cannot be one period because the last cell of a four-cell chain decides 14 VCO periods
 before the output edge. The register needs p[4:0] stable from the first rising edge of `win` after
-the write until `win` falls. At 1.5 GHz with modulus 7 that leaves 2.0 ns after div falls, of which the logic uses
-about 1 ns.
+the write until `load` falls. With modulus 7 that leaves two VCO periods after div falls, 1.6 ns at
+the ring's top frequency at ff, of which the logic uses about 1 ns.
 
 ## Output timing
 
-The retiming flops hold (winb, divb, xb). `win` rises one VCO period after m0, `div` rises one
-period later, `win` falls one period after that and `div` falls three periods after it rose. The
-third flop marks div's last period. Both outputs leave through inverters of the divider's own
-(1.5/3 µm for `win`, 1/2 µm for `div`).
+m0, the mod output of cell 0, rises on VCO edge k and ends the divider cycle. Three flops on the
+rising edge (a, b, c) form a one-shot Johnson counter that steps through 100, 110, 111, 011, 001
+and back to 000, and two flops on the falling edge follow c (d) and mark the period after the
+window (share). The outputs are gates on these states:
+
+| Signal | Logic | High from | Low from |
+|---|---|---|---|
+| win | a or c | k + 1 | k + 6 |
+| div | d and c | k + 3.5 | k + 6 |
+| share | flop, d and not c | k + 6.5 | k + 7.5 |
+| load | a or b | k + 1 | k + 5 |
+
+The window therefore opens 2.5 periods before div rises and closes 2.5 periods after it, and
+`share` runs from 3 to 4 periods after div rises. The next window opens at k + M + 1, so with
+modulus 7 `share` ends half a period before it. The counter needs a modulus of 7 or more, because
+a new m0 must not arrive before the counter is back at 000. An illegal power-up state of the
+counter clears itself within three periods, but the divider has no reset, and its first periods
+after power-up are irregular (21 and 4 VCO periods in the loop bench at tt) until the chain has
+loaded a valid modulus. The detector must therefore stay disabled until then. `win` leaves through a 1.5/3 µm
+inverter for the DAD switches, and `div` and `share` through 1/2 µm inverters. Two slow
+inverters before share's output stage hold it back by about 0.3 ns, because the window's fall
+passes through more gates than share's rise.
 
 ## Results
 
 The testbench (`benches/mmd.sp`) runs the ring oscillator at band 7 with vctrl at 1.25 V through
-10 kΩ, 15 fF on each ring output for the output buffer, and the divider behind it. After a short
+10 kΩ, its reference current from the `bias` block, 15 fF on each ring output for the output
+buffer, and the divider behind it with estimates of its loads on div, win and share. After a short
 run that measures the ring's frequency, it steps through the modulus sequence (every modulus from 7
 to 20 and the jumps 7→20, 20→7, 7→7 and 20→20) at 40 time steps a VCO cycle. Each period from
 `div` rising edge to rising edge is counted in ring cycles and compared with the modulus written
-two periods earlier. The power run then picks the band nearest 800 MHz at mid window and sets
+two periods earlier. The same record gives the output timing of every checked cycle in VCO periods
+from div's rising edge. The power run then picks the band nearest 800 MHz at mid window and sets
 vctrl by interpolating between the window ends.
 
 | Corner | Ring top frequency | Periods checked | Miscounts | Divider power | Run time |
 |---|---|---|---|---|---|
-| tt | 1109 MHz | 34 | 0 | 0.365 mW at 796 MHz | 311 s |
-| ss | 1015 MHz | 35 | 0 | 0.341 mW at 798 MHz | 284 s |
-| ff | 1242 MHz | 36 | 0 | 0.386 mW at 788 MHz | 457 s |
+| tt | 940 MHz | 34 | 0 | 0.417 mW at 797 MHz | 764 s |
 
-Schematic, `signoff sim signoff/pll.toml mmd --corner` at each corner, 2026-12-20, one core each.
+| Corner | win opens before div | win closes after div | share from | share to | share to the next window |
+|---|---|---|---|---|---|
+| tt | 2.40 T | 2.62 T | 3.23 T | 4.26 T | 0.34 T |
+
+The window is late by about 0.1 T against the ideal 2.5 T on each side, because div's rising edge
+comes through the inverted clock, a flop and a NAND gate while win's edges come through a NOR
+gate on the rising clock. At 617 MHz that is about 0.06 T, and the window still encloses every
+detector pulse with at least 0.4 T to spare. The last column is the case of modulus 7 at the
+ring's top frequency. In the loop, modulus 7 occurs only near 549 MHz, where the same delays leave
+about 0.64 ns.
+
+Schematic, `signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-20, one core on a shared
+machine. The ss and ff corners were not rerun after the retiming chain was changed.

@@ -39,3 +39,31 @@ about 25 mV less gate voltage, and the mismatch at 0.55 V is now about 0.1%.
 ## 0.39% at ff, 1.71 V, 125 C
 At this crossing (outside the CI corners) the mismatch with both switches on is 0.22% across
 the window, rising to 0.39% at 1.25 V. This is still open.
+
+## Mirror devices without mult
+The multiplied devices carried m but no mult, so the kit applied the mismatch of one unit to the
+whole device and the ten-seed spread overstated the main devices' share. Every device with m now
+carries the same mult.
+
+## Forced pulse read six femtocoulombs low on the sampling capacitor
+With the trim in place, the `cp` bench at tt searched with 10 ns forced pulses on the 2 pF
+capacitor and ended at code 18, while the balance measured in DC was at 16 (+0.5% after trim).
+The same pulse into a held pump node left only -0.5 fC. The difference came from the replica
+amplifier, whose input on pump steered the sink gate within a pulse: a 5 mV dip of the pump node
+during a pulse changed the net charge by -8 fC, an output conductance of about 170 uS while both
+switches are on. The amplifier now sees pump through a 200 kOhm, 1 pF low-pass. The forced pulse
+on the capacitor then carries -0.1 fC beyond (Iup - Idn) x 10 ns at tt, and the search ends next
+to the balance.
+
+## Search ended a step low
+The search keeps a bit unless the pump node rises, so it settles on the highest code whose up
+current is still below the down current, up to one step low. At tt it chose code 15 against a
+balance just above 16, which left -0.29% over the window (`cp` bench, tt). The detector's force
+input now opens the up switch about 13 ps late (a narrower XUF2), half a step of charge, so the
+search decides half a step above the balance. The same run then ends at code 16 with +0.03%.
+
+## Ten seeds at tt
+Under mismatch the fixed charge of a forced pulse moves by one to two femtocoulombs from sample
+to sample, up to a step of the trim, and the mismatch curve tilts by up to 0.2% across the window.
+Seed 3 at tt ends at code 11 where 12 was nearer, with -0.40% over the window. This is still open.
+A longer forced pulse would shrink the first part in proportion.

@@ -71,3 +71,26 @@ The first whole run at tt (`LOOP_FULL=1`, 160 reference cycles) was stopped by t
 90-minute limit, with the CI run and three corner runs sharing the machine. At about 30 ms a step
 it needs close to two hours alone. The bench's limit is now 180 minutes, which bounds only a run
 that hangs, because the two-run form finishes in about 22 minutes a corner.
+
+## Correction interval before the run's start
+
+With the five-period window the correction charge is now taken 8 ns before the reference edges,
+where the previous cycle's share has ended and the next window is still shut. In the tt deck of the
+sampled-filter loop the first reference edge came at 3.38 ns, because the divider's first edge
+after power-up comes at 1.43 ns, so the first quiet point fell before the run began and the figure
+would have failed. The interval now starts at the run's first point when that is later, since the
+run starts from preset voltages with nothing switching.
+
+## Irregular first periods with the five-period window
+
+With the new retiming chain the divider's first periods after power-up came out as 21 and 4 VCO
+periods at tt, so a reference that follows the first two divider edges met a divider 15 ns early
+from the third cycle on. At ss the first paired error read +4.4 ns while the charge was negative,
+and the loop bench printed `correction_sign = 0` (`signoff sim signoff/pll.toml loop --corner ss`).
+The transistor run's share clearance read −6.6 ns at tt for the same reason, from detector pulses
+of 16 ns. The start run is now 120 ns long, and the run proper starts at a divider edge after the
+power-up periods: the detector enable rises 3 ns before it, the reference follows it by 2 ns, and
+the logic leaves reset just after it, as the sequencer enables the detector only when the loop is
+released. The next tt run showed that the edge must lie between two periods of the nominal length,
+not only before one: the edge that ended the short period still came with a one-period window and
+an early share pulse, which read as −1.2 ns of clearance.

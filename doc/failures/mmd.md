@@ -85,3 +85,15 @@ The first slow-corner run searched bands 7 to 3 for the one nearest 800 MHz with
 ten periods after the eighth. Band 3 and band 4 never reached the eighteenth edge, and signoff
 rejected the run for the failed measure. Each trial now runs 40 ns and times six periods after the
 fourth, and band 3 is left out because 800 MHz never falls in it.
+
+## Share too close to the end of the window
+The five-period retiming chain put `share` 3 periods and `win`'s fall 2.5 periods after div's
+rising edge by design, but the divider bench at tt measured 2.92 and 2.64 periods
+(`share_start_min_periods` and `win_lag_min_periods`), a gap of 0.28 periods instead of half a
+period. The window's fall runs through flop c, its inverter, the NOR gate and the output inverter,
+while share needs only the inverted clock, its flop and one inverter. In the ten-cycle transistor
+loop at tt the gap read 0.49 ns against the 0.5 ns of the share_clearance row, once the DAD's
+enable gate had added its delay to the window. Two slow inverters (0.5 µm long) now hold share
+back by about 0.3 ns. The bench then gave a gap of 0.60 periods after the window and 0.34 periods
+before the next one at modulus 7 and 940 MHz, about 0.64 ns at 549 MHz where modulus 7 occurs, and
+the transistor loop at tt gave 0.80 ns.

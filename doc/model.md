@@ -1,0 +1,248 @@
+# Loop model
+
+The loop model is a set of real-number SystemVerilog models of the analog blocks, wrapped around
+the real synthesizer logic `pll_ctrl` and compiled by Verilator 5 (`make -C model`). It runs cold
+starts, band search, the trims and long stretches of lock in seconds, where the transistor loop
+takes minutes for ten reference cycles. The rows `lock_time`, `trim_time`, `cancellation`,
+`ref_spur` and `frac_spur` come from it. It also gives the phase-step response that is compared
+with the transistors (`model_agreement`), and the noise budget (`model/noise.py`) reads its records
+for the residual quantization noise.
+
+Every block model takes its numbers from a parameter file that the characterization writes at the
+corner (`benches/characterize.py`). Nothing in the model is fitted to the loop's own result.
+
+## How time advances
+
+Each block places its edges at their own times. The detector sets up and dn at the reference and
+divider edges, the divider times div, win and share from the oscillator's half periods, and the
+oscillator places each edge where its phase reaches the next half cycle. Whenever an input of
+`loop_analog` changes (a pulse, the window, the share switch, hold, a code), the node voltages and
+the oscillator's phase are first integrated from the last event to the present with the old
+inputs, and only then are the new inputs taken. The integration is RK4 in substeps of at most
+20 ps while a current flows or the share switch is closed, and 250 ps otherwise. Each pulse's
+charge and its centroid are therefore exact to the substep, which is what the dipole of the third
+review's finding 13 needs. A model that sums charge per cycle cannot show that effect.
+
+An oscillator edge is refined once more when vctrl moved during the wait, so it lands within 2 fs
+of the phase crossing, and any residue stays in the phase, so no phase is lost.
+
+## Block equations
+
+| Block | Model | Parameters |
+|---|---|---|
+| oscillator | dφ/dt = s·F_b(v_ctrl), F_b piecewise linear through the measured points of band b and held at its end values outside them | `osc`, `+osc_scale` (s), `+osc_scale_us` |
+| divider | counts half periods h from the edge t0 that starts a cycle of M periods: div rises at h = 0, div and win fall at h = 5, share is high from h = 6 to 8, win rises at h = 2M − 5; every output lags its oscillator edge by the retiming delay | `divider_delay`, `DIVIDER_LATENCY` |
+| detector | up is set by the reference, dn by div, both only while en is high; both clear one reset delay after both are set; force turns both on | `pfd_reset_delay` |
+| pump | i = up·I_up(v_pump, updn) − dn·I_dn(v_pump, updn), each held at its end value past the table and zero beyond the rail it flows from | `pump` or one `pump_sample`, `vdd` |
+| DAD | i = win·k·G(g)·[I_off − Σ_a (I_a(d_a) + ε_a(d_a))], win gated by the detector enable | `dad`, `dad_offset`, `dad_gain`, `+dad_gain_scale` (k) |
+| residual | Q_res(q) is added to Cs when the window closes, q = (126 − d1 − d2 − d3 − d4)/64 of that window | `qres` |
+| sampled filter | the node equations below | `cs`, `share_ron`, `c2`, `r1`, `c1`, `r3`, `c3`, `hold_ron`, `vmid`, `share_delay` |
+| comparator | at each rising edge of share, cmpq = (v_pump − v_filt) > V_os + V_extra + (ofs − 16)·V_step, held until the next | `cmp_offset`, `cmp_step`, `+cmp_offset_mv` |
+
+The node equations, with S the share switch (closed from `share_delay` after share rises, while
+share_en is high, until `share_delay` after it falls) and H the hold switches:
+
+    Cs dv_pump/dt = i_pump + i_dad + S (v_filt − v_pump)/R_on
+    C2 dv_filt/dt = −S (v_filt − v_pump)/R_on − (v_filt − v_zero)/R1 − (v_filt − v_ctrl)/R3 + H (v_mid − v_filt)/R_hf
+    C1 dv_zero/dt = (v_filt − v_zero)/R1 + H (v_mid − v_zero)/R_hz
+    C3 dv_ctrl/dt = (v_filt − v_ctrl)/R3 + H (v_mid − v_ctrl)/R_hc
+
+During hold the pump node is reset to vmid through the share switch, as in the `lpf` block.
+
+The unit mismatch follows the arrays' structure. Bit b of array a holds 2^b unit cells, each with
+its own error of σ (1% in the cancellation row), so the bit's error is drawn as a single normal
+value of σ·√(2^b) units, with one unit I_a(63)/63. ε_a(d) is the sum over the set bits of d. The
+draw is fixed by `+seed` (splitmix64 into xorshift64*, Box-Muller), so a seed gives the same
+arrays in every simulator. G(g) is the measured gain table, or (48 + g)/64 where it is missing.
+
+The divider takes its word on p at the edge that starts a cycle and counts it one cycle later, so
+the period from edge j to j + 1 runs at the word that p held at edge j − 1. A word below 4 appears
+only before the logic's first clock, and it is replaced by the start modulus (20 from a cold start,
+NINT from a preset start), as the settling run's divider does.
+
+## Parameter file
+
+One record a line, the key first, SI units, `#` starting a comment. Tables repeat their key.
+The noise budget's keys (`isf`, `ring_noise`, `feed_gain`, `feed_noise`, `pump_noise`, `pump_on`,
+`dad_noise`, `ref_jitter`, `divider_jitter`) are skipped, and any other unknown key stops the run.
+
+| Key | Fields | Measurement |
+|---|---|---|
+| `osc` | band, vctrl, frequency | the ring loaded by `mmd` and `outbuf`, every band over 0.55 to 1.25 V |
+| `pump`, `pump_sample` | (seed,) code, v(pump), up current, down current | the pump's `.op` sweep for every updn code, nominal and ten mismatch seeds |
+| `dad` | array, code, current | each array's charge per code through a real 5-period window, divided by the window |
+| `dad_offset`, `dad_gain` | current; code, scale | the offset source in the same run; the gain DAC against code 16 |
+| `cmp_offset`, `cmp_step` | volts | the comparator's threshold at ofs 16 and its step |
+| `cs`, `r1`, `c1`, `c2`, `r3`, `c3`, `share_ron` | value | the `lpf` block's port admittances and switch current at the corner |
+| `hold_ron` | node, ohms | the hold switches of `filt`, `zero` and `vctrl` |
+| `share_delay`, `divider_delay` | seconds | share rising to the switch closing; an oscillator edge to div, win and share |
+| `qres` | q, charge | the `qsweep` bench's residual after its fit of the gain and the abs(q) term |
+| `vmid`, `pfd_reset_delay` | value | the bias block's vmid and the detector's reset path |
+
+The characterization does not yet measure the hold switches and the two delays. Where the file
+has none, the values that the blocks are sized for stand in (hold switches 2 kΩ at `filt`, 1 kΩ at
+`zero` and 5 kΩ at `vctrl`, both delays 0.2 ns), and each run prints a note saying so.
+
+Until the characterization's file is in use, `tests/cases/model_params_tt.txt` holds tt values
+entered by hand: the oscillator curves of the `vco` bench table in `tests/cases/vco_tuning_tt.txt`,
+a 93.5 µA pump with 1% droop over 0.7 V, ideal arrays at Icp/320 a code, the values in the
+comments of the `lpf` block (Cs 2.5 pF with its parasitics, share switch 200 Ω, R1 2.8 kΩ,
+C1 285 pF, C2 2.9 pF, R3 10 kΩ, C3 1.1 pF), and no residual curve.
+
+## Top and plusargs
+
+`pll_model` (`model/pll_model.sv`, files in `model/model.f`) instantiates `pll_ctrl` and the block
+models. The logic's own testbench drives it like the chip: reset, the register bus on the
+reference clock, and the status outputs.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| rst_n | in | reset of the logic, active low |
+| ref_clk | out | 50 MHz reference |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register bus, sampled on the rising reference edge |
+| reg_rdata[7:0] | out | register read data |
+| locked, lol | out | status from the logic |
+| vctrl | out, real | control voltage, updated at every reference edge |
+| phase_error | out, real | divider minus reference edge of the last paired cycle (s) |
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| `+params=FILE` | required | parameter file of the corner |
+| `+seed=N`, `+mismatch_pct=X` | 1, 0 | unit-element mismatch draw and its sigma |
+| `+pump_sample=N` | 0 | pump curves of mismatch sample N (0 is nominal) |
+| `+osc_scale=X`, `+osc_scale_us=T` | 1, 0 | oscillator frequency scale, applied from T onwards |
+| `+ref_stop_us=X` | never | the reference stops at this time |
+| `+cmp_offset_mv=X` | 0 | comparator offset added to the measured one |
+| `+dad_gain_scale=X` | 1 | scale of every DAD current |
+| `+record=FILE`, `+record_from_us=X` | none, 0 | per-cycle record |
+| `+stop_us=X` | 100 | end of the run |
+| `+preset`, `+preset_band`, `+preset_vctrl`, `+preset_gain`, `+preset_updn`, `+preset_dad`, `+nint`, `+frac`, `+step_ns` | 4, 0.9 V, 16, 16, 1, 12, 362388, 2 | preset start (below) |
+
+The record has one line a reference cycle, written once the next reference edge has come, with
+these columns: `time` (the reference edge, s), `phase_error` (t_div − t_ref, NaN for a slip),
+`q` (the logic's q of that window in VCO periods, positive for an early divider edge), `gain`,
+`band`, `vctrl`, `vco_error` and `locked`. `vco_error` is the oscillator's own excess phase in
+seconds, (φ − N·fref·t)/(N·fref), with N as written on the bus. It carries an arbitrary constant
+and needs no q, so it stays right with the DAD off, where the codes are frozen and q reads 0.
+
+The preset start is the transistor loop's: the div-domain logic `pll_div` runs alone, the
+reference-domain outputs are held (band, gain, updn, ofs 16, detector on, share on, hold
+off), all filter nodes start at `+preset_vctrl`, the logic leaves reset 1 ns after div first falls,
+and the reference's first two edges follow the divider's first two by `+step_ns`.
+
+## Cases and figures
+
+`model/run.py --params FILE [--out DIR] [--jobs N]` runs the corner's cases with the built binary
+and prints the figures. It builds nothing, and it exits non-zero when a run fails or cannot be
+measured. The analysis is in `pllmeas/spectrum.py` and `pllmeas/modelrun.py`.
+
+| Figure | Case | Measure |
+|---|---|---|
+| `lock_us` | cold start at 530.0, 617.28 and 799.9 MHz, one value each | enable write to locked, provided the mean phase error of the 32 cycles before lies within 0.5 ns, otherwise the run's stop time |
+| `trim_us` | the 617.28 MHz cold start | locked to trim_done |
+| `cancel_db` | 617.28 and 500.1 MHz, one value each | in-band variance of `vco_error`, 10 kHz to 2 MHz, with the DAD off against on after trim, worst of seeds 1 to 10 at 1% unit mismatch |
+| `ref_spur_dbc` | 650.05 MHz after trim | largest sideband at 1 to 3 times fref |
+| `frac_spur_dbc` | 650.05 MHz after trim | largest sideband at the harmonics of the fractional offset (50.02 kHz) up to 2 MHz |
+| `step_250ns_ns`, `step_500ns_ns`, `step_1000ns_ns` | preset start at 617.28 MHz, divider 2 ns early | mean phase error of the cycles within 80 ns of each time after the first reference edge |
+
+The DAD-off run has dad_en and trim_en cleared and is measured from 4 µs after lock, the DAD-on
+runs from 4 µs after trim_done. Each takes 8192 cycles, whose density is estimated with Hann
+segments of 2048 cycles overlapping by half. The band edges take the part of a bin that lies
+inside them, so the 10 kHz edge falls in the first bin above DC (24.4 kHz wide) and the lowest
+12 kHz are lost with the removed mean. The pump curves are those of the mismatch sample whose best
+updn code leaves the largest up/down error, or the nominal ones where the file has no samples.
+
+The reference spur is taken from Fourier sums of the oscillator's frequency deviation from N·fref
+at k·fref (k = 1 to 3), which `loop_analog` accumulates over whole reference periods of 100 µs.
+A deviation of peak Δf_k gives a modulation index Δf_k/(k·fref) and sidebands of half that.
+Because the substeps are unequal, each substep's weight is the exact integral of the harmonic over
+it. The fractional spur is the Hann-weighted projection of `vco_error`, turned into phase at the
+carrier, onto each harmonic of the offset.
+
+`run.phase_step(params, folder, band, vctrl)` runs the preset start alone with the transistor
+run's band and control voltage, and returns the times and errors that
+`pllmeas.loop.model_error_pct` compares with the settling run.
+
+## Results with the hand-entered tt parameters
+
+These figures come from `python3 model/run.py --params tests/cases/model_params_tt.txt` on the tree
+of this step, with the logic as it stood. They check the model, not the corner, because the
+parameters are not measured.
+
+| Figure | Value |
+|---|---|
+| lock_us (530.0, 617.28, 799.9 MHz) | 12.80, 12.80, 12.80 |
+| trim_us | 3.42 |
+| cancel_db (617.28, 500.1 MHz) | 15.9, 13.8 (means 16.1 and 14.0 over the ten seeds) |
+| in-band time error, DAD off (617.28, 500.1 MHz) | 3.64 ps, 4.86 ps rms |
+| ref_spur_dbc | −115.4 |
+| frac_spur_dbc | −77.3 |
+| step mean error at 0.25, 0.5, 1 µs | −1.69, 0.63, 0.56 ns |
+| CPU time of all cases | 52 s on one core |
+
+As a check of the model, the preset start at 617.28 MHz (gain 16, no trim) gives 31.7 dB of
+cancellation with ideal arrays and a pump whose up and down currents are equal at every voltage,
+which is about the 6-bit truncation's share of the budget. With the hand-entered pump's droop
+(−0.16% up/down error at the lock point, updn 16) and 1% unit mismatch it gives 22.8 dB, and with
+updn 15 (−0.41%) 16.5 dB. The cold starts end at updn 15. The comparator's offset search leaves
+its threshold 0.5 mV low (ofs 15, because both inputs sit exactly at vmid), and one updn step
+moves the forced pulse's result by only 0.94 mV on Cs, so the up/down search rounds one code low.
+The pump's up/down error, not the arrays, thus sets these figures.
+
+The fractional spur of this run is no real tone. Halfway between the harmonics of the offset the
+same projection reads −78.3 dBc, so −77.3 dBc is the floor that the residual quantization noise
+sets in a 100 µs record, and the spur lies at or below it.
+
+## Results with the characterization's tt file
+
+These come from the same command on the file that `benches/characterize.py` wrote in a run of
+`signoff sim signoff/pll.toml characterize --corner tt` on the tree of this step. They are the
+first model figures from measured blocks.
+
+| Figure | Value |
+|---|---|
+| lock_us (530.0, 617.28, 799.9 MHz) | 13.28, 13.22, 12.98 (bands 5, 6, 7) |
+| trim_us | 3.42 |
+| cancel_db (617.28, 500.1 MHz) | 2.8, 0.15 |
+| in-band time error, DAD off and worst on (617.28 MHz) | 3.98 ps, 2.88 ps rms |
+| ref_spur_dbc, frac_spur_dbc | −97.5, −39.5 |
+| step mean error at 0.25, 0.5, 1 µs | −1.65, 0.64, 0.54 ns |
+| CPU time of all cases | 65 s on one core |
+
+The characterization's files at ss and ff (runs of the same bench at those corners) give the same
+picture:
+
+| Corner | lock_us | trim_us | cancel_db (617.28, 500.1) | ref_spur_dbc | frac_spur_dbc |
+|---|---|---|---|---|---|
+| tt | 13.28, 13.22, 12.98 | 3.42 | 2.8, 0.15 | −97.5 | −39.5 |
+| ss | 13.46, 13.40, 13.22 | 3.42 | 3.2, 0.05 | −101.6 | −39.6 |
+| ff | 13.24, 12.80, 12.80 | 4.06 | 5.1, 2.1 | −105.7 | −40.7 |
+
+Two measured effects take the cancellation away, and each alone is enough. Runs at 617.28 MHz with
+seed 1 show them:
+
+| Run | cancel_db |
+|---|---|
+| preset start, gain 16, updn 16, file as written | 5.4 |
+| preset start, the same without `qres` | 29.9 |
+| cold start, file as written (ofs 7, updn 25) | 2.8 |
+| cold start, without `qres` (ofs 7, updn 25) | 5.4 |
+| cold start, without `qres`, hold switches of the block comments (ofs 15, updn 31) | 19.4 |
+| the same with the nominal pump (ofs 15, updn 14) | 16.8 |
+
+The residual curve changes sign between q = −0.25 and +0.25 by 3.3 fC, about 2% of Icp·T, and
+falls off outward. That is a sign(q) charge left over by the fit of the gain and the abs(q) term,
+so it is unshaped and the trim cannot remove it.
+
+The measured hold switches are slow (2.8 kΩ on C1, 34 kΩ at `filt`, 91 kΩ at `vctrl`), so after a
+cold start from 0 V the filter is still rising towards vmid by tens of mV a cycle while the
+comparator's offset search makes its first decisions. The pump node, reset to `filt` at every
+share, then lags it by one cycle of that slew, and the search ends at ofs 7 (5.5 mV low). The
+up/down search works against that threshold and ends far from balance.
+
+## What the model leaves out
+
+Device noise is not in the model, because the noise budget adds it from the measured
+sensitivities. The switches have no charge injection beyond what `qres` carries, the comparator
+has no kickback, and nothing leaks. The logic runs with zero delay, which is safe because the codes
+change only after div falls, two periods before the next window opens.

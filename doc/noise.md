@@ -1,0 +1,161 @@
+# Characterization and noise budget
+
+The loop model and the noise budget take every number from simulations of the blocks at the
+corner being judged. `benches/characterize.py` runs those simulations inside a command bench
+(it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its own decks and works in
+`$SIGNOFF_DIR`) and writes `model_params.txt` there. `model/noise.py` reads that file and gives the
+linear loop's bandwidth and phase margin and the jitter budget by source. The model bench runs the
+characterization, then the model (which writes a per-cycle record), then `noise.py` with that
+record:
+
+    python3 benches/characterize.py
+    python3 model/noise.py $SIGNOFF_DIR/model_params.txt --record 500.1=REC500 --record 617.28=REC617
+
+The jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so no transient run here gives random
+jitter directly.
+
+## What is measured
+
+| Block | Deck | Method | Parameter file keys |
+|---|---|---|---|
+| `vco` with `mmd`, `outbuf` and the core's wire loads | `curve`, `loaded` | every band at five control voltages from 0.55 to 1.25 V, each point a transient from its own operating point | `osc` |
+| `cp` | `pump`, `pump_seedN` | DC sweeps of v(pump) with up or dn on, every updn code, nominal and seeds 1 to 10 | `pump`, `pump_sample` |
+| `dad` | `dad` | operating points with `win` high at the 617.28 MHz lock voltage, each bit of each array, and each gain bit | `dad`, `dad_offset`, `dad_gain` |
+| `trimcmp` | `comparator` | 300 mV ramps clocked at 50 MHz with a share-wide clock, codes 0, 16 and 31, 3 mV a decision | `cmp_offset`, `cmp_step` |
+| `lpf` with the pump-node loads | `filter` | port admittances at 1 kHz, 1 MHz and 2 GHz, and the share switch's resistance at the lock voltage | `cs`, `r1`, `c1`, `c2`, `r3`, `c3`, `share_ron`, `vmid` |
+| `pfd` and `cp` | `pulse` | up pulse when ref and div rise together | `pump_on`, `pfd_reset_delay` |
+| `pfd`, `cp`, `dad` and the sampling capacitor | `qsweep` (the pump bench's own deck and post script) | residual net charge against q | `qres` |
+| ring | `isf_500`, `isf_617` | 24 charge kicks of 4 fC on `outp` in one transient, then a 5 uA step into the ring's supply node | `isf`, `feed_gain` |
+| ring and its feed | `ring_noise_500`, `ring_noise_617` | `.noise` of the current into `outp` with the ring frozen at 16 points of one cycle, and of the feed's current into the ring node | `ring_noise`, `feed_noise` |
+| `mmd` | `divider` | 70 ns at the 617.28 MHz lock point | `divider_delay` |
+| `lpf` | `hold`, `share` | resistance matrix of the held filter; share to the switch gate | `hold_ron`, `share_delay` |
+| `cp` and `dad` | `pump_noise`, `dad_noise` | `.noise` of the current into a held pump node, pump with up and dn on, DAD with `win` high at the q = 0 codes | `pump_noise`, `dad_noise` |
+| reference kit buffer | `refbuf` | `.noise` at the input that puts the output at mid supply, and the slew of a real edge | `ref_jitter`, `divider_jitter` |
+
+A few points need care:
+
+- The oscillator is characterized as the loop runs it. Its lines are taken from `pll_core` itself
+  (everything but the front end), so the ring carries the core's own wire estimates and the real
+  divider and output buffer. The bias block feeds it, and its other two sinks are loaded. The 8 fF
+  wire estimates on `outp` and `outn` alone move the ring by 2.5% at typical, which is the
+  difference the third review's finding 32 saw between the loop and a hand-placed deck. The
+  modulus is fixed at 12.
+- The tuning mirror's gate settles with a time constant near 20 ns, so a staircase of control
+  voltages in one transient does not settle. Each point starts from its own operating point.
+- The divider costs six times the rest of the oscillator deck a time step. The curves therefore
+  run without it, and each band is scaled by the ratio of one point at 0.9 V with and without it
+  (`divider_load_pct`, between -1% and -3%). The kick transients also run without the divider.
+- With nominal devices the DAD's bit cells add, so each bit is measured once and every code is
+  built from its bits. Code 63 of each array is measured as well (`dad_superposition_pct`).
+- Mismatch samples of the pump are ten copies of the bias and pump in one deck, with the kit's
+  mismatch switched on in a copy of the corner's header, so that each copy draws its own devices.
+  The trim units add to the source alone, so the up current is swept at code 0, at each single bit
+  and at code 31, and the other codes are built from the bits (`pump_superposition_pct`).
+- Every noise deck uses the default sparse solver, because KLU breaks `.noise`.
+
+## Parameter file
+
+One record a line, the key first, SI units, `#` for comments. A key that holds a table repeats.
+The reader (`pllmeas/params.py`) rejects an unknown key, a wrong count of values, a value that is
+not a number and a scalar given twice.
+
+| Key | Values | Meaning |
+|---|---|---|
+| `corner`, `vdd`, `temp`, `fref` | one each | the run's corner |
+| `osc` | band, vctrl, frequency | tuning curves in the loop's context |
+| `pump` | code, v(pump), Iup, Idn | nominal devices, codes 0 to 31, currents positive |
+| `pump_sample` | sample, code, v(pump), Iup, Idn | samples 1 to 10 |
+| `dad` | array, code, current | sunk from pump while `win` is high, gain code 16 |
+| `dad_offset` | current | sourced into pump by the offset source while `win` is high |
+| `dad_gain` | code, scale | array current against gain code 16 |
+| `cmp_offset`, `cmp_step` | volts | threshold (inp - inn) at code 16, and its change per code |
+| `cs`, `c1`, `c2`, `c3` | farads | Cs includes the pump, DAD and comparator on the node |
+| `r1`, `r3`, `share_ron` | ohms | |
+| `vmid` | volts | the bias block's hold level |
+| `hold_ron` | node (filt, zero or vctrl), ohms | hold switch at that node, at vmid |
+| `share_delay` | seconds | share at mid supply to the switch's gate at mid supply |
+| `divider_delay` | seconds | ring's rising crossing to the divider's rising edge |
+| `qres` | q, charge | residual net charge per cycle against q |
+| `pump_on`, `pfd_reset_delay` | seconds | up and dn both on when ref and div rise together |
+| `isf` | fvco, phase, s/C | edge shift per charge kicked into `outp`, phase from the rising crossing of outp - outn |
+| `ring_noise` | fvco, phase, frequency, A²/Hz | noise current into `outp` at that point of the cycle |
+| `feed_gain`, `feed_noise` | fvco and Hz/A; fvco, frequency, A²/Hz | the ring's FM gain to its supply current, and the feed's noise |
+| `pump_noise`, `dad_noise` | frequency, A²/Hz | noise current into the pump node while conducting |
+| `ref_jitter`, `divider_jitter` | seconds | rms edge noise |
+
+## Linear loop
+
+`noise.py` treats the loop as a sampled system, one state transition a reference period, with
+five states: v(pump) on Cs, v(filt), the zero node, v(vctrl) and the divider edge's time error. The
+detector's charge Icp·e lands on Cs at the reference edge, `share` joins Cs to filt through
+`share_ron` from 3 to 4 VCO periods after it, and the error is read at the next reference edge.
+That carries both the share pole at Cs/(Cs + C2) and the detector's sampling delay of half a
+reference period without any approximation. Icp is the mean of the up and down currents at code 16
+at the lock voltage, and k = Kvco/f comes from the log of the tuning curve. The phase margin is read
+where the return ratio crosses unity, and the bandwidth where the closed loop falls 3 dB below
+unity, above its peak.
+
+The bandwidth and margin are given at the lock points of 500.1, 617.28 and 799.9 MHz, in the band
+whose mid-window frequency lies nearest the channel, and at each end of the window. At an end every
+band whose frequency there lies within 500 to 800 MHz is tried, and the one whose bandwidth lies
+furthest from 2 MHz is printed.
+
+## Noise budget
+
+Each source becomes a one-sided density of the output's edge-time error, then passes the loop and
+is integrated from 10 kHz to 25 MHz at 500.1 and 617.28 MHz.
+
+| Source | Density before the loop | Loop shaping |
+|---|---|---|
+| ring devices | 8 nodes × [mean(h²·Sw) + mean(h·√Sf)²] / (2πf)², h the ISF, Sw the white and Sf the flicker part at each bias point | 1/(1 + L) |
+| ring feed | (df/dI)² · S_I / (f² (2πf)²) | 1/(1 + L) |
+| pump | S_I · (t_on + 7/12 · T) · fref / Icp² | L/(1 + L) |
+| DAD | S_I · 5T · fref / Icp² | L/(1 + L) |
+| filter | 4kT·R1 and 4kT·R3 to vctrl and through k/s; kT/C of each share | 1/(1 + L) and L/(1 + L) |
+| reference buffer | 2σ²/fref | L/(1 + L) |
+| divider and detector | 2σ²/fref | L/(1 + L) |
+| residual quantization | the model record's `vco_error`, locked cycles, trend removed | already in the loop |
+
+The mean of |q| for a second difference of a uniform residue is 7/12 of a VCO period. The pump's
+noise with both halves on is charged to the whole of that time, so its term errs high. The edge
+noise of the reference buffer is its output noise at a frozen mid-supply point divided by the slew,
+which also errs high, because the real edge spends only a few tens of picoseconds in the high-gain
+region. The divider's clock receiver and the detector's two flip-flops are counted as three more
+edges like the reference buffer's, because the divider frozen at its crossing took over a minute to
+solve.
+
+Without a record `noise.py` prints the device terms and their sum as `jitter_devices_500_ps` and
+`jitter_devices_617_ps`, never as `jitter_ps`, because the sum lacks the quantization term.
+
+## Results
+
+The figures below come from `signoff sim signoff/pll.toml characterize --corner CORNER` on the
+schematic, followed by `model/run.py` on the parameter file it wrote and `noise.py` with the
+model's records after trim (`on_617.28_N`, `on_500.1_N`, worst of seeds 1 to 10).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth at 500.1, 617.28, 799.9 MHz (MHz) | 1.785, 1.851, 1.755 | 1.582, 1.709, 1.633 | 2.083, 1.957, 2.019 |
+| bandwidth at window low, high (MHz) | 1.842, 1.515 | 1.678, 1.458 | 2.097, 1.638 |
+| phase margin, lowest (deg) | 62.0 | 61.9 | 61.2 |
+| jitter at 500.1 MHz, total (ps rms) | 10.97 | 11.33 | 9.89 |
+| jitter at 617.28 MHz, total (ps rms) | 10.31 | 11.14 | 8.78 |
+| characterization CPU (s) | 1147 | 882 | 1257 |
+
+The window's top misses the bandwidth row at ss (1.458 MHz in band 6 at 1.25 V, where Kvco/f has
+fallen), as the third review's finding 29 expects from the spread of k·Icp. The characterization
+takes 15 to 21 minutes of one core a corner, against the 5 minutes planned. The q sweep deck alone
+takes about 7 minutes of it, the tuning curves about 3.5, and the divider delay, the comparator
+ramps, the pump samples and the two kick transients between half a minute and a minute each.
+
+| Source (ps rms) | tt 500.1 | tt 617.28 | ss 500.1 | ss 617.28 | ff 500.1 | ff 617.28 |
+|---|---|---|---|---|---|---|
+| ring devices | 5.25 | 5.06 | 5.16 | 4.98 | 4.87 | 4.39 |
+| ring feed | 5.72 | 6.27 | 5.51 | 6.48 | 6.01 | 5.75 |
+| pump | 2.95 | 2.73 | 2.77 | 2.61 | 3.08 | 2.75 |
+| DAD | 1.44 | 1.31 | 1.34 | 1.23 | 1.52 | 1.35 |
+| filter | 1.75 | 1.77 | 1.66 | 1.70 | 1.81 | 1.76 |
+| reference buffer | 2.11 | 2.14 | 2.97 | 3.06 | 1.34 | 1.30 |
+| divider and detector | 3.65 | 3.70 | 5.14 | 5.30 | 2.31 | 2.25 |
+| residual quantization | 5.34 | 3.31 | 4.90 | 2.94 | 3.98 | 2.33 |
