@@ -19,8 +19,10 @@ Vctl vsrc 0 {vc}
 Rfilter vsrc vctrl 10k $ R3
 Cfilter vctrl 0 1p $ C3 less the ring's own input
 
-* bias block stand-in
-Iref iref 0 10u
+* bias block, its other lines into diodes like the pump's and the DAD's
+Xbias iref_cp iref_dad iref vmidbias vdd 0 bias
+XDcp iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDdad iref_dad iref_dad vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 Xvco vctrl b2 b1 b0 outp outn iref vdd 0 vco
 .ic v(outp)=0 v(outn)=1

@@ -1,5 +1,6 @@
 * Output buffer: ring nodes to a CMOS clock into the 50 fF sampler
 .subckt outbuf inp inn out vdd vss
+* pins: inp inn in (ring nodes), out out (clock into the 50 fF sampler), vdd, vss
 
 * converter a, oa follows inp
 XA0 taila vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail with gate at vss (no bias port), about 0.3 mA

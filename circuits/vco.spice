@@ -1,6 +1,7 @@
 * Current-fed four-stage pseudo-differential ring oscillator with a 3-bit band bank
 
 .subckt vco_inverter in out top vss
+* pins: in in, out out, top in (ring supply), vss
 * Minimum length here, because at 0.3 um the pfet threshold (about 1 V) holds the ring below 1.2 GHz on
 * its 1.1 to 1.3 V supply. The mirrors that feed the ring are long instead.
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives about 70 fF to reach 1.2 GHz
@@ -8,14 +9,15 @@ XMP out in top top sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 
 .ends vco_inverter
 
 .subckt vco_latch a b top vss
-* cross-coupled pair
-XMN1 b a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/3 of main nfet: at 1/2 an early ring stopped at 0.9 V
-XMP1 b a top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/3 of main pfet
-XMN2 a b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/3 of main nfet
-XMP2 a b top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/3 of main pfet
+* pins: a b inout (stage outputs), top in (ring supply), vss
+XMN1 b a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/2 of main nfet: at 1/3 the common-mode latched ring stayed dead at ss
+XMP1 b a top top sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/2 of main pfet
+XMN2 a b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMN1
+XMP2 a b top top sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMP1
 .ends vco_latch
 
 .subckt vco_bank node on0 on1 on2 vss
+* pins: node inout (ring node), on0..on2 in (switch gates, high adds the capacitor), vss
 * A capacitor is in when its band bit is low, so band 7 (all bits high) is the fastest. An off switch
 * leaves its plate floating, which then follows the node in series with the junction.
 XC0 node s0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ unit 16.2 fF, about 0.23 of the fixed node: band 0 below 500 MHz at ff and 125 C
@@ -28,6 +30,7 @@ Cws node vss 3f $ wire to the bank
 .ends vco_bank
 
 .subckt vco_stage inp inn outp outn on0 on1 on2 top vss
+* pins: inp inn in, outp outn out, on0..on2 in (bank switches), top in (ring supply), vss
 X1 inp outn top vss vco_inverter
 X2 inn outp top vss vco_inverter
 X3 outp outn top vss vco_latch
@@ -35,19 +38,44 @@ X4 outp on0 on1 on2 vss vco_bank
 X5 outn on0 on1 on2 vss vco_bank
 .ends vco_stage
 
-.subckt vco vctrl b2 b1 b0 outp outn iref vdd vss
+.subckt vco_feed vctrl iref ring vdd vss
+* pins: vctrl in (control voltage), iref in (10 uA sink from bias), ring out (ring current), vdd, vss
 
 * bias unit and fixed ring current
 * Every mirror device carries mult as well as m, because the kit scales a FET's mismatch by its own
 * area times mult only. With m alone each array matched like one finger.
-XMB iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ 4 units of 2.5 uA, 40 um2: about 1% current matching
-XMF ring iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=184 mult=184 $ 46x XMB, 0.46 mA sets the bottom of the window
+XMB iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ 4 units of 2.5 uA, l=4 lowers gm and with it the channel noise
+XMF ring fgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=184 mult=184 $ 46x XMB, 0.46 mA sets the bottom of the window, 0.5 V to spare at ss
+
+* feed filter
+* The bias unit's noise, mirrored 46 times, would dominate the ring's jitter near the loop bandwidth.
+* The mirror gate is therefore filtered near 4 kHz, where the loop still suppresses the ring's noise.
+XRF1 iref rf1 vss sky130_fd_pr__res_high_po_0p35 l=360 $ three segments, about 1 MOhm
+XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=360 $ as XRF1
+XRF3 rf2 fgate vss sky130_fd_pr__res_high_po_0p35 l=360 $ as XRF1
+XCF fgate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF to vss: the gate starts low, so the diode can pull it up fast
+Cwf fgate vss 5f $ wire along the mirror
+
+* power-on bypass
+* XMS shorts the filter for a few microseconds after the supply rises, so that the ring current
+* settles with the bias unit's diode instead of with the filter's 40 us time constant.
+XMS fgate por iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm on, well below the diode's 1/gm
+XMPU pon vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 0.5 uA
+XCP pon vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: bypass ends 5 to 12 us after the ramp, once the bias has settled
+XMIP por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static once pon is high
+XMIN por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * tuning current
-XMT tune vctrl tsrc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt: conducts at 0.55 V, 8 um2 keeps its offset near 2 mV
-XRT tsrc vss vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kOhm sets the slope, so Kvco tracks the loop filter's R1
-XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 $ lvt leaves XMT in saturation at 1.25 V, l=2 and 80 um2 for matching
-XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=58 mult=58 $ 7.25x XMTD: Kvco/f 0.56 per volt at mid window
+XMT tune vctrl tsrc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41.58 ps=41.58 $ lvt: conducts at 0.55 V, wide for a low overdrive at up to 100 uA
+XRT tsrc vss vss sky130_fd_pr__res_high_po_0p35 l=3.7 $ about 4.4 kOhm sets the slope, so Kvco tracks the loop filter's R1
+XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20 $ lvt leaves XMT in saturation at 1.25 V, wide so that the mirror ratio and its noise gain stay low
+XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=58 mult=58 $ 2.9x XMTD: Kvco/f near 0.56 per volt at mid window
+.ends vco_feed
+
+.subckt vco vctrl b2 b1 b0 outp outn iref vdd vss
+* pins: vctrl in (control voltage), b2..b0 in (band), outp outn out (ring nodes), iref in (10 uA sink from bias), vdd, vss
+
+Xfeed vctrl iref ring vdd vss vco_feed
 
 * band bits to switch gates
 XMI0N on0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, static

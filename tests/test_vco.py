@@ -3,7 +3,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllmeas.vco import BANDS, COLUMNS, TuningTable, read_tuning
+from pllmeas.vco import (
+    BANDS,
+    COLUMNS,
+    TuningTable,
+    feed_jitter,
+    loop_rejection,
+    read_cases,
+    read_feed_point,
+    read_tuning,
+    ring_runs,
+    start_time,
+    window_frequency,
+)
 from pllmeas.waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -154,3 +166,131 @@ def test_even_grid_has_no_middle_point():
     assert table.local_gain_ratios().shape == (BANDS, 4)
     with pytest.raises(MeasureError):
         table.gain_ratio()
+
+
+# start-up
+
+
+def ring_wave(start=500e-9, stop=800e-9, freq=600e6, rise=20e-9, step=20e-12):
+    """Ring outputs that are quiet until start, then grow within rise to 1.2 V at freq."""
+    time = np.linspace(0, stop, int(round(stop / step)) + 1)
+    envelope = np.clip((time - start) / rise, 0, 1)
+    phase = np.sin(2 * np.pi * freq * time)
+    outp = 0.6 + 0.6 * envelope * phase
+    outn = 0.6 - 0.6 * envelope * phase
+    return time, outp, outn
+
+
+def test_known_start_and_frequency():
+    time, outp, outn = ring_wave()
+    assert ring_runs(time, outp, outn, 0, 800e-9, 1.8)
+    assert not ring_runs(time, outp, outn, 0, 400e-9, 1.8)
+    # the difference reaches 0.45 V once the envelope passes 0.375 of full
+    started = start_time(time, outp, outn, 1.8, 800e-9)
+    assert 500e-9 + 0.375 * 20e-9 < started < 500e-9 + 0.375 * 20e-9 + 1 / 600e6
+    assert window_frequency(time, outp, outn, 700e-9, 800e-9) == pytest.approx(600e6, rel=1e-4)
+
+
+def test_swapped_outputs_still_run():
+    time, outp, outn = ring_wave()
+    assert ring_runs(time, outn, outp, 0, 800e-9, 1.8)
+    assert window_frequency(time, outn, outp, 700e-9, 800e-9) == pytest.approx(600e6, rel=1e-4)
+
+
+def test_latched_ring_is_dead():
+    time = np.linspace(0, 100e-9, 5001)
+    outp = np.full_like(time, 0.057)
+    outn = outp + 9e-6 * np.sin(2 * np.pi * 600e6 * time)
+    assert not ring_runs(time, outp, outn, 0, 100e-9, 1.8)
+    with pytest.raises(MeasureError):
+        start_time(time, outp, outn, 1.8, 100e-9)
+
+
+def test_small_swing_is_dead():
+    time, outp, outn = ring_wave(start=0, stop=100e-9)
+    assert not ring_runs(time, 0.6 + (outp - 0.6) / 3, 0.6 + (outn - 0.6) / 3, 0, 100e-9, 1.8)
+
+
+def test_window_outside_waveform_raises():
+    time, outp, outn = ring_wave()
+    with pytest.raises(MeasureError):
+        ring_runs(time, outp, outn, 700e-9, 900e-9, 1.8)
+
+
+def test_cases_read_and_garbled(tmp_path):
+    path = tmp_path / "cases.txt"
+    path.write_text("name start stop band\nramp 0 3e-6 4\nswitch 3e-6 3.04e-6 0\n")
+    assert read_cases(path) == [("ramp", 0.0, 3e-6, 4), ("switch", 3e-6, 3.04e-6, 0)]
+    path.write_text("name start stop band\nswitch 3e-6 3.04e-6 9\n")
+    with pytest.raises(MeasureError):
+        read_cases(path)
+    path.write_text("name start stop band\nswitch 3e-6 x 1\n")
+    with pytest.raises(MeasureError):
+        read_cases(path)
+    with pytest.raises(MeasureError):
+        read_cases(tmp_path / "none.txt")
+
+
+# feed noise
+
+FREQ = np.logspace(3, 8, 101)
+
+
+def test_white_feed_noise_without_a_loop():
+    # phase noise (kfi i / f)^2 integrates to (kfi i)^2 (1/low - 1/high)
+    noise = np.full_like(FREQ, 100e-12)
+    kfi, carrier = 0.8e12, 600e6
+    expected = kfi * 100e-12 * np.sqrt(1 / 1e4 - 1 / 25e6) / (2 * np.pi * carrier)
+    assert feed_jitter(FREQ, noise, kfi, carrier, 1e-3) == pytest.approx(expected, rel=2e-3)
+    assert feed_jitter(FREQ, 2 * noise, kfi, carrier, 1e-3) == pytest.approx(2 * expected, rel=2e-3)
+
+
+def test_loop_removes_low_frequencies():
+    assert loop_rejection(1e4, 1.2e6) < 1e-3
+    assert loop_rejection(120e6, 1.2e6) == pytest.approx(1, abs=0.02)
+    noise = np.full_like(FREQ, 100e-12)
+    slow = feed_jitter(FREQ, noise, 0.8e12, 600e6, 0.6e6)
+    fast = feed_jitter(FREQ, noise, 0.8e12, 600e6, 1.8e6)
+    # above crossover the white part integrates as 1/crossover
+    assert slow / fast == pytest.approx(np.sqrt(3), rel=0.25)
+    assert fast < slow < feed_jitter(FREQ, noise, 0.8e12, 600e6, 1e-3)
+
+
+def test_garbled_spectrum_raises():
+    noise = np.full_like(FREQ, 100e-12)
+    bad = noise.copy()
+    bad[40] = -1
+    with pytest.raises(MeasureError):
+        feed_jitter(FREQ, bad, 0.8e12, 600e6, 1.2e6)
+    with pytest.raises(MeasureError):
+        feed_jitter(FREQ[:60], noise[:60], 0.8e12, 600e6, 1.2e6)
+    with pytest.raises(MeasureError):
+        feed_jitter(FREQ, noise[:-1], 0.8e12, 600e6, 1.2e6)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_feed_point_in_both_orders(tmp_path, order):
+    lines = {"low": "low 0.88 600e6 1.15", "high": "high 0.92 612e6 1.16"}
+    path = tmp_path / "point.txt"
+    path.write_text("\n".join(lines[side] for side in order) + "\n")
+    carrier, kvco = read_feed_point(path)
+    assert carrier == pytest.approx(606e6)
+    assert kvco == pytest.approx(300e6)
+
+
+def test_garbled_feed_point_raises(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("low 0.88 -1 1.15\nhigh 0.92 612e6 1.16\n")
+    with pytest.raises(MeasureError):
+        read_feed_point(path)
+    path.write_text("low 0.88 600e6 1.15\n")
+    with pytest.raises(MeasureError):
+        read_feed_point(path)
+    path.write_text("low 0.88 600e6 1.15\nhigh 0.92 6x2e6 1.16\n")
+    with pytest.raises(MeasureError):
+        read_feed_point(path)
+
+
+def test_slowest_band_counts_as_running():
+    time, outp, outn = ring_wave(start=0, stop=100e-9, freq=250e6)
+    assert ring_runs(time, outp, outn, 0, 100e-9, 1.8)

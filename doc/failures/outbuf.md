@@ -27,3 +27,10 @@ from 3 to 3.75 um (P/N 2) to centre the remaining offset over tt, ss and ff.
 Instantiating the divider as the ring's load made each short search run about 15 times slower, about
 2 minutes a sample for the band search alone. The bench loads each ring output with a 10 fF estimate
 of the divider's front-end gates instead.
+
+## Bias node named like a control vector
+
+With the bias block in place of the ideal 10 µA source, its output node was first called `vmid`,
+the name the bench's bisection uses for its control-voltage vector. After each transient ngspice
+read `vmid` as the node's waveform, so every search ended at the bias block's 0.89 V, and two of
+the first four samples at tt ran about 5% off target. The node is now `vmidbias`.

@@ -60,3 +60,39 @@ stay within 559 to 571 MHz (nominal 566 MHz).
 With the real output buffer the 56 runs took 7.5 minutes a corner. The bench now counts from the
 8th to the 28th edge of a 66-cycle run instead of the 15th to the 45th of 110 cycles. At typical
 every point moved by less than 0.08%, and a corner takes about 5 minutes.
+
+## Bias noise carried into the ring by its 46-fold mirror
+A `.noise` run of the first cut's feed at tt (band 4, 0.9 V, the ring node held at its mean
+voltage) gave 0.24 nA/√Hz at 1 MHz into the ring node, and 95% of it came from the bias
+block. The fixed mirror's gate had only its own pole near 1.5 MHz, so this noise reached
+the ring right where the loop stops suppressing it. Converted with the ring's own Kvco and a loop
+crossover of 1.2 MHz, it is 55 ps of jitter. The mirror gate is now fed through 1 MOhm of
+res_high_po and holds 20 pF of MIM beside its own gate capacitance. With the bias noise gone, the
+tuning path's diode (mirrored 7.25 times) and the fixed mirror's channel noise were left on top, so
+the tuning mirror ratio was cut to 2.9 at 2.5 times the diode current and the fixed mirror went to
+l = 4. The `vco_noise` bench at tt now gives 12.5 pA/√Hz at 1 MHz and 3.6 ps.
+
+## Feed filter held the ring back after power-up
+With the filter capacitor tied to vdd, the mirror gate rose with the supply and only the bias
+block's 10 µA sink could pull it down, so 2 µs after a 1 µs ramp the gate was still 0.8 V off and
+the ring ran on its tuning current alone. The capacitor now goes to vss, so the gate starts low and
+the bias unit's diode pulls it up, and an nfet bypass shorts the filter resistor until a power-on
+node, charged into a MIM capacitor by a weak pfet, trips an inverter. With 2 pF on that node the
+bypass opened at ff 1.8 µs after the ramp, while the diode and gate were still settling with a
+0.46 µs time constant, and the 1.4 mV left on the gate (about 1% of the ring current) would only
+have gone with the filter's own 40 µs. With 4 pF the bypass opens 3.6 µs (ff) to 10 µs (ss) after
+the ramp, and less than 0.04 mV is left.
+
+## Ring held dead in its common-mode latched state
+The ring's single-ended loop has eight inverters, so it has a latched state with outp = outn. From
+that state with a 20 mV kick, band 4 at 0.9 V stayed dead at ss with outp at 0.057 V and about
+1 µV of swing, while tt and ff started. The cross-coupled pairs at one third of the main inverters
+could not pull the stages apart. They are now at one half, and from the same state bands 0, 3, 4
+and 7 at 0.55, 0.9 and 1.25 V all run at ss, tt and ff. The stronger latch and the real divider
+load together lowered the top of band 7 at tt to 960 MHz.
+
+## Tuning bench too slow with the whole divider as load
+With `mmd` in place of the 10 fF estimates, one point of the tuning bench took 41 s at tt, which
+would have made 56 points about 40 minutes a corner. At band 4 and 0.55 V, 25 steps a cycle moved
+the frequency by 0.03% against 50, and counting 6 periods from the 4th edge moved it by 0.06%
+against 20 periods from the 8th, so the bench now does both. It takes 15 minutes a corner at tt.
