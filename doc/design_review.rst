@@ -181,16 +181,17 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - high
      - Sampled filter: Cs at ``pump`` and a ``share`` switch to ``filt`` once a reference cycle after
        every pulse has ended.
-     - Model ``cancellation`` row, whose model times every pulse. ``loop`` bench row
-       ``share_clearance``.
+     - Model ``cancellation`` row, whose model times every pulse (still missed, listed). ``loop``
+       bench row ``share_clearance``.
    * - 14
      - Cs swings about 100 mV within a cycle at 500 MHz, and about 730 fF of switched internal nodes
        carry a q-dependent charge to dump (about 15 ps of jitter by hand estimate).
      - high
      - The DAD window encloses every detector pulse (5 VCO periods, 2.5 each side of the divider
        edge), full scale Icp/5 per array, pump internal nodes kept small.
-     - ``qsweep`` bench (pump, DAD and Cs, q from -2 to +2, every corner), whose residual curve the
-       model takes.
+     - The ``qsweep`` deck (pump, DAD and Cs, 17 values of q), run inside the model bench's
+       characterization at every corner. Its curve shows a sign(q) step of about 3 fC, which the
+       model carries.
    * - 15
      - With the reference running and the ring at modulus 20 the detector fires into the held pump
        node, so the offset trim walks to a rail.
@@ -216,22 +217,25 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - Pump up/down mismatch spans -2.7 to +3.3% over ten seeds.
      - high
      - 5-bit up/down trim, 0.25% steps.
-     - ``pump_matching_mismatch`` after the search, ten seeds at tt, ss and ff.
+     - ``pump_matching_mismatch`` after the search, ten seeds at tt, ss and ff. Still missed (worst
+       -0.46% at ff), listed.
    * - 20
      - The static phase error bench left the DAD idle, hiding -230 to +158 ps.
      - high
-     - The bench fires the DAD with the codes of q = 0 through a real window.
+     - The bench fires the DAD with the codes of q = 0 through a real 5-period window.
      - ``static_phase_error``.
    * - 21
      - The static phase error bench held the pump at 0.9 V only.
      - medium
-     - The bench runs at the lock voltages of 500, 617.28 and 800 MHz at the corner.
+     - The bench runs at both ends and the middle of the control window (0.55, 0.9 and 1.25 V),
+       which covers the lock voltage of every channel in any band.
      - ``static_phase_error``.
    * - 22
      - DAD units matched at 2.1%, not 1%.
      - medium
-     - Units sized for 0.5% measured.
-     - Unit Monte Carlo in the ``dad`` bench and row ``dad_pair_matching``.
+     - Units of two w = 1, l = 20 devices in series at 0.3125 uA, 0.31 to 0.42% measured at tt.
+     - Unit Monte Carlo in the ``dad`` bench and row ``dad_pair_matching`` (three samples a corner
+       in CI).
    * - 23
      - Differences between arrays 1 and 4 and between arrays 2 and 3 are shaped to first order only.
      - medium
@@ -240,8 +244,8 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
    * - 24
      - The ring stays dead from a latched common-mode state at ss.
      - medium
-     - Common-mode state removed in the ring.
-     - Row ``vco_startup``.
+     - Latches at half the main inverter. All bands start from the latched state at every corner.
+     - Row ``vco_startup`` (supply ramp and every band switch, every corner).
    * - 25
      - Benches took ideal reference currents and vmid.
      - low
@@ -260,18 +264,19 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
    * - 28
      - DAD array pairs short pump to dump through their overlap.
      - high
-     - Mended in the DAD by simulation.
+     - Shorter overlap delay and larger window switches, found by simulation.
      - ``dad`` bench charge per code and ``dad_pair_matching``.
    * - 29
      - k*Icp spreads about +-21% over corners against +-15% budgeted.
      - medium
-     - None yet. Judged by the bandwidth row at every corner.
-     - Model ``bandwidth``.
+     - None yet. The window top at ss gives 1.458 MHz. The next attempt sets the loop gain from
+       the Kvco that band search measures.
+     - Model ``bandwidth`` (listed as a miss).
    * - 30
      - The ring's current feed gives 39 to 48 ps of jitter inside the loop.
      - high
-     - Feed filtered well below the loop bandwidth, mirrors degenerated or enlarged, tuning
-       transconductor sized for noise.
+     - Feed gate filtered by 1 MOhm and 20 pF (pole near 4 kHz) with a bypass for start-up,
+       mirrors at l = 4, tuning mirror ratio 2.9. The feed alone gives 3.6 ps at tt (``.noise``).
      - Model ``jitter`` with the noise budget by source.
    * - 31
      - The oscillator bench loaded the ring with an estimate of the divider.
@@ -282,7 +287,9 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - The oscillator in the loop runs about 2% slower at a given control voltage than the bench's
        characterisation.
      - medium
-     - The model's characterisation runs the oscillator as it runs in the loop.
+     - The cause was the 8 fF wire estimates on ``outp`` and ``outn`` in the core, which the
+       bench's deck left out (2.5% at tt). The characterization now takes the oscillator's lines
+       from the core itself.
      - ``model_agreement``.
 
 Review of the calibrated loop's implementation plan
@@ -356,7 +363,7 @@ kit decks and a sampled-data loop model. Numbers continue the tables above.
      - A ten-cycle transistor run cannot show a phase step's response.
      - medium
      - ``model_agreement`` compares the model with the settling run over 1 us.
-     - ``model_agreement``.
+     - ``model_agreement`` (22.5 to 44.9%, missed and listed).
    * - 42
      - The divider's modulus capture instant was not specified against the new retiming depth.
      - low

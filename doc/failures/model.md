@@ -57,3 +57,21 @@ copied in an initial block that could run before the top had set it. Neither cha
 the 617.28 MHz preset run, but the cold starts' lock time moved from 14.48 to 12.80 µs once fixed,
 because the band search's counts shift by half a period. The count now starts at 1, and the start
 modulus is taken at the first VCO edge.
+
+## Cancellation below its row
+
+The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, 2026-12-20, on the commit
+that added the bench) gives 3.0 dB at 617.28 MHz and 0.4 dB at 500.1 MHz against 12 dB, and the
+characterized ss and ff files give 0.05 to 5.1 dB. Two measured effects set it. The pump and DAD
+bench (the q sweep inside the characterization) shows a step of about 3 fC between q = -0.25 and
++0.25, because a pulse led by up leaves a different charge from one led by dn, and no gain trim
+can remove a sign(q) term. Removing the curve from the same preset run gives 29.9 dB. The hold
+switches measure 2.8 kOhm on C1, 34 kOhm at filt and 91 kOhm at vctrl, so the filter is still
+moving toward vmid while the comparator offset search decides, and the offset and up/down codes
+end several steps off. With the switches of the block's comments and no residual curve the same
+run gives 19.4 dB.
+
+This is the first recorded attempt at the row with the sampled filter. The next ones are to make
+the hold switches strong enough for C1 to settle within the reset step, and to remove the sign(q)
+step at its source (matched charge injection of the up and dn switches, or a lock point offset so
+that one side always leads), each rerun through the model bench at every corner.
