@@ -100,10 +100,10 @@ waiting for a core):
 | `vco_startup` | 3 | 8 | 24 |
 | `logic` | 1 | 0.4 | 0.4 |
 
-That is about 630 core-minutes for the benches alone, against an aim of 200. The run took about
-92 minutes of wall time on 8 cores to the end of its benches (5,296 s in the `spec` checks after
-about 4 minutes of builds and tests), and about 20 minutes more for the planted circuit fault that
-has since left CI. The whole transistor loop is one time step of about 35 ms (about
+The whole run took 6,653 s of wall time on 8 cores and 40,463 s of CPU (40,256 s user and 207 s
+system), about 674 core-minutes against an aim of 200. Of the wall time, 5,296 s went to the
+`spec` checks and 1,239 s to the two planted faults, of which the circuit fault (rerunning the
+model bench at three corners) has since left CI, so the present CI should take about 91 minutes. The whole transistor loop is one time step of about 35 ms (about
 850 devices with the logic's kit buffers). Ten reference cycles at tt took 15,792 steps and
 11.3 minutes, and the 160-cycle settling run 51,431 steps and 19.4 minutes, so CI keeps the
 two-run form. The costs to cut are known: the `dad` and `spe` benches simulate whole windows for
