@@ -11,9 +11,10 @@ vmdad iref_dad idad 0
 vmvco iref_vco ivco 0
 Xbias icp idad ivco vmid vdd vss bias
 
-* filter held at vmid from the start, all plates at 0 V
-Xlpf pump vctrl vmid vdd holdb vss lpf
+* filter held at vmid from the start, all plates at 0 V, share open
+Xlpf pump filt vctrl vmid share vdd vdd holdb vdd vss lpf
 vholdb holdb 0 0
+vshare share 0 0
 Cvco vctrl vss 0.1p $ stands for the oscillator's input
 
 .control

@@ -31,6 +31,9 @@ BIAS_POINTS = 16
 STEPS_PER_CYCLE = 100
 PUMP_POINTS = np.linspace(*WINDOW, 8)
 SAMPLES = 10
+RAMP_TIME = 100e-6
+RAMP_STEP = 1.5e-6
+RAMP_MARGIN = 0.035
 SAMPLE_SEED = 7
 TRIM_CODES = range(32)
 NOMINAL_CODE = 16
@@ -290,32 +293,47 @@ def pump_lines(bench, copies):
     ]
 
 
-def pump_curves(bench, name, copies, header=None):
+def pump_curves(bench, name, copies, header=None, ramp=False):
     """Up and down currents against v(pump) for every trim code, for each copy.
 
     The trim units add to the source alone, so the down current is swept once, and the up current
     at code 0, at each single bit and at code 31; the other codes are built from the bits and
-    code 31 shows how well the sum holds.
+    code 31 shows how well the sum holds. With ramp set, each state is a slow transient ramp of
+    v(pump) up and back down instead of a DC sweep (see pump_ramps).
     """
-    sweep = f"dc vpump {PUMP_POINTS[0]:.4f} {PUMP_POINTS[-1]:.4f} {PUMP_POINTS[1] - PUMP_POINTS[0]:.5f}"
-    ammeters = " ".join(f"i(vmeas{copy})" for copy in range(copies))
+    ammeters = [f"i(vmeas{copy})" for copy in range(copies)]
     states = [("dn", 0, (0, 1))] + [(f"up{code}", code, (1, 0)) for code in (0, 1, 2, 4, 8, 16, 31)]
-    lines = pump_lines(bench, copies) + [".control", "set num_threads=1"]
+    lines = pump_lines(bench, copies)
+    if ramp:
+        lines = [line for line in lines if not line.startswith("vpump ")] + [pump_ramp_source()]
+    lines += [".control", "set num_threads=1"]
+    if ramp:
+        lines += ["option method=trap"]
     for state, code, (up, down) in states:
         lines += alter_bits(code, UPDN_BITS, bench.vdd)
         lines += [f"alter vbit_up dc = {up * bench.vdd:.4f}", f"alter vbit_upb dc = {(1 - up) * bench.vdd:.4f}",
-                  f"alter vbit_dn dc = {down * bench.vdd:.4f}", f"alter vbit_dnb dc = {(1 - down) * bench.vdd:.4f}",
-                  sweep, f"wrdata {name}_{state}.data {ammeters}"]
+                  f"alter vbit_dn dc = {down * bench.vdd:.4f}", f"alter vbit_dnb dc = {(1 - down) * bench.vdd:.4f}"]
+        if ramp:
+            lines += [f"tran {RAMP_STEP:.4e} {2 * RAMP_TIME:.4e} 0 {RAMP_STEP:.4e}",
+                      f"wrdata {name}_{state}.data v(pump) {' '.join(ammeters)}", "destroy all"]
+        else:
+            lines += [f"dc vpump {PUMP_POINTS[0]:.4f} {PUMP_POINTS[-1]:.4f} {PUMP_POINTS[1] - PUMP_POINTS[0]:.5f}",
+                      f"wrdata {name}_{state}.data {' '.join(ammeters)}"]
     lines.append(".endc")
     bench.run(name, "\n".join(lines), header=header)
     names = [f"copy{copy}" for copy in range(copies)]
     measured = {}
     for state, _, (up, _) in states:
-        data = waves.read_wrdata(bench.folder / f"{name}_{state}.data", names)
-        if data["time"].size != PUMP_POINTS.size:
-            raise BenchError(f"{name}_{state}: {data['time'].size} sweep points, not {PUMP_POINTS.size}")
+        path = bench.folder / f"{name}_{state}.data"
+        if ramp:
+            currents = pump_ramps(path, names)
+        else:
+            data = waves.read_wrdata(path, names)
+            if data["time"].size != PUMP_POINTS.size:
+                raise BenchError(f"{name}_{state}: {data['time'].size} sweep points, not {PUMP_POINTS.size}")
+            currents = np.array([data[copy] for copy in names])
         # an up current leaves the source through pump, so it flows out of the ammeter
-        measured[state] = np.array([(-1 if up else 1) * data[copy] for copy in names])
+        measured[state] = (-1 if up else 1) * currents
     if np.any(measured["dn"] <= 0) or np.any(measured["up0"] <= 0):
         raise BenchError(f"{name}: a pump current is not positive")
     steps = {bit: measured[f"up{1 << bit}"] - measured["up0"] for bit in range(5)}
@@ -328,6 +346,34 @@ def pump_curves(bench, name, copies, header=None):
             for index, vpump in enumerate(PUMP_POINTS):
                 curves.append((copy, code, vpump, up[index], measured["dn"][copy][index]))
     return curves, superposition
+
+
+def pump_ramp_source():
+    low, high = PUMP_POINTS[0] - RAMP_MARGIN, PUMP_POINTS[-1] + RAMP_MARGIN
+    return f"vpump pump 0 pwl(0 {low:.4f} {RAMP_TIME:.4e} {high:.4f} {2 * RAMP_TIME:.4e} {low:.4f})"
+
+
+def pump_ramps(path, names):
+    """Currents at PUMP_POINTS from a ramp up and back down, the mean of the two.
+
+    The pump's replica loop draws a current that follows the slope of v(pump); it changes sign
+    between the two ramps, so the mean leaves the static current. The ramps turn outside the
+    window because the replica takes a few microseconds to pick up the new slope.
+    """
+    data = waves.read_wrdata(path, ["vpump", *names])
+    rising = data["time"] <= RAMP_TIME
+    falling = data["time"] >= RAMP_TIME
+    for part in (rising, falling):
+        level = data["vpump"][part]
+        if level.min() > PUMP_POINTS[0] or level.max() < PUMP_POINTS[-1] or np.sum(part) < 2 * PUMP_POINTS.size:
+            raise BenchError(f"{path.name}: the ramp does not cover the window")
+    currents = []
+    for copy in names:
+        up = np.interp(PUMP_POINTS, data["vpump"][rising], data[copy][rising])
+        order = np.argsort(data["vpump"][falling])
+        down = np.interp(PUMP_POINTS, data["vpump"][falling][order], data[copy][falling][order])
+        currents.append((up + down) / 2)
+    return np.array(currents)
 
 
 # DAD
@@ -591,7 +637,7 @@ def residual_curve(bench):
 
 def pump_samples(bench):
     header = bench.sample_header(SAMPLE_SEED)
-    curves, _ = pump_curves(bench, "pump_samples", SAMPLES, header)
+    curves, _ = pump_curves(bench, "pump_samples", SAMPLES, header, ramp=True)
     return [(copy + 1, *row) for copy, *row in curves]
 
 
@@ -772,8 +818,9 @@ def write_params(bench, path, record):
 
 
 def main(full=True):
-    """Every measurement for the model bench; full=False leaves out the q sweep and the noise runs,
-    which the loop bench's phase step does not use."""
+    """Every measurement for the model bench. full=False leaves out the pump's mismatch samples,
+    the q sweep and the noise runs, so that the loop bench's phase step runs with nominal devices
+    like the transistor loop it is compared with."""
     bench = Bench()
     record = {}
 
@@ -791,7 +838,8 @@ def main(full=True):
     curves, superposition = pump_curves(bench, "pump", 1)
     record["pump"] = [tuple(row) for _, *row in curves]
     print(f"pump_superposition_pct = {superposition * 100:.3f}")
-    record["pump_sample"] = pump_samples(bench)
+    if full:
+        record["pump_sample"] = pump_samples(bench)
     dad, offset, gains, superposition = dad_currents(bench, vlock)
     print(f"dad_superposition_pct = {superposition * 100:.3f}")
     record["dad"] = dad

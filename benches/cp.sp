@@ -1,7 +1,8 @@
 cp: detector and pump on the sampling capacitor, forced-pulse up/down trim search, mismatch over the window
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .param enable=0 forcedc=0 forcepulse=1 holdon=1 rsweep=1e12
-.param refdelay=200n divdelay=200n
+.param refdelay=200n divdelay=200n refperiod=20n divperiod=20n
+.param vlow=0.9 vhigh=0.9 ramp=792u
 
 * supplies
 vdd vdd 0 {vdd}
@@ -13,15 +14,15 @@ viref_dad iref_dad vdd 0
 viref_vco iref_vco vdd 0
 
 * reference and divider through the drivers' output resistance
-vref refs 0 pulse(0 {vdd} {refdelay} 100p 100p 9.9n 20n)
-vdiv divs 0 pulse(0 {vdd} {divdelay} 100p 100p 9.9n 20n)
+vref refs 0 pulse(0 {vdd} {refdelay} 100p 100p {refperiod/2-100p} {refperiod})
+vdiv divs 0 pulse(0 {vdd} {divdelay} 100p 100p {divperiod/2-100p} {divperiod})
 rref refs ref 200
 rdiv divs div 200
 
 * logic outputs, one kit buffer each
-* hold lets go of the pump at 3 ns, and force is on from 5 to 15 ns.
+* hold lets go of the pump at 3 ns, and force is on from 5 to 35 ns.
 venable ens 0 pwl(0 0 1n 0 1.1n {vdd*enable})
-vforce forces 0 pwl(0 {vdd*forcedc} 5n {vdd*forcedc} 5.1n {vdd*forcepulse} 15n {vdd*forcepulse} 15.1n {vdd*forcedc})
+vforce forces 0 pwl(0 {vdd*forcedc} 5n {vdd*forcedc} 5.1n {vdd*forcepulse} 35n {vdd*forcepulse} 35.1n {vdd*forcedc})
 vhold holds 0 pwl(0 {vdd*holdon} 3n {vdd*holdon} 3.1n 0)
 vb4 bs4 0 {vdd*b4}
 vb3 bs3 0 {vdd*b3}
@@ -50,46 +51,44 @@ XMhp pump holdb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * sweep source, cut off by 1e12 ohm during the search
 * The sweep reaches the same pump through an altered resistor, because a second pump for the
-* sweep would carry other mismatch.
+* sweep would carry other mismatch. It sits at 0.9 V until the ramps are switched in.
 rsweep pump psweep {rsweep}
-vsweep psweep 0 0.9
+vsweep psweep 0 pwl(0 {vlow} {ramp} {vhigh} {2*ramp} {vlow})
 
 .control
 set noaskquit
 set num_threads=1
-op
-let supply = v(vdd)
-set supply = "$&supply"
-destroy all
 
 * forced-pulse search, as the logic runs it
-* Each bit is set, up and dn are forced on for 10 ns, and the bit is cleared again when the pump
-* node rises.
+* Each bit is set, up and dn are forced on for 30 ns, and the bit is cleared again when the pump
+* node rises. The code goes in by alter, so the deck is parsed once for all five pulses. Every
+* plot is destroyed after its measures, so a failed meas can never pass on an old value.
 let code = 0
 let weight = 16
 let steps = vector(5)
 let index = 0
 while index < 5
   let trial = code + weight
-  let bit4 = floor(trial/16)
-  let bit3 = floor(trial/8) - 2*floor(trial/16)
-  let bit2 = floor(trial/4) - 2*floor(trial/8)
-  let bit1 = floor(trial/2) - 2*floor(trial/4)
-  let bit0 = trial - 2*floor(trial/2)
-  set value = "$&bit4"
-  alterparam b4 = $value
-  set value = "$&bit3"
-  alterparam b3 = $value
-  set value = "$&bit2"
-  alterparam b2 = $value
-  set value = "$&bit1"
-  alterparam b1 = $value
-  set value = "$&bit0"
-  alterparam b0 = $value
-  reset
-  tran 20p 26n
+  if index > 0
+    let bit4 = $supply*floor(trial/16)
+    let bit3 = $supply*(floor(trial/8) - 2*floor(trial/16))
+    let bit2 = $supply*(floor(trial/4) - 2*floor(trial/8))
+    let bit1 = $supply*(floor(trial/2) - 2*floor(trial/4))
+    let bit0 = $supply*(trial - 2*floor(trial/2))
+    alter vb4 dc = $&bit4
+    alter vb3 dc = $&bit3
+    alter vb2 dc = $&bit2
+    alter vb1 dc = $&bit1
+    alter vb0 dc = $&bit0
+  end
+  option reltol=1e-4
+  tran 100p 40n
+  if index = 0
+    let supply = v(vdd)[0]
+    set supply = "$&supply"
+  end
   meas tran vstart find v(pump) at=4.5n
-  meas tran vend find v(pump) at=25n
+  meas tran vend find v(pump) at=40n
   let rise = vend - vstart
   set rise = "$&rise"
   destroy all
@@ -102,86 +101,89 @@ while index < 5
 end
 set found = "$&code"
 
-* Icp from the sink alone at 0.9 V
-* A divider edge with the reference held low leaves dn on.
+* reset pulse and Icp in one run
+* Reference and divider rise together at 4 ns, which gives the reset pulse on the pump switches'
+* gates (upb and dn). A lone divider edge at 14 ns then leaves dn on, and Icp is taken from the
+* sink alone at 0.9 V from 18 to 28 ns after that edge.
 alterparam holdon = 0
 alterparam forcepulse = 0
 alterparam rsweep = 1
 alterparam enable = 1
-alterparam divdelay = 2n
+alterparam refdelay = 4n
+alterparam divdelay = 4n
+alterparam refperiod = 100n
+alterparam divperiod = 10n
 reset
-tran 10p 30n
-meas tran isink avg i(vsweep) from=20n to=30n
+option reltol=1e-4
+tran 50p 42n
+let half = $supply/2
+set half = "$&half"
+meas tran up_rise when v(upb)=$half fall=1
+meas tran up_fall when v(upb)=$half rise=1
+meas tran dn_rise when v(dn)=$half rise=1
+meas tran dn_fall when v(dn)=$half fall=1
+meas tran isink avg i(vsweep) from=32n to=42n
+let reset_up = up_fall - up_rise
+let reset_dn = dn_fall - dn_rise
 let icp = -isink
+set reset_up = "$&reset_up"
+set reset_dn = "$&reset_dn"
 set icp = "$&icp"
 destroy all
 
-* reset pulse with aligned edges, on the pump switches' gates (upb and dn)
-alterparam refdelay = 2n
-reset
-tran 5p 45n
-let half = $supply/2
-set half = "$&half"
-meas tran up_rise when v(upb)=$half fall=2
-meas tran up_fall when v(upb)=$half rise=2
-meas tran dn_rise when v(dn)=$half rise=2
-meas tran dn_fall when v(dn)=$half fall=2
-let reset_up = up_fall - up_rise
-let reset_dn = dn_fall - dn_rise
-set reset_up = "$&reset_up"
-set reset_dn = "$&reset_dn"
-destroy all
-
 * mismatch over the window, untrimmed and at the code found
-* force held on puts both switches on the pump node.
+* Force held on puts both switches on the pump node, and pump is ramped up and back down over
+* 792 us each way. The replica's capacitor draws a current that follows the slope, so the mean
+* of the two ramps is taken at each of the 61 window points. The ramps turn three points (35 mV)
+* outside the window because the replica takes a few microseconds to pick up a new slope. The
+* clocks are delayed by a second so that no edge falls within the ramps.
 alterparam enable = 0
-alterparam refdelay = 200n
-alterparam divdelay = 200n
+alterparam refdelay = 1
+alterparam divdelay = 1
 alterparam forcedc = 1
-alterparam b4 = 1
-alterparam b3 = 0
-alterparam b2 = 0
-alterparam b1 = 0
-alterparam b0 = 0
+alterparam forcepulse = 1
+alterparam vlow = 0.515
+alterparam vhigh = 1.285
 reset
-dc vsweep 0.55 1.2500001 0.0116666667
-let raw = 100*i(vsweep)/$icp
-let worst = vecmax(abs(raw))
-let index = 0
-while index < length(raw)
-  if abs(raw[index]) >= worst
-    let raw_signed = raw[index]
+let pass = 0
+while pass < 2
+  if pass = 0
+    let trial = 16
+  else
+    let trial = $found
   end
-  let index = index + 1
-end
-set raw_signed = "$&raw_signed"
-destroy all
-
-let bit4 = floor(code/16)
-let bit3 = floor(code/8) - 2*floor(code/16)
-let bit2 = floor(code/4) - 2*floor(code/8)
-let bit1 = floor(code/2) - 2*floor(code/4)
-let bit0 = code - 2*floor(code/2)
-set value = "$&bit4"
-alterparam b4 = $value
-set value = "$&bit3"
-alterparam b3 = $value
-set value = "$&bit2"
-alterparam b2 = $value
-set value = "$&bit1"
-alterparam b1 = $value
-set value = "$&bit0"
-alterparam b0 = $value
-reset
-dc vsweep 0.55 1.2500001 0.0116666667
-let mismatch = 100*i(vsweep)/$icp
-let worst = vecmax(abs(mismatch))
-let index = 0
-while index < length(mismatch)
-  if abs(mismatch[index]) >= worst
-    let worst_signed = mismatch[index]
+  let bit4 = $supply*floor(trial/16)
+  let bit3 = $supply*(floor(trial/8) - 2*floor(trial/16))
+  let bit2 = $supply*(floor(trial/4) - 2*floor(trial/8))
+  let bit1 = $supply*(floor(trial/2) - 2*floor(trial/4))
+  let bit0 = $supply*(trial - 2*floor(trial/2))
+  alter vb4 dc = $&bit4
+  alter vb3 dc = $&bit3
+  alter vb2 dc = $&bit2
+  alter vb1 dc = $&bit1
+  alter vb0 dc = $&bit0
+  option reltol=1e-4
+  tran 12u 1584u 0 12u
+  linearize i(vsweep)
+  let mismatch = vector(61)
+  let index = 0
+  while index < 61
+    let mismatch[index] = 50*(i(vsweep)[index + 3] + i(vsweep)[129 - index])/$icp
+    let index = index + 1
   end
-  let index = index + 1
+  let worst = vecmax(abs(mismatch))
+  let index = 0
+  while index < 61
+    if abs(mismatch[index]) >= worst
+      let worst_signed = mismatch[index]
+    end
+    let index = index + 1
+  end
+  if pass = 0
+    set raw_signed = "$&worst_signed"
+    destroy all
+  end
+  let pass = pass + 1
 end
 
 * figures

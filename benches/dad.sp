@@ -1,12 +1,10 @@
-DAD charge per code of every array through a 5-period window, q = 0 codes, unit matching
+DAD switching charge of every array through a 5-period window, q = 0 codes, unit matching
 
 .param tvco = {1/617.28e6}
 .param slot = {12*tvco}
 .param open = {slot - 0.6n - 5*tvco}
-.param warm = 6
-.param cnt1 = 1 cnt2 = 0 cnt3 = 0 cnt4 = 0
-.param x1 = 0 x2 = 63 x3 = 31 x4 = 0
-.func bit(x, b) {floor(x/pow(2, b)) - 2*floor(x/pow(2, b + 1))}
+.func bit(x, w) {floor((x + 0.5)/w) - 2*floor((x + 0.5)/(2*w))}
+.func at(k) {k*slot + 0.1n}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -20,45 +18,40 @@ viref_vco iref_vco vdd 0
 vwin wins 0 pulse(0 {vdd} {open} 60p 60p {5*tvco - 60p} {slot})
 Xwin wins vss vss vdd vdd win sky130_fd_sc_hd__buf_2
 
-* codes
-* Each line changes 0.1 ns into a slot, 0.7 ns after the window closed, through the 1 kOhm of a
-* small kit output. An array with cnt = 1 alternates 31 and 32 through the warm-up and then takes
-* 31, 32, 30, 33 and so on out to 0 and 63, so the pump's swing grows smoothly from the
-* operating point and the slow replica and dump loops follow it. Bit 5 is odd, high in odd slots,
-* and bit b below it is the complement of the exclusive OR of odd and one square wave. The other
-* arrays hold their code x. While one array counts, the others hold 94 units in all, so the net
-* charge of a slot stays within 32 units.
-vodd odd 0 pulse(0 1 {slot + 0.1n} 100p 100p {slot - 100p} {2*slot})
-.func td(b) {(warm + pow(2, b + 1))*slot + 0.1n}
-vsq0 sq0 0 pulse(0 1 {td(0)} 100p 100p {2*slot - 100p} {4*slot})
-vsq1 sq1 0 pulse(0 1 {td(1)} 100p 100p {4*slot - 100p} {8*slot})
-vsq2 sq2 0 pulse(0 1 {td(2)} 100p 100p {8*slot - 100p} {16*slot})
-vsq3 sq3 0 pulse(0 1 {td(3)} 100p 100p {16*slot - 100p} {32*slot})
-vsq4 sq4 0 pulse(0 1 {td(4)} 100p 100p {32*slot - 100p} {64*slot})
-bc15 c1_5 0 v = {vdd}*({cnt1}*v(odd) + {bit(x1, 5)})
-bc14 c1_4 0 v = {vdd}*({cnt1}*(1 - v(odd) - v(sq4) + 2*v(odd)*v(sq4)) + {bit(x1, 4)})
-bc13 c1_3 0 v = {vdd}*({cnt1}*(1 - v(odd) - v(sq3) + 2*v(odd)*v(sq3)) + {bit(x1, 3)})
-bc12 c1_2 0 v = {vdd}*({cnt1}*(1 - v(odd) - v(sq2) + 2*v(odd)*v(sq2)) + {bit(x1, 2)})
-bc11 c1_1 0 v = {vdd}*({cnt1}*(1 - v(odd) - v(sq1) + 2*v(odd)*v(sq1)) + {bit(x1, 1)})
-bc10 c1_0 0 v = {vdd}*({cnt1}*(1 - v(odd) - v(sq0) + 2*v(odd)*v(sq0)) + {bit(x1, 0)})
-bc25 c2_5 0 v = {vdd}*({cnt2}*v(odd) + {bit(x2, 5)})
-bc24 c2_4 0 v = {vdd}*({cnt2}*(1 - v(odd) - v(sq4) + 2*v(odd)*v(sq4)) + {bit(x2, 4)})
-bc23 c2_3 0 v = {vdd}*({cnt2}*(1 - v(odd) - v(sq3) + 2*v(odd)*v(sq3)) + {bit(x2, 3)})
-bc22 c2_2 0 v = {vdd}*({cnt2}*(1 - v(odd) - v(sq2) + 2*v(odd)*v(sq2)) + {bit(x2, 2)})
-bc21 c2_1 0 v = {vdd}*({cnt2}*(1 - v(odd) - v(sq1) + 2*v(odd)*v(sq1)) + {bit(x2, 1)})
-bc20 c2_0 0 v = {vdd}*({cnt2}*(1 - v(odd) - v(sq0) + 2*v(odd)*v(sq0)) + {bit(x2, 0)})
-bc35 c3_5 0 v = {vdd}*({cnt3}*v(odd) + {bit(x3, 5)})
-bc34 c3_4 0 v = {vdd}*({cnt3}*(1 - v(odd) - v(sq4) + 2*v(odd)*v(sq4)) + {bit(x3, 4)})
-bc33 c3_3 0 v = {vdd}*({cnt3}*(1 - v(odd) - v(sq3) + 2*v(odd)*v(sq3)) + {bit(x3, 3)})
-bc32 c3_2 0 v = {vdd}*({cnt3}*(1 - v(odd) - v(sq2) + 2*v(odd)*v(sq2)) + {bit(x3, 2)})
-bc31 c3_1 0 v = {vdd}*({cnt3}*(1 - v(odd) - v(sq1) + 2*v(odd)*v(sq1)) + {bit(x3, 1)})
-bc30 c3_0 0 v = {vdd}*({cnt3}*(1 - v(odd) - v(sq0) + 2*v(odd)*v(sq0)) + {bit(x3, 0)})
-bc45 c4_5 0 v = {vdd}*({cnt4}*v(odd) + {bit(x4, 5)})
-bc44 c4_4 0 v = {vdd}*({cnt4}*(1 - v(odd) - v(sq4) + 2*v(odd)*v(sq4)) + {bit(x4, 4)})
-bc43 c4_3 0 v = {vdd}*({cnt4}*(1 - v(odd) - v(sq3) + 2*v(odd)*v(sq3)) + {bit(x4, 3)})
-bc42 c4_2 0 v = {vdd}*({cnt4}*(1 - v(odd) - v(sq2) + 2*v(odd)*v(sq2)) + {bit(x4, 2)})
-bc41 c4_1 0 v = {vdd}*({cnt4}*(1 - v(odd) - v(sq1) + 2*v(odd)*v(sq1)) + {bit(x4, 1)})
-bc40 c4_0 0 v = {vdd}*({cnt4}*(1 - v(odd) - v(sq0) + 2*v(odd)*v(sq0)) + {bit(x4, 0)})
+* codes, one set a slot
+* Each set steps 0.1 ns into its slot and each bit reaches the array through the 1 kOhm of a small
+* kit output. Slots 0 to 3 hold the q = 0 sets of x = 0, 21, 42 and 63. In slots 5, 7, 9 and 11
+* arrays 1 and 4 and then 2 and 3 exchange 63 and 0 at a net charge of zero. The slots before them
+* hold the middle set (32, 31, 31, 32), because a window's charge depends on the codes of the
+* window before it. Slots 12 and 13 take array 1 from 0 to 63.
+vcode1 code1 0 pwl(0 63 {at(1)} 63 {at(1) + 1p} 42 {at(2)} 42 {at(2) + 1p} 21 {at(3)} 21 {at(3) + 1p} 0 {at(4)} 0 {at(4) + 1p} 32 {at(5)} 32 {at(5) + 1p} 63 {at(6)} 63 {at(6) + 1p} 32 {at(7)} 32 {at(7) + 1p} 0 {at(8)} 0 {at(8) + 1p} 32 {at(9)} 32 {at(9) + 1p} 31 {at(10)} 31 {at(10) + 1p} 32 {at(11)} 32 {at(11) + 1p} 31 {at(12)} 31 {at(12) + 1p} 0 {at(13)} 0 {at(13) + 1p} 63)
+vcode2 code2 0 pwl(0 0 {at(1)} 0 {at(1) + 1p} 21 {at(2)} 21 {at(2) + 1p} 42 {at(3)} 42 {at(3) + 1p} 63 {at(4)} 63 {at(4) + 1p} 31 {at(9)} 31 {at(9) + 1p} 63 {at(10)} 63 {at(10) + 1p} 31 {at(11)} 31 {at(11) + 1p} 0 {at(12)} 0 {at(12) + 1p} 31)
+vcode3 code3 0 pwl(0 0 {at(1)} 0 {at(1) + 1p} 21 {at(2)} 21 {at(2) + 1p} 42 {at(3)} 42 {at(3) + 1p} 63 {at(4)} 63 {at(4) + 1p} 31 {at(5)} 31 {at(5) + 1p} 32 {at(6)} 32 {at(6) + 1p} 31 {at(7)} 31 {at(7) + 1p} 32 {at(8)} 32 {at(8) + 1p} 31 {at(9)} 31 {at(9) + 1p} 0 {at(10)} 0 {at(10) + 1p} 31 {at(11)} 31 {at(11) + 1p} 63 {at(12)} 63 {at(12) + 1p} 32)
+vcode4 code4 0 pwl(0 63 {at(1)} 63 {at(1) + 1p} 42 {at(2)} 42 {at(2) + 1p} 21 {at(3)} 21 {at(3) + 1p} 0 {at(4)} 0 {at(4) + 1p} 32 {at(5)} 32 {at(5) + 1p} 0 {at(6)} 0 {at(6) + 1p} 32 {at(7)} 32 {at(7) + 1p} 63 {at(8)} 63 {at(8) + 1p} 32 {at(12)} 32 {at(12) + 1p} 31)
+bc15 c1_5 0 v = {vdd}*bit(v(code1), 32)
+bc14 c1_4 0 v = {vdd}*bit(v(code1), 16)
+bc13 c1_3 0 v = {vdd}*bit(v(code1), 8)
+bc12 c1_2 0 v = {vdd}*bit(v(code1), 4)
+bc11 c1_1 0 v = {vdd}*bit(v(code1), 2)
+bc10 c1_0 0 v = {vdd}*bit(v(code1), 1)
+bc25 c2_5 0 v = {vdd}*bit(v(code2), 32)
+bc24 c2_4 0 v = {vdd}*bit(v(code2), 16)
+bc23 c2_3 0 v = {vdd}*bit(v(code2), 8)
+bc22 c2_2 0 v = {vdd}*bit(v(code2), 4)
+bc21 c2_1 0 v = {vdd}*bit(v(code2), 2)
+bc20 c2_0 0 v = {vdd}*bit(v(code2), 1)
+bc35 c3_5 0 v = {vdd}*bit(v(code3), 32)
+bc34 c3_4 0 v = {vdd}*bit(v(code3), 16)
+bc33 c3_3 0 v = {vdd}*bit(v(code3), 8)
+bc32 c3_2 0 v = {vdd}*bit(v(code3), 4)
+bc31 c3_1 0 v = {vdd}*bit(v(code3), 2)
+bc30 c3_0 0 v = {vdd}*bit(v(code3), 1)
+bc45 c4_5 0 v = {vdd}*bit(v(code4), 32)
+bc44 c4_4 0 v = {vdd}*bit(v(code4), 16)
+bc43 c4_3 0 v = {vdd}*bit(v(code4), 8)
+bc42 c4_2 0 v = {vdd}*bit(v(code4), 4)
+bc41 c4_1 0 v = {vdd}*bit(v(code4), 2)
+bc40 c4_0 0 v = {vdd}*bit(v(code4), 1)
 rc15 c1_5 d1_5 1k
 rc14 c1_4 d1_4 1k
 rc13 c1_3 d1_3 1k
@@ -92,23 +85,17 @@ XDUT d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0
 + win tiehi tielo tielo tielo tielo pump iref_dad vdd vss dad
 
 * charge pump cancelling each slot's net charge, as the detector does in lock
-* A slot's net DAD charge is 1 + k units out of the pump in even slots and k units into it in odd
-* slots, k being half the slot's index in the measured round, and the warm-up gets no extra
-* width. From the middle of the window the
-* pump gets up and down together for 250 ps, as after a detector reset, and one of them
-* (1 + k) T/64 or k T/64 longer, so the pump node swings within the window and returns near rest
-* before it closes, as in lock. The extra width is the gap between two pulse trains whose periods
-* differ by T/64. The pump sits on the filter's side of the ammeter, so the figures hold the
-* DAD's charge alone.
+* Up and down come together for 250 ps from the middle of every window, as after a detector
+* reset. In slot 12 the DAD gives 32 units net and down stays on 32 T/64 longer, and in slot 13 it
+* takes 31 units and up stays on 31 T/64 longer. The other slots carry no net charge. The pump
+* sits on the filter's side of the ammeter, so the figures hold the DAD's charge alone.
 .param centre = {open + 2.5*tvco}
 .param step = {tvco/64}
 vbase base 0 pulse(0 1 {centre} 20p 20p 250p {slot})
-vdna dna 0 pulse(0 1 {centre + warm*slot + 250p} 20p 20p 1.5n {2*slot})
-vdnb dnb0 0 pulse(0 1 {centre + warm*slot + 250p + step} 20p 20p 1.5n {2*slot + step})
-vupa upa 0 pulse(0 1 {centre + (warm + 3)*slot + 250p} 20p 20p 1.5n {2*slot})
-vupb upb0 0 pulse(0 1 {centre + (warm + 3)*slot + 250p + step} 20p 20p 1.5n {2*slot + step})
-bdn dns 0 v = {vdd}*(v(base) + v(dna)*(1 - v(dnb0)))
-bup ups 0 v = {vdd}*(v(base) + v(upa)*(1 - v(upb0)))
+vdnx dnx 0 pwl(0 0 {centre + 12*slot + 240p} 0 {centre + 12*slot + 260p} 1 {centre + 12*slot + 260p + 32*step} 1 {centre + 12*slot + 280p + 32*step} 0)
+vupx upx 0 pwl(0 0 {centre + 13*slot + 240p} 0 {centre + 13*slot + 260p} 1 {centre + 13*slot + 260p + 31*step} 1 {centre + 13*slot + 280p + 31*step} 0)
+bdn dns 0 v = {vdd}*max(v(base), v(dnx))
+bup ups 0 v = {vdd}*max(v(base), v(upx))
 bdnb dnbs 0 v = {vdd} - v(dns)
 bupb upbs 0 v = {vdd} - v(ups)
 rdn dns dn 200
@@ -119,12 +106,14 @@ Xcp up upb dn dnb tiehi tielo tielo tielo tielo pumpf icp vdd vss cp
 
 * sampling filter, held at vmid
 * With hold on and share_en high, each share returns the sampling capacitor to filt, which R1
-* ties to the held zero node, so the pump starts every window near vmid.
+* ties to the held zero node, so the pump starts every window near vmid. Share is also high for
+* the first 0.2 ns, so the operating point starts the pump at vmid.
 vamm pump pumpf 0
 Xlpf pumpf filt vctrl vmid share tiehi tiehi tielo vdd vss lpf
-vshare shares 0 pulse(0 {vdd} {open + 5.5*tvco} 60p 60p {tvco - 60p} {slot})
+vsharepulse sharepulse 0 pulse(0 {vdd} {open + 5.5*tvco} 60p 60p {tvco - 60p} {slot})
+vshareinit shareinit 0 pwl(0 {vdd} 0.2n {vdd} 0.26n 0)
+bshare shares 0 v = max(v(sharepulse), v(shareinit))
 rshare shares share 1k
-.ic v(pumpf)={vdd/2}
 
 * unit matching, 24 copies of the unit at 0.3125 uA
 * An ideal source sets the operating point here, because the figure is a spread of currents.
@@ -198,45 +187,8 @@ let mean_na = 1e9*mean(units)
 echo "unit_current_na = $&mean_na"
 destroy all
 
-* each array takes its 64 codes while the others hold 94 units
-tran 20p 1364n 0 400p
-wrdata dad_count1.txt i(vamm) v(pump) i(viref_cp)
-destroy all
-alterparam cnt1 = 0
-alterparam cnt2 = 1
-alterparam x1 = 63
-alterparam x2 = 0
-reset
-tran 20p 1364n 0 400p
-wrdata dad_count2.txt i(vamm) v(pump) i(viref_cp)
-destroy all
-alterparam cnt2 = 0
-alterparam cnt3 = 1
-alterparam x2 = 31
-alterparam x3 = 0
-reset
-tran 20p 1364n 0 400p
-wrdata dad_count3.txt i(vamm) v(pump) i(viref_cp)
-destroy all
-alterparam cnt3 = 0
-alterparam cnt4 = 1
-reset
-tran 20p 1364n 0 400p
-wrdata dad_count4.txt i(vamm) v(pump) i(viref_cp)
-destroy all
-alterparam cnt4 = 0
-
-* q = 0 codes, arrays 1 and 4 at 63 - x and arrays 2 and 3 at x, fourth slot measured
-foreach x 0 21 42 63
-  let y = 63 - $x
-  alterparam x1 = $&y
-  alterparam x2 = $x
-  alterparam x3 = $x
-  alterparam x4 = $&y
-  reset
-  tran 20p 80n 0 400p
-  wrdata dad_q0_{$x}.txt i(vamm) v(pump) i(viref_cp)
-  destroy all
-end
+* one window a slot
+tran 20p 274n 0 400p
+wrdata dad_windows.txt i(vamm) v(pump) i(viref_cp)
 .endc
 .end

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pllmeas import loop, waves  # noqa: E402
+from pllmeas import params as paramfile  # noqa: E402
 
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 import characterize  # noqa: E402
@@ -30,14 +31,14 @@ SHORT_CYCLES = 10
 CORRECTION_CYCLES = 4
 QUIET_BEFORE = 8e-9          # before a reference edge: the last share has ended, the next window is shut
 LOCK_CYCLES = 64
-FILTER_CAPACITORS = {"c1": 285e-12, "filt": 2.9e-12, "pump": 2.35e-12, "vctrl": 1.1e-12}
 PRESETS = {"force": 0, "share_en": 1, "hold": 0, "holdb": 1}
-START_RUN = 120e-9
+START_RUNS = (90e-9, 130e-9)
 ENABLE_LEAD = 3e-9           # the detector is enabled this long before the divider edge it first sees
 MID_CODE = 16
-WINDOW = (0.55, 1.25)
-CURVE_POINTS = 7
-MAX_STEP = "20p"
+MAX_STEP = "32p"             # 50 steps a VCO period at 617.28 MHz
+# ngspice drops trtol to 1 once XSPICE devices are present. At 3 the settling run took a third
+# fewer steps and its divider edges stayed within 25 ps of trtol 1 over 30 cycles.
+XSPICE_TRTOL = 3
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
@@ -114,80 +115,27 @@ def presets():
             *ties(MID_CODE, GAIN), *ties(MID_CODE, UPDN), *ties(MID_CODE, OFFSET)]
 
 
-# oscillator with the divider and output buffer as its loads
-def oscillator_deck(band, points):
-    lines = [
-        SUPPLY,
-        "rctrl vset vctrl 10k",
-        "vctrl vset 0 {vc}",
-        "xbias iref_cp iref_dad iref_vco vmid vdd vss bias",
-        "xvco vctrl b2 b1 b0 outp outn iref_vco vdd vss vco",
-        "xmmd outp outn p4 p3 p2 p1 p0 div win share vdd vss mmd",
-        "cshare share vss 20f",
-        "xbuf outp outn clk_out vdd vss outbuf",
-        "cload clk_out vss 50f",
-        *ties(band, ["b2", "b1", "b0"]),
-        *ties(12, MODULUS),
-        ".param vc=0.9",
-        "* start the ring off its balanced point",
-        ".ic v(outp)=0 v(outn)=1",
-        ".control",
-        "set num_threads=1",
-    ]
-    for index, vctrl in enumerate(points):
-        lines += [f"alterparam vc={vctrl:.4f}", "reset", f"tran 10p 50n 0 {MAX_STEP}",
-                  "let ta = -1", "let tb = -1",
-                  "meas tran ta when v(outp)=v(outn) rise=4",
-                  "meas tran tb when v(outp)=v(outn) rise=14",
-                  "if tb > ta", f"  let f{index} = 10 / (tb - ta)", f"  print f{index}", "end"]
-    lines.append(".endc")
-    return "\n".join(lines)
-
-
-def frequencies(folder, name, band, points, env):
-    text = run_deck(folder, name, oscillator_deck(band, points), env)
-    return [loop.printed_values(text, f"f{index}")[0] for index in range(len(points))]
-
-
-def measure_oscillator(folder, env):
-    """Band for the channel, its tuning curve, the lock voltage and Kvco there."""
-    mids = {}
-
-    def mid(band):
-        if band not in mids:
-            mids[band] = frequencies(folder, f"band{band}", band, [0.9], env)[0]
-        return mids[band]
-
-    band = loop.band_for(F_TARGET, mid)
-    points = np.linspace(*WINDOW, CURVE_POINTS)
-    curve = np.array(frequencies(folder, "curve", band, points, env))
-    vctrl = loop.lock_point(points, curve, F_TARGET)
-    f_minus, f_plus = frequencies(folder, "slope", band, [vctrl - 0.02, vctrl + 0.02], env)
-    kvco, vctrl = loop.secant(vctrl, 0.02, f_minus, f_plus, F_TARGET)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "points": points, "curve": curve}
-
-
-def measure_pump(folder, vctrl, env):
-    """Up and down currents at mid trim with the pump node held at the lock voltage."""
-    body = "\n".join([
-        SUPPLY,
-        "xbias iref_cp iref_dad iref_vco vmid vdd vss bias",
-        "rvco vdd iref_vco 20k",
-        f"xcp up upb dn dnb {' '.join(UPDN)} pump iref_cp vdd vss cp",
-        *ties(MID_CODE, UPDN),
-        f"vpump pump 0 {vctrl:.4f}",
-        ".param upv=0 dnv=0",
-        "rup upsrc up 1k", "vup upsrc 0 {upv*vdd}",
-        "rupb upbsrc upb 1k", "vupb upbsrc 0 {(1-upv)*vdd}",
-        "rdn dnsrc dn 1k", "vdn dnsrc 0 {dnv*vdd}",
-        "rdnb dnbsrc dnb 1k", "vdnb dnbsrc 0 {(1-dnv)*vdd}",
-        ".control", "set num_threads=1",
-        "alterparam upv=1", "alterparam dnv=0", "reset", "op", "let iup = i(vpump)", "print iup",
-        "alterparam upv=0", "alterparam dnv=1", "reset", "op", "let idn = -i(vpump)", "print idn",
-        ".endc",
-    ])
-    text = run_deck(folder, "pump", body, env)
-    return loop.printed_values(text, "iup")[0], loop.printed_values(text, "idn")[0]
+def operating_point(path):
+    """Band, lock voltage, tuning curve, Kvco and pump currents of the channel from the corner's
+    characterization, read as the model reads them so that both runs start at the same point."""
+    band, vctrl = model_run.step_start(path, F_TARGET)
+    points, curve = model_run.oscillator_curves(path)[band].T
+    params = paramfile.read(path)
+    pump = np.array([row for row in params.table("pump") if row[0] == MID_CODE])
+    if pump.shape[0] < 2:
+        raise BenchError(f"{path}: no pump currents at code {MID_CODE}")
+    order = np.argsort(pump[:, 1])
+    return {
+        "band": band,
+        "vctrl": vctrl,
+        "kvco": loop.curve_gain(points, curve, vctrl),
+        "points": points,
+        "curve": curve,
+        "icp_up": float(np.interp(vctrl, pump[order, 1], pump[order, 2])),
+        "icp_dn": float(np.interp(vctrl, pump[order, 1], pump[order, 3])),
+        "capacitors": {"pump": params.value("cs"), "filt": params.value("c2"), "c1": params.value("c1"),
+                       "vctrl": params.value("c3")},
+    }
 
 
 def logic_lines(library, outputs, clock, reset_until):
@@ -278,6 +226,7 @@ def transistor_deck(osc, start, stop):
         ".option klu",
         ".control",
         "set num_threads=1",
+        f"set xtrtol={XSPICE_TRTOL}",
         f"tran 10p {stop:.5e} 0 {MAX_STEP}",
         "let loop_steps = length(time)",
         "print loop_steps",
@@ -319,6 +268,7 @@ def settle_deck(osc, start, stop, logic_delay):
         ".option klu",
         ".control",
         "set num_threads=1",
+        f"set xtrtol={XSPICE_TRTOL}",
         f"tran 10p {stop:.5e} 0 1n",
         "let loop_steps = length(time)",
         "print loop_steps",
@@ -335,17 +285,23 @@ def start_times(folder, name, deck_for, data, vectors, vdd, env):
     The divider's first periods after power-up are irregular. The run proper therefore starts at
     the first divider edge between two periods of the nominal length: the detector is enabled just
     before it, the reference follows it by the initial error, and the logic leaves reset 1 ns after
-    div falls, so that the edges up to the next one are the same as in this run.
+    div falls, so that the edges up to the next one are the same as in this run. The longer run
+    is made only when the power-up periods outlast the short one.
     """
-    run_deck(folder, name, deck_for(None, START_RUN), env)
-    first = waves.read_wrdata(folder / data, vectors)
-    rises = waves.crossings(first["time"], first["div"], vdd / 2)
-    falls = waves.crossings(first["time"], first["div"], vdd / 2, rising=False)
-    edge = loop.first_regular_edge(rises, N_DIV / F_TARGET)
-    if falls[falls > edge].size == 0:
-        raise BenchError(f"{name}: div did not fall after its edge at {edge * 1e9:.2f} ns")
-    reset = falls[falls > edge][0] + 1e-9
-    return {"reset": reset, "enable": edge - ENABLE_LEAD, "reference": edge - INITIAL_ERROR}
+    for stop in START_RUNS:
+        run_deck(folder, name, deck_for(None, stop), env)
+        first = waves.read_wrdata(folder / data, vectors)
+        rises = waves.crossings(first["time"], first["div"], vdd / 2)
+        falls = waves.crossings(first["time"], first["div"], vdd / 2, rising=False)
+        try:
+            edge = loop.first_regular_edge(rises, N_DIV / F_TARGET)
+        except waves.MeasureError:
+            continue
+        if falls[falls > edge].size:
+            reset = falls[falls > edge][0] + 1e-9
+            return {"reset": reset, "enable": edge - ENABLE_LEAD, "reference": edge - INITIAL_ERROR}
+    raise BenchError(f"{name}: no divider edge between two periods of the nominal length in "
+                     f"{START_RUNS[-1] * 1e9:.0f} ns")
 
 
 def clearance(run, vdd, after):
@@ -365,6 +321,11 @@ def link_libraries(folder):
         link.symlink_to(built)
 
 
+def cpu_minutes():
+    usage = os.times()
+    return (usage.children_user + usage.children_system) / 60
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -373,26 +334,32 @@ def main():
     latency = loop.read_latency(ROOT / "rtl/pll_pkg.sv")
     link_libraries(folder)
 
-    osc = measure_oscillator(folder, env)
-    icp_up, icp_dn = measure_pump(folder, osc["vctrl"], env)
+    # blocks at this corner, once for the preset, the settling run's oscillator and the model
+    used = cpu_minutes()
+    params = characterize.main(full=False)
+    osc = operating_point(params)
+    print(f"characterization_cpu_minutes = {cpu_minutes() - used:.2f}")
     print(f"band = {osc['band']}")
     print(f"vctrl_lock = {osc['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {osc['kvco'] / 1e6:.2f}")
     print(f"kvco_per_v = {osc['kvco'] / F_TARGET:.4f}")
-    print(f"icp_up_ua = {icp_up * 1e6:.3f}")
-    print(f"icp_dn_ua = {icp_dn * 1e6:.3f}")
+    print(f"icp_up_ua = {osc['icp_up'] * 1e6:.3f}")
+    print(f"icp_dn_ua = {osc['icp_dn'] * 1e6:.3f}")
 
     # transistors: ten reference cycles from near lock, or the whole run
     def transistor(start, stop):
         return transistor_deck(osc, start, stop)
 
+    used = cpu_minutes()
     start = start_times(folder, "start", transistor, "loop.data", VECTORS, vdd, env)
+    print(f"start_cpu_minutes = {cpu_minutes() - used:.2f}")
     cycles = SETTLE_CYCLES if full else SHORT_CYCLES
-    started = time.time()
+    started, used = time.time(), cpu_minutes()
     text = run_deck(folder, "loop", transistor(start, start["reference"] + cycles * TREF), env)
     minutes = (time.time() - started) / 60
+    print(f"transistor_cpu_minutes = {cpu_minutes() - used:.2f}")
     run = waves.read_wrdata(folder / "loop.data", VECTORS)
-    figures = loop.transistor_figures(run, vdd, TREF, start["reset"], latency, FILTER_CAPACITORS, CODES, MODULUS,
+    figures = loop.transistor_figures(run, vdd, TREF, start["reset"], latency, osc["capacitors"], CODES, MODULUS,
                                       CORRECTION_CYCLES, QUIET_BEFORE)
     print(f"transistor_cycles = {cycles}")
     print(f"transistor_steps = {int(loop.printed_values(text, 'loop_steps')[-1])}")
@@ -414,10 +381,12 @@ def main():
         def settle(start, stop):
             return settle_deck(osc, start, stop, figures["divider_delay"])
 
+        used = cpu_minutes()
         start = start_times(folder, "settle_start", settle, "settle.data", SETTLE_VECTORS, vdd, env)
         started = time.time()
         text = run_deck(folder, "settle", settle(start, start["reference"] + SETTLE_CYCLES * TREF), env)
         print(f"settle_minutes = {(time.time() - started) / 60:.2f}")
+        print(f"settle_cpu_minutes = {cpu_minutes() - used:.2f}")
         print(f"settle_steps = {int(loop.printed_values(text, 'loop_steps')[-1])}")
         settled = waves.read_wrdata(folder / "settle.data", SETTLE_VECTORS)
         ref_edges = waves.crossings(settled["time"], settled["ref"], vdd / 2)
@@ -433,15 +402,14 @@ def main():
         raise BenchError("the run is shorter than the lock windows")
     print(f"share_clearance_ns = {clearance(settled, vdd, ref_edges[-LOCK_CYCLES]) * 1e9:.3f}")
 
-    # the loop model on the same phase step, from its own characterization at this corner
-    params = characterize.main(full=False)
-    band, vctrl = model_run.step_start(params, F_TARGET)
-    model = model_run.phase_step(params, folder / "model", band, vctrl)
+    # the loop model on the same phase step from the same preset
+    model = model_run.phase_step(params, folder / "model", osc["band"], osc["vctrl"])
     transistors = loop.step_response(ref_edges, div_edges, TREF)
-    for at in loop.AGREEMENT_TIMES:
-        print(f"model_step_{at * 1e9:.0f}ns_ns = {loop.mean_error_at(*model, at, loop.AGREEMENT_HALF_WIDTH) * 1e9:.3f}")
-        print(f"loop_step_{at * 1e9:.0f}ns_ns = {loop.mean_error_at(*transistors, at, loop.AGREEMENT_HALF_WIDTH) * 1e9:.3f}")
+    for (at, model_mean), (_, loop_mean) in zip(loop.step_means(*model), loop.step_means(*transistors)):
+        print(f"model_step_{at * 1e9:.0f}ns_ns = {model_mean * 1e9:.3f}")
+        print(f"loop_step_{at * 1e9:.0f}ns_ns = {loop_mean * 1e9:.3f}")
     print(f"model_error_pct = {loop.model_error_pct(model, transistors, INITIAL_ERROR):.2f}")
+    print(f"loop_cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

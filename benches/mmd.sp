@@ -1,20 +1,17 @@
 multi-modulus divider: every modulus 7 to 20 clocked by the ring at its top frequency, output timing, and power at 800 MHz
 
-.param band=7 vc=1.25
-.param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
-
 Vsup vdd 0 {vdd}
 Vmmd vddm 0 {vdd}
 Vring vddr 0 {vdd}
 
 * ring oscillator, band bits and control voltage as from the logic and the filter
-Vb2 b2in 0 {bit2*vdd}
-Vb1 b1in 0 {bit1*vdd}
-Vb0 b0in 0 {bit0*vdd}
+Vb2 b2in 0 {vdd}
+Vb1 b1in 0 {vdd}
+Vb0 b0in 0 {vdd}
 Xband2 b2in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 Xband1 b1in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xband0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-Vctl vsrc 0 {vc}
+Vctl vsrc 0 1.25
 Rfilter vsrc vctrl 10k $ R3
 Cfilter vctrl 0 1p $ C3 less the ring's own input
 Xbias icp idad iref vmid vdd 0 bias
@@ -54,60 +51,80 @@ Cp0 p0 0 5f $ route to the divider, estimate
 .control
 set num_threads=1
 option method=trap
+option klu
 
-* top frequency from a short start-up run, then 40 steps a cycle over the whole sequence
-tran 20p 40n
+* Band and control voltage are changed with alter, because each reset re-expands the netlist.
+let supply = @vsup[dc]
+
+* top frequency from a short start-up run, then the whole sequence at 25 steps a cycle
+* The sequence takes 425 cycles, and the divider counts regular periods from about 10 cycles after
+* the start, so 450 cycles after 20 ns end one period of 19 after the last modulus.
+tran 40p 25n
 let ftop = -1
-meas tran tfirst when v(outp)=v(outn) rise=10
-meas tran tlast when v(outp)=v(outn) rise=20
+meas tran tfirst when v(outp)=v(outn) rise=4
+meas tran tlast when v(outp)=v(outn) rise=14
 if tlast > tfirst
   let ftop = 10/(tlast-tfirst)
 end
 let ftop_mhz = ftop/1e6
 print ftop_mhz
-let tstep = 1/(40*ftop)
-let tstop = 20n + 560/ftop
-reset
+let tstep = 1/(25*ftop)
+let tstop = 20n + 450/ftop
 tran $&tstep $&tstop 0 $&tstep
 wrdata mmd_waves.txt v(outp) v(outn) v(div) v(win) v(share) v(p4) v(p3) v(p2) v(p1) v(p0)
 destroy all
 
-* power at 800 MHz: the band nearest 800 MHz at mid window, then the control voltage interpolated
-* between the window ends
+* power at 800 MHz: the band nearest 800 MHz at mid window, searched downwards until a band runs
+* below 800 MHz, then the control voltage interpolated between the window ends
+* Four periods from the 4th edge are enough here, as in the oscillator bench, so each run stops at 20 ns.
 set bbest = 7
 set fbest = 0
+set searching = 1
 foreach b 7 6 5 4
-  alterparam band = $b
-  alterparam vc = 0.9
-  reset
-  tran 20p 40n
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when v(outp)=v(outn) rise=4
-  meas tran tlast when v(outp)=v(outn) rise=10
-  if tlast > tfirst
-    let fmid = 6/(tlast-tfirst)
-    let fold = $fbest
-    if abs(fmid-800e6) < abs(fold-800e6)
-      set bbest = $b
-      set fbest = "$&fmid"
+  if $searching > 0
+    let level2 = supply*floor($b/4)
+    let level1 = supply*(floor($b/2) - 2*floor($b/4))
+    let level0 = supply*($b - 2*floor($b/2))
+    alter vb2 dc = $&level2
+    alter vb1 dc = $&level1
+    alter vb0 dc = $&level0
+    alter vctl dc = 0.9
+    tran 40p 20n
+    let tfirst = -1
+    let tlast = -1
+    meas tran tfirst when v(outp)=v(outn) rise=4
+    meas tran tlast when v(outp)=v(outn) rise=8
+    if tlast > tfirst
+      let fmid = 4/(tlast-tfirst)
+      let fold = $fbest
+      if abs(fmid-800e6) < abs(fold-800e6)
+        set bbest = $b
+        set fbest = "$&fmid"
+      end
+      if fmid < 800e6
+        set searching = 0
+      end
     end
+    destroy all
   end
-  destroy all
 end
-alterparam band = $bbest
+let level2 = supply*floor($bbest/4)
+let level1 = supply*(floor($bbest/2) - 2*floor($bbest/4))
+let level0 = supply*($bbest - 2*floor($bbest/2))
+alter vb2 dc = $&level2
+alter vb1 dc = $&level1
+alter vb0 dc = $&level0
 set fends = ( )
 foreach v 0.55 1.25
-  alterparam vc = $v
-  reset
-  tran 20p 40n
+  alter vctl dc = $v
+  tran 40p 20n
   let tfirst = -1
   let tlast = -1
   meas tran tfirst when v(outp)=v(outn) rise=4
-  meas tran tlast when v(outp)=v(outn) rise=10
+  meas tran tlast when v(outp)=v(outn) rise=8
   let fend = -1
   if tlast > tfirst
-    let fend = 6/(tlast-tfirst)
+    let fend = 4/(tlast-tfirst)
   end
   set fends = ( $fends "$&fend" )
   destroy all
@@ -126,8 +143,7 @@ end
 if vpower < 0.55
   let vpower = 0.55
 end
-alterparam vc = $&vpower
-reset
+alter vctl dc = $&vpower
 tran 20p 100n 30n
 let tfirst = -1
 let tlast = -1

@@ -64,5 +64,4 @@ if __name__ == "__main__":
     try:
         main()
     except BenchError as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(f"model bench failed: {error}")

@@ -1,21 +1,18 @@
 outbuf duty cycle and power, driven by the ring into 50 fF
 
-.param band=4 vc=0.9
-.param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
-
 Vsup vdd 0 {vdd}
 Vbuf vddbuf 0 {vdd}
 
 * band bits through kit buffers, as from the logic
-Vb2 b2in 0 {bit2*vdd}
-Vb1 b1in 0 {bit1*vdd}
-Vb0 b0in 0 {bit0*vdd}
+Vb2 b2in 0 {vdd}
+Vb1 b1in 0 0
+Vb0 b0in 0 0
 Xbuf2 b2in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 Xbuf1 b1in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xbuf0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * control voltage through the filter's last section
-Vctl vsrc 0 {vc}
+Vctl vsrc 0 0.9
 Rfilter vsrc vctrl 10k $ R3
 Cfilter vctrl 0 1p $ C3 less the ring's own input
 
@@ -37,13 +34,17 @@ Cload out 0 50f $ converter sampler
 .control
 set num_threads=1
 option method=trap
+option klu
+
+* Band and control voltage are changed with alter, because each reset re-expands the netlist.
+let supply = @vsup[dc]
 
 foreach target 500 800
   let ftarget = $target*1e6
-  let tstep = 1/(50*ftarget)
-  let tstop = 14/ftarget
+  let tstep = 1/(25*ftarget)
+  let tstop = 11/ftarget
 
-  * band: successive approximation at vmid (steps 4 2 1), then the band above if nearer (step 0)
+  * band: successive approximation at 0.9 V (steps 4 2 1), then the band above if nearer (step 0)
   let code = 0
   let fcode = 0
   foreach bit 4 2 1 0
@@ -53,18 +54,22 @@ foreach target 500 800
       let trial = code + 1
     end
     if trial <= 7
-      alterparam band = $&trial
-      alterparam vc = 0.9
-      reset
+      let level2 = supply*floor(trial/4)
+      let level1 = supply*(floor(trial/2) - 2*floor(trial/4))
+      let level0 = supply*(trial - 2*floor(trial/2))
+      alter vb2 dc = $&level2
+      alter vb1 dc = $&level1
+      alter vb0 dc = $&level0
+      alter vctl dc = 0.9
       tran $&tstep $&tstop 0 $&tstep
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(outp)=v(outn) rise=3
-      meas tran t2 when v(outp)=v(outn) rise=9
+      meas tran t2 when v(outp)=v(outn) rise=7
       let freq = 0
       if t1 > 0
         if t2 > t1
-          let freq = 6/(t2-t1)
+          let freq = 4/(t2-t1)
         end
       end
       if $bit > 0
@@ -76,6 +81,7 @@ foreach target 500 800
         if fcode > 0
           if freq*fcode < ftarget*ftarget
             let code = trial
+            let fcode = freq
           end
         end
       end
@@ -83,39 +89,78 @@ foreach target 500 800
     end
   end
 
-  * control voltage: bisection over the window, 0.55 to 1.25 V in 6 steps (11 mV)
-  let low = 0.55
-  let high = 1.25
-  alterparam band = $&code
-  repeat 6
-    let vmid = (low + high)/2
-    alterparam vc = $&vmid
-    reset
+  * control voltage: secant steps on log f from the band's point at 0.9 V, clamped to the window
+  * 0.55 to 1.25 V, with Kvco/f of 0.5 per volt for the first step. A band that was never timed
+  * (every trial above target) is timed at 0.9 V first.
+  let level2 = supply*floor(code/4)
+  let level1 = supply*(floor(code/2) - 2*floor(code/4))
+  let level0 = supply*(code - 2*floor(code/2))
+  alter vb2 dc = $&level2
+  alter vb1 dc = $&level1
+  alter vb0 dc = $&level0
+  let vlast = 0.9
+  let flast = fcode
+  let slope = 0.5
+  let vnext = 0.9
+  if flast <= 0
+    alter vctl dc = 0.9
     tran $&tstep $&tstop 0 $&tstep
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(outp)=v(outn) rise=3
-    meas tran t2 when v(outp)=v(outn) rise=9
-    let freq = 0
+    meas tran t2 when v(outp)=v(outn) rise=7
+    let flast = ftarget/2
     if t1 > 0
       if t2 > t1
-        let freq = 6/(t2-t1)
+        let flast = 4/(t2-t1)
       end
-    end
-    if freq < ftarget
-      let low = vmid
-    else
-      let high = vmid
     end
     destroy all
   end
-  let vfinal = (low + high)/2
+  let vnext = vlast + ln(ftarget/flast)/slope
+  repeat 2
+    if vnext < 0.55
+      let vnext = 0.55
+    end
+    if vnext > 1.25
+      let vnext = 1.25
+    end
+    alter vctl dc = $&vnext
+    tran $&tstep $&tstop 0 $&tstep
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(outp)=v(outn) rise=3
+    meas tran t2 when v(outp)=v(outn) rise=7
+    let freq = 0
+    if t1 > 0
+      if t2 > t1
+        let freq = 4/(t2-t1)
+      end
+    end
+    if freq > 0
+      if abs(vnext - vlast) > 1e-4
+        let slope = ln(freq/flast)/(vnext - vlast)
+      end
+      let vlast = vnext
+      let flast = freq
+      if slope > 0.05
+        let vnext = vlast + ln(ftarget/flast)/slope
+      end
+    end
+    destroy all
+  end
+  if vnext < 0.55
+    let vnext = 0.55
+  end
+  if vnext > 1.25
+    let vnext = 1.25
+  end
+  let vfinal = vnext
   echo "target $target band $&code vctrl $&vfinal"
 
   * buffer run
-  alterparam vc = $&vfinal
-  reset
-  tran 5p 40n 0 5p
+  alter vctl dc = $&vfinal
+  tran 10p 20n 0 10p
   wrdata outbuf_{$target}.txt v(out) i(vbuf) v(outp) v(outn)
   destroy all
 end

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pllmeas.outbuf import buffer_figures  # noqa: E402
 from pllmeas.waves import print_figure  # noqa: E402
 
-SETTLE = 10e-9
+SETTLE = 8e-9
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])

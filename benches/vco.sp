@@ -1,20 +1,17 @@
-vco tuning curves, eight bands at seven control voltages
-
-.param band=7 vc=0.9
-.param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
+vco tuning curves, eight bands at five control voltages
 
 Vsup vdd 0 {vdd}
 
 * band bits through kit buffers, as from the logic
-Vb2 b2in 0 {bit2*vdd}
-Vb1 b1in 0 {bit1*vdd}
-Vb0 b0in 0 {bit0*vdd}
+Vb2 b2in 0 0
+Vb1 b1in 0 0
+Vb0 b0in 0 0
 Xbuf2 b2in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 Xbuf1 b1in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xbuf0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * control voltage through the filter's last section
-Vctl vsrc 0 {vc}
+Vctl vsrc 0 0.9
 Rfilter vsrc vctrl 10k $ R3
 Cfilter vctrl 0 1p $ C3 less the ring's own input
 
@@ -52,35 +49,75 @@ option method=trap
 option klu
 echo "band vctrl freq vmin vmax ring_v supply_a" > vco_tuning.txt
 
-* 25 steps a cycle at the band's top estimate, which moved the frequency by 0.03% against 50. The
-* ring settles within 4 edges, and 26 cycles there still hold 10 edges when the bottom of the window
-* runs at 0.42 of that estimate (band 0 at 0.55 V runs at 0.59 of it at tt).
+* Band and vctrl change by alter, because a reset re-expands the netlist (about 4 s).
+let supply = @vsup[dc]
+
+* Each point is timed from the last frequency measured, a lower bound because every band rises with
+* vctrl and starts above the band below. Its step is a 30th of the period predicted with Kvco/f of
+* 0.55 per volt, so every point gets about the same steps a cycle and their errors cancel in the
+* overlaps. Four periods from the 4th edge read within 0.03% of six. A point that misses its 8th
+* edge runs again three times as long. The first point is stepped as for 454 MHz.
+set fbottom = 1.8e8
+set fprevious = $fbottom
+set vprevious = 0.55
+set fstep = 4.54e8
 foreach b 0 1 2 3 4 5 6 7
-  let ftop = 1.25e9/(1+0.25*(7-$b))
-  let tstep = 1/(25*ftop)
-  let tstop = 26/ftop
-  foreach v 0.55 0.6667 0.7833 0.9 1.0167 1.1333 1.25
-    alterparam band = $b
-    alterparam vc = $v
-    reset
-    tran $&tstep $&tstop 0 $&tstep
-    let tfirst = -1
-    let tlast = -1
-    meas tran tfirst when v(outp)=v(outn) rise=4
-    meas tran tlast when v(outp)=v(outn) rise=10
-    let freq = -1
-    if tfirst > 0
-      if tlast > tfirst
-        let freq = 6/(tlast-tfirst)
+  let level2 = supply*floor($b/4)
+  let level1 = supply*(floor($b/2) - 2*floor($b/4))
+  let level0 = supply*($b - 2*floor($b/2))
+  alter vb2 dc = $&level2
+  alter vb1 dc = $&level1
+  alter vb0 dc = $&level0
+  set first = 1
+  foreach v 0.55 0.6667 0.9 1.1333 1.25
+    alter vctl dc = $v
+    if $first < 1
+      let predicted = $fprevious*exp(0.55*($v - $vprevious))
+      set fstep = "$&predicted"
+    end
+    set length = 8.5
+    set measured = -1
+    foreach attempt 1 2
+     if $measured < 0
+      let tstep = 1/(30*$fstep)
+      let tstop = $length/$fprevious
+      tran $&tstep $&tstop 0 $&tstep
+      let tfirst = -1
+      let tlast = -1
+      meas tran tfirst when v(outp)=v(outn) rise=4
+      meas tran tlast when v(outp)=v(outn) rise=8
+      let freq = -1
+      if tfirst > 0
+        if tlast > tfirst
+          let freq = 4/(tlast-tfirst)
+        end
+      end
+      if freq > 0
+        meas tran vmin min v(outp) from=$&tfirst to=$&tlast
+        meas tran vmax max v(outp) from=$&tfirst to=$&tlast
+        meas tran ringv avg v(xdut.ring) from=$&tfirst to=$&tlast
+        meas tran supply_a avg i(vsup) from=$&tfirst to=$&tlast
+        echo "$b $v $&freq $&vmin $&vmax $&ringv $&supply_a" >> vco_tuning.txt
+        set measured = "$&freq"
+      else
+        set length = 25.5
+      end
+      destroy all
+     end
+    end
+    if $measured > 0
+      set fprevious = $measured
+      set vprevious = $v
+      if $first > 0
+        set fbottom = $measured
       end
     end
-    meas tran vmin min v(outp) from=$&tfirst to=$&tlast
-    meas tran vmax max v(outp) from=$&tfirst to=$&tlast
-    meas tran ringv avg v(xdut.ring) from=$&tfirst to=$&tlast
-    meas tran supply avg i(vsup) from=$&tfirst to=$&tlast
-    echo "$b $v $&freq $&vmin $&vmax $&ringv $&supply" >> vco_tuning.txt
-    destroy all
+    set first = 0
   end
+  set fprevious = $fbottom
+  set vprevious = 0.55
+  let predicted = 1.15*$fbottom
+  set fstep = "$&predicted"
 end
 .endc
 .end

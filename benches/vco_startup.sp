@@ -2,7 +2,7 @@ vco start-up: supply ramp with no initial condition, then every band switch
 
 * The band bits follow the ramp as the logic's would, then walk 4 0 7 3 5 1 6 2 4, which
 * visits every code and moves every bit both ways.
-.param tramp=1u tfirst=2u dwell=40n
+.param tramp=1u tfirst=1.1u dwell=40n
 
 Vsup vdd 0 pwl(0 0 {tramp} {vdd})
 
@@ -45,14 +45,17 @@ Cload out 0 50f
 set num_threads=1
 option method=trap
 option klu
-let tstop = 2u + 8*40n
-tran 40p $&tstop 0 40p
+
+* No step limit below 1 ns: until the ring starts nothing moves faster than the ramp, and once it
+* runs its own edges set the steps (about 29 a cycle in band 4).
+let tstop = 1.1u + 8*40n
+tran 1n $&tstop 0 1n
 wrdata vco_startup.txt v(outp) v(outn) v(vdd) v(xdut.xfeed.pon) v(xdut.xfeed.fgate) v(iref)
 echo "name start stop band" > vco_startup_cases.txt
-echo "ramp 0 2e-6 4" >> vco_startup_cases.txt
+echo "ramp 0 1.1e-6 4" >> vco_startup_cases.txt
 let index = 0
 foreach code 0 7 3 5 1 6 2 4
-  let start = 2u + index*40n
+  let start = 1.1u + index*40n
   let stop = start + 40n
   echo "switch $&start $&stop $code" >> vco_startup_cases.txt
   let index = index + 1

@@ -1,5 +1,6 @@
 * bias: beta multiplier, unit sinks and vmid follower
 .subckt bias iref_cp iref_dad iref_vco vmid vdd vss
+* pins: iref_cp iref_dad iref_vco out (10 uA sinks), vmid out (half supply for the filter's hold), vdd vss
 
 * beta multiplier
 XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 10 uA, long for the sinks' output resistance
@@ -31,8 +32,8 @@ XMS3 sa n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 XMA sa sa rmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt: sa stays below vdd at 1.71 V
 XMB rmid sb sb rmid sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own well at its source
 XMS4 sb n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA out of the shift
-XMNO vdd sa vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ 2x XMA: 20 uA quiescent
-XMPO vss sb vmid vmid sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ 2x XMB
+XMNO vdd sa vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ 6x XMA: 60 uA quiescent, about 0.8 kOhm out at ss for the held filter
+XMPO vss sb vmid vmid sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ 6x XMB
 XCA sa vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF: holds the gate while vmid slews
 XCB sb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF: as XCA
 

@@ -18,8 +18,8 @@ XMPCD pcd pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=
 * source, 11 units plus the trim
 XMPS ps1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=11 mult=11 $ 11 units; the diode at iref sits at a higher Vsd
 XMPC sp vcp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12 $ cascode, output resistance over the window
-XMPU pump upb sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 mult=12 $ switch to pump, triode at 1.25 V
-XMPD dump up sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 mult=12 $ switch to dump
+XMPU pump upb sp vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m=12 mult=12 $ switch to pump, triode at 1.25 V; 2.3 um loads upb as the larger sink switches load dn
+XMPD dump up sp vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m=12 mult=12 $ switch to dump, as XMPU
 
 * up/down trim, 0.25% of Icp a step
 * The trim currents join the source at the cascode's source, so they are switched with it and add
@@ -49,23 +49,28 @@ XIN0 tb0 updn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XIP0 tb0 updn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XIP4
 
 * sink, 100 uA
-XMNU pump dn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 mult=12 $ switch to pump
-XMND dump dnb sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12 mult=12 $ switch to dump
+* The sink switches turn on near the top of the dn swing, so their threshold sets when a forced
+* pulse starts and ends. At 0.5/0.15 um their mismatch moved the forced pulse's charge by about a
+* third of a trim step (one sigma) and the search settled a code off.
+XMNU pump dn sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12 $ switch to pump; four times the minimum area at the same W/L for threshold matching
+XMND dump dnb sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12 $ switch to dump, as XMNU
 XMNC sn vcn ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 $ cascode
 XMNS ns1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 $ 12 units, set by the replica loop
 
-* replica branch, one unit of each device, switches on
+* replica branch, four units of each device, switches on
 * The replica amplifier moves the sink gate until the replica's middle node nr sits at pump, so
 * the source and sink units carry equal currents at the pump voltage. Main devices are copies of
 * these units (m), never wider single devices, because the models' width dependence would break
-* the ratio.
-XMRPS rp1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit of source
-XMRPC rp2 vcp rp1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit of cascode
-XMRPW nr vss rp2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of switch
-XMRNW nr vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit of switch
-XMRNC rn2 vcn rn1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of cascode
-XMRNS rn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of sink
-XCNR nr vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF: dominant pole of the replica loop
+* the ratio. The replica's own mismatch tilts the trimmed mismatch across the window (1 mV on
+* the threshold of a single replica sink unit moved it by 0.08% from 0.55 to 1.25 V), so the
+* replica takes four units of each device to halve that spread.
+XMRPS rp1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4 $ four units of source
+XMRPC rp2 vcp rp1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4 $ four units of cascode
+XMRPW nr vss rp2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 ad=0.667 as=0.667 pd=5.18 ps=5.18 m=4 mult=4 $ four units of switch
+XMRNW nr vdd rn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ four units of switch
+XMRNC rn2 vcn rn1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ four units of cascode
+XMRNS rn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ four units of sink
+XCNR nr vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF: dominant pole of the replica loop, scaled with the replica's four units
 
 * replica amplifier, folded into the sink gate
 XMAB fold iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 units: fold current

@@ -19,12 +19,14 @@ Xdrvb sw vss vss vdd vdd swb sky130_fd_sc_hd__inv_8 $ x8: 60 um PMOS gate
 XMsn pump sw filt vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low Vt: with XMsp at most about 210 Ohm over 0.55 to 1.25 V at tt
 XMsp pump swb filt vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 3x the NMOS: carries the top of the window
 
-* zero, refitted to k = 0.60 per volt at typical and the share pole
-XR1 filt zero vss sky130_fd_pr__res_high_po_0p35 l=1.85 $ 2.8 kOhm: 1.97 MHz closed loop at typical
-XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
-XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
-XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
-XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=188.6 l=188.6 $ 71.25 pF
+* zero
+* The loop gain k*Icp spreads from 44 (ss) to 68 (ff) uA/V, so R1 centres the closed-loop
+* bandwidth between 1.5 and 2.5 MHz over corners, channels and both ends of the window.
+XR1 filt zero vss sky130_fd_pr__res_high_po_0p35 l=2.12 $ 3.07 kOhm: 1.62 to 2.33 MHz over the three corners
+XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=180.2 l=180.2 $ 65.05 pF
+XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=180.2 l=180.2 $ 65.05 pF
+XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=180.2 l=180.2 $ 65.05 pF
+XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=180.2 l=180.2 $ 65.05 pF $ 260 pF in all: R1*C1 and so the zero stay where they were
 
 * C2 pole, with Cs the 5.4 pF of the continuous filter
 XC2 filt vss sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9 $ 2.9 pF
@@ -35,14 +37,15 @@ XR3 filt vctrl vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm
 XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF
 
 * hold switches
-* C1 is switched directly, because through R1 alone it would take 0.8 us a time constant. Cs is
-* reset through the share switch while share_en is high.
-XMzn zero hold vmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ C1 within 1 mV of vmid 2 us after 0 V
-XMzp zero holdb vmid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for mobility
-XMfn filt hold vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5.4 pF with Cs settles in tens of ns
-XMfp filt holdb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
-XMcn vctrl hold vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, small injection into 1.1 pF
-XMcp vctrl holdb vmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ twice the NMOS
+* Every hold current comes through the bias block's vmid follower, about 2 kOhm at vmid, so C1
+* settles with (2 kOhm + Ron) * 260 pF whatever the switch. The switches are sized to add little
+* to that, and low-Vt devices keep them small at mid rail. Leakage is under 1 pA/um at ss, 125 C.
+XMzn zero hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with XMzp 65 Ohm at tt, 117 Ohm at ss; about 40 fC of injection into 260 pF (0.15 mV)
+XMzp zero holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twice the NMOS; l = 0.35 is the kit's shortest low-Vt PMOS
+XMfn filt hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 Ohm at tt, a fifth of R1, so filt leans to vmid while C1 settles
+XMfp filt holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS; about 4 fC on release, passed on to C1 within 20 ns
+XMcn vctrl hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.6 kOhm at tt: 3 ns with C3, so vctrl follows filt during band search
+XMcp vctrl holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 fC (1 mV) into C3 on release
 
 Cwpump pump vss 20f $ pump line to the switch
 Cwfilt filt vss 10f $ switch to the filter and the comparator

@@ -1,12 +1,14 @@
 * Multi-modulus divider: four TSPC 2/3 cells, modulus = p[4:0] (7 to 31), retimed div, win and share
 
 .subckt mmd_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+* pins: a in, y out, vdd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
 .ends mmd_inv
 
 * TSPC stages 2 and 3: q takes the level of x at the rising clock edge
 .subckt mmd_tail x ck q vdd vss wn=0.42 wp=0.84
+* pins: x in (data), ck in (clock), q out, vdd vss
 XMP1 y ck vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ precharge
 XMN1 y x n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
 XMN2 n1 ck vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
@@ -17,6 +19,7 @@ XMN4 n2 y vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 
 * TSPC delay flop: q takes the complement of a at the rising clock edge
 .subckt mmd_shift a ck q vdd vss wn=0.42 wp=0.84
+* pins: a in (data), ck in (clock), q out, vdd vss
 XMP1 x ck n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ clock device next to the stored node
 XMP2 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
 XMN1 x a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance
@@ -28,6 +31,7 @@ Xt x ck q vdd vss mmd_tail wn={wn} wp={wp}
 * The clock PMOS of each first stage sits next to the stored node. At the supply end its stack
 * node would share charge with a low stored node once the clock is high and flip the flop.
 .subckt mmd_cell ck p mi fb f mb m vdd vss wn=0.42 wp=0.84 wo=0.42
+* pins: ck in (clock from the previous cell), p in (modulus bit), mi in (modulus control from the next cell), fb out (divide flop), f out (fb buffered, the next cell's clock), mb out (modulus flop), m out (mb buffered, modulus control to the previous cell), vdd vss
 XMF1 xf ck a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ three in series: same width as the stack
 XMF2 b fb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance
 XMF3 a m b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set per instance

@@ -23,8 +23,8 @@ Plan review
      - high
      - Arrays are paired and swap codes every cycle, so each array's error is at least first-order
        shaped.
-     - Logic bench of the code mapping (pair swap alternates). Model ``cancellation`` row with 1%
-       mismatch and a swap-off case: not built yet.
+     - ``tb_mash`` in ``make rtl-test`` (code mapping and pair swap). Model ``cancellation`` row
+       with 1% unit mismatch at ten seeds (missed, listed).
    * - 1
      - At 617.28 MHz with e3 = 0.75, 0.25, 0.50 the DAD adds 243 fC to the detector's 122 fC instead
        of cancelling it, and a full scale of Icp leaves a gain of 2.
@@ -38,7 +38,7 @@ Plan review
      - high
      - Closed-loop bandwidth aimed at 1.95 MHz, zero and C2 pole six times from crossover, third pole
        twelve times, C3 at most C2/5, detector delay in the model.
-     - Model ``bandwidth`` and ``phase_margin`` rows: not built yet.
+     - Model ``bandwidth`` and ``phase_margin`` rows at every corner.
    * - 3
      - 385 x 1.3 = 500.5 MHz and 1140 x 0.7 = 798 MHz miss both ends, and binary bank steps leave a
        gap between the top two bands.
@@ -52,42 +52,46 @@ Plan review
      - high
      - Nearer of the two bands around the target, 64-cycle windows, one band step toward the count
        error after a failed lock, band_fail once both neighbours failed.
-     - Logic bench cases at 530.0, 617.28 and 799.9 MHz: not built yet.
+     - Logic bench cases ``lock_530p0``, ``lock_617p28``, ``lock_799p9`` and ``between_bands``.
+       Model ``lock_time`` row.
    * - 5
      - Reference-bounded windows see divider edges dithered by 2 Tvco, so only about half count
        exactly 32 in lock.
      - high
      - Gray counter in the div domain sampled on the falling reference edge.
-     - Logic bench case holding lock for 64 windows: not built yet.
+     - Logic bench cases ``lock_617p28`` and ``lock_500p1``, which watch lol for 64 windows after
+       locked rises and fail on any sample of it.
    * - 6
      - With the DAD charge 1 to 3 Tvco after the detector charge and the comparator sampling at
        3 Tvco, the trim settles at 0.27 to 0.71 of the right gain.
      - high
      - ``win`` opens one VCO period before the divider edge the detector sees, so both charges are
        centred alike.
-     - Divider bench (window timing). Model ``trim_time`` row: not built yet.
+     - Divider bench (window timing). Model ``trim_time`` row. The sampled filter and the
+       5-period window of the third review replaced this timing.
    * - 7
      - A 1% up/down mismatch folds quantization noise 9.7 dB below the uncancelled level.
      - high
      - Up and down agree within 0.3% over the used window at every corner, and the DAD offset source
        is slaved to a replica array.
-     - Charge-pump bench (mismatch curve). Model ``cancellation`` and ``jitter`` rows: not built yet.
+     - ``cp`` bench rows ``pump_matching`` and ``pump_matching_mismatch``. Model ``cancellation``
+       and ``jitter`` rows.
    * - 8
      - A filter that meets bandwidth and margin passes 46 to 57 ps of uncancelled noise, so 12 dB of
        cancellation misses 15 ps.
      - medium
      - Residual quantization budgeted at 8 ps, so cancellation must reach 17 dB.
-     - Model ``jitter`` row at 500.1 and 617.28 MHz: not built yet.
+     - Model ``jitter`` row at 500.1 and 617.28 MHz, with the budget by source in ``doc/noise.md``.
    * - 9
      - On an integer channel q is always zero and comparator offset walks the trim code to a rail.
      - high
      - Cycles with q = 0 are skipped, and an integer channel keeps mid scale and reports trim_done.
-     - Logic bench cases at N = 10.0 and 10 + 2^-20: not built yet.
+     - Logic bench cases ``integer_10p0`` and ``integer_plus_lsb``.
    * - 10
      - A stopped reference freezes the reference domain with locked asserted.
      - high
      - A div-domain watchdog clears locked after eight divider edges with no reference edge.
-     - Logic bench case that stops the reference: not built yet.
+     - Logic bench case ``reference_stop``.
    * - 11
      - The transistor loop may need 150 to 300 steps a VCO cycle, 30 to 120 minutes a corner.
      - medium
@@ -98,7 +102,7 @@ Plan review
      - Modulus 7 occurs at N just under 11, a 12.7 ns cycle, not 14 ns.
      - low
      - Frequency plan corrected; the 12 ns div timing still covers it.
-     - Divider bench at moduli 7 to 20. Flow ``div_period`` row: not built yet.
+     - Divider bench at moduli 7 to 20. Flow ``div_period`` row: the flow is not built yet.
 
 Second review
 -------------
@@ -119,46 +123,43 @@ Second review
        and C2 = 5.4 pF it moves the oscillator by about 0.0085 cycles per unit q^2, which is as large as
        the uncancelled noise at 1 MHz offset. A model that sums charge per cycle passes the row.
      - high
-     - Not fixed. The proposed cure is a sampled filter: both charges collect on a capacitor that is
-       connected to the filter at a fixed reference phase after both pulses end. It changes the pump
-       and filter architecture and needs the same review.
-     - Still open, listed as ``review_dad_centring`` in the pending list. The loop model must time the
-       pulses as they occur, not sum charge per cycle.
+     - Sampled filter (third review, row 13): both charges collect on Cs, which is shared with the
+       filter once a cycle after both pulses have ended.
+     - Model ``cancellation`` row, whose model times every pulse as it occurs (missed, listed).
+       ``loop`` bench row ``share_clearance``.
    * - 2
      - With the target just out of a band's reach, each 32-cycle window counts 31 or 32 edges, so a
        rule that acts only on a difference of two leaves locked high on a wrong clock and never steps
        the band.
      - high
-     - Not built yet. The lock detector will treat any window without exactly 32 edges as loss of
-       lock, and band stepping will use the signed error summed over several windows with settling
-       time after each step.
-     - Logic bench case with the oscillator 2% slow at the end of its range: not built yet, listed as
-       ``review_lock_tolerance``.
+     - Any window without exactly 32 edges clears locked and sets lol, and the band steps on the
+       signed error summed over four windows, with settling time after each step.
+     - Logic bench case ``oscillator_slow`` (oscillator 2% slow at the end of its range).
    * - 3
      - If the DAD codes were registered on the divider edge, they would change about 1 ns into a
        window that stays open 2 ns after that edge, an error of 0.25*(q[n+1] - q[n]).
      - high
-     - Already handled by the timing of the logic. It clocks on the falling edge of ``div``, three VCO
-       periods after the detector's edge and two after ``win`` closes, so the codes are steady while
-       the window is open. The DAD's pump side closes about 150 ps after ``win`` falls.
+     - Handled by the timing of the logic. It clocks on the falling edge of ``div``, which falls with
+       ``win`` 2.5 VCO periods after the detector's edge, and its codes change about 0.7 ns later,
+       at least 2 periods before the next window opens.
      - ``loop`` bench: ``code_changes_in_window`` counts code changes inside a window or within
        0.3 ns after it, on transistors, at every corner (row ``dad_code_hold``).
    * - 4
      - The 0.3% up/down agreement was asked of nominal devices only. A 2% random mismatch raises the
        folded term from -24 to -7.5 dB, and the static phase error row does not see it.
      - high
-     - Not fixed. With nominal devices the pump holds 0.21% at every corner, but over ten fixed seeds at
-       typical it spans -2.7 to +3.3% (sigma 1.7%), ten times the limit. Sizing cannot close a factor of
-       ten, so an up/down current trim is needed.
+     - Over ten fixed seeds at typical the untrimmed pump spans -2.7 to +3.3% (sigma 1.7%), ten
+       times the limit, so the pump has a 5-bit up/down trim in 0.25% steps, set by the logic with
+       forced pulses.
      - Rows ``pump_matching`` (nominal, every corner) and ``pump_matching_mismatch`` (ten seeds at
-       typical, listed as a miss in the pending list).
+       tt, ss and ff after the trim search).
    * - 5
      - One trim step moves the comparator input by about 0.4 mV at q = 1, so a 10 mV offset leaves
        the correlation at zero for any gain error under 22%, and the trim does not converge.
      - high
-     - Not built yet. The trim control will include a slow offset loop or an auto-zero phase, and the
-       model's trim and cancellation runs will carry the comparator's mismatch offset.
-     - Listed as ``review_trim_offset`` until the trim and its model exist.
+     - The comparator has a 5-bit offset trim in 0.5 mV steps, searched by the logic before the
+       gain trim, and the model's trim and cancellation runs carry the comparator's offset.
+     - Logic bench case ``offset_largest``. Model ``trim_time`` and ``cancellation`` rows.
 
 Third review
 ------------
@@ -216,9 +217,10 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
    * - 19
      - Pump up/down mismatch spans -2.7 to +3.3% over ten seeds.
      - high
-     - 5-bit up/down trim, 0.25% steps.
-     - ``pump_matching_mismatch`` after the search, ten seeds at tt, ss and ff. Still missed (worst
-       -0.46% at ff), listed.
+     - 5-bit up/down trim, 0.25% steps, searched with 30 ns forced pulses. The replica has four
+       units of every device and the sink switches are 1/0.3 um.
+     - ``pump_matching_mismatch`` after the search, ten seeds at tt, ss and ff (one ss seed still
+       misses, listed).
    * - 20
      - The static phase error bench left the DAD idle, hiding -230 to +158 ps.
      - high
@@ -234,8 +236,8 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - DAD units matched at 2.1%, not 1%.
      - medium
      - Units of two w = 1, l = 20 devices in series at 0.3125 uA, 0.31 to 0.42% measured at tt.
-     - Unit Monte Carlo in the ``dad`` bench and row ``dad_pair_matching`` (three samples a corner
-       in CI).
+     - Unit Monte Carlo in the ``dad`` bench and row ``dad_pair_matching`` (ten samples a corner
+       in CI, missed and listed).
    * - 23
      - Differences between arrays 1 and 4 and between arrays 2 and 3 are shaped to first order only.
      - medium
@@ -269,9 +271,10 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
    * - 29
      - k*Icp spreads about +-21% over corners against +-15% budgeted.
      - medium
-     - None yet. The window top at ss gives 1.458 MHz. The next attempt sets the loop gain from
-       the Kvco that band search measures.
-     - Model ``bandwidth`` (listed as a miss).
+     - R1 raised to 3.07 kOhm and C1 lowered to 260 pF, which keeps the zero and centres the
+       bandwidth in its window over corners. The model bench at tt, ss and ff on that filter gave
+       1.62 to 2.32 MHz with at least 60.0 deg of margin.
+     - Model ``bandwidth`` and ``phase_margin``.
    * - 30
      - The ring's current feed gives 39 to 48 ps of jitter inside the loop.
      - high
@@ -289,8 +292,9 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - medium
      - The cause was the 8 fF wire estimates on ``outp`` and ``outn`` in the core, which the
        bench's deck left out (2.5% at tt). The characterization now takes the oscillator's lines
-       from the core itself.
-     - ``model_agreement``.
+       from the core itself, and the loop bench takes its preset and its settling run's
+       oscillator from that characterization.
+     - ``model_agreement``, which still misses for other causes (loop failure notes).
 
 Review of the calibrated loop's implementation plan
 ---------------------------------------------------

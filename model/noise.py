@@ -422,5 +422,4 @@ if __name__ == "__main__":
     try:
         main()
     except MeasureError as error:
-        print(f"noise budget failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(f"noise budget failed: {error}")

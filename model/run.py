@@ -257,14 +257,14 @@ def main():
         print(f"{name} = {value:.4g}")
         print(f"  {name} at {channel} MHz", file=sys.stderr)
     codes = results[f"lock_{TRIM_CHANNEL}"]["codes"]
-    print(f"pump_sample = {pump_sample}")
-    print(f"trim_gain_code = {codes['gain']}")
-    print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in (("pump_sample", pump_sample), ("trim_gain_code", codes["gain"]),
+                        ("model_cpu_s", f"{usage.ru_utime + usage.ru_stime:.1f}")):
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (RunError, MeasureError, OSError) as error:
-        print(f"model run failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(f"model run failed: {error}")

@@ -1,11 +1,10 @@
 """Edge shifts from charge kicks, noise spectra and comparator thresholds."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError
+from .waves import MeasureError, load_table
 
 SKIP_AFTER = 2
 SKIP_BEFORE = 3
@@ -55,13 +54,7 @@ def kick_shifts(edges, kicks, end):
 
 def read_spectrum(path):
     """Frequency and noise density (per root hertz) from a wrdata file of onoise_spectrum."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such spectrum")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable spectrum ({error})") from None
+    data = load_table(path, "spectrum")
     if data.shape[1] != 2 or data.shape[0] < 3:
         raise MeasureError(f"{path}: need rows of frequency and density")
     if not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0) or np.any(np.diff(data[:, 0]) <= 0):

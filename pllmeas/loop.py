@@ -171,12 +171,17 @@ def lock_point(points, curve, target):
     return float(np.interp(np.log(target), np.log(curve), points))
 
 
-def secant(vctrl, step, f_minus, f_plus, target):
-    """Gain from two frequencies step either side of vctrl, and the refined lock voltage."""
-    if step <= 0 or f_plus <= f_minus:
-        raise MeasureError("the frequency does not rise across the secant step")
-    gain = (f_plus - f_minus) / (2 * step)
-    return gain, vctrl + (target - (f_plus + f_minus) / 2) / gain
+def curve_gain(points, curve, at):
+    """Slope of a tuning curve at a control voltage, taken on its straight segments as the loop
+    model and the behavioural oscillator interpolate it."""
+    points = np.asarray(points, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if points.size != curve.size or points.size < 2 or np.any(np.diff(points) <= 0):
+        raise MeasureError("a tuning curve needs two or more rising control voltages")
+    if not points[0] <= at <= points[-1]:
+        raise MeasureError(f"{at:.3f} V lies outside the curve's {points[0]:.3f} to {points[-1]:.3f} V")
+    segment = min(int(np.searchsorted(points, at, side="right")) - 1, points.size - 2)
+    return float((curve[segment + 1] - curve[segment]) / (points[segment + 1] - points[segment]))
 
 
 def moduli_at(time, bits, edges, vdd):
@@ -258,6 +263,11 @@ AGREEMENT_TIMES = (0.25e-6, 0.5e-6, 1.0e-6)
 AGREEMENT_HALF_WIDTH = 80e-9
 
 
+def step_means(times, errors, points=AGREEMENT_TIMES, half_width=AGREEMENT_HALF_WIDTH):
+    """(time, mean time error) of a step response at each of the points."""
+    return [(at, mean_error_at(times, errors, at, half_width)) for at in points]
+
+
 def model_error_pct(model, transistors, initial_error, times=AGREEMENT_TIMES, half_width=AGREEMENT_HALF_WIDTH):
     """Worst difference of the mean phase error, model against transistors, in % of the step.
 
@@ -266,11 +276,8 @@ def model_error_pct(model, transistors, initial_error, times=AGREEMENT_TIMES, ha
     """
     if not np.isfinite(initial_error) or initial_error == 0:
         raise MeasureError("the initial error must be finite and not zero")
-    worst = 0.0
-    for at in times:
-        difference = mean_error_at(*model, at, half_width) - mean_error_at(*transistors, at, half_width)
-        worst = max(worst, abs(difference) / abs(initial_error) * 100)
-    return worst
+    pairs = zip(step_means(*model, times, half_width), step_means(*transistors, times, half_width))
+    return max(abs(ours - theirs) / abs(initial_error) * 100 for (_, ours), (_, theirs) in pairs)
 
 
 def first_regular_edge(rises, period, after=-np.inf, tolerance=0.15):

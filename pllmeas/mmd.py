@@ -4,15 +4,14 @@ import numpy as np
 
 from .waves import MeasureError, crossings
 
-# Modulus written after each falling div edge, in order. It starts at 20 to let the divider
-# settle, steps through every modulus from 7 to 20 and crosses the chain-length boundaries
-# (7/8 and 15/16) in both directions, with the hard jumps 7->20, 20->7, 7->7 and 20->20.
-SEQUENCE = (
-    20, 20, 20, 20, 7, 7, 20, 20, 7,
-    8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20,
-    7, 12, 7, 16, 8, 19, 13, 7, 15, 20,
-)
-SETTLE = 4
+# Modulus written after each falling div edge, in order. Three periods of 20 come first, the
+# first unchecked, and they also fill the power run's averaging window. Then the hard jumps
+# 20->20, 20->7, 7->7 and 7->20, a walk down from 20 to 7 and one up to 19, so that every modulus
+# is entered from a larger and from a smaller one where it can be. The walks cross the chain-length
+# boundaries (7/8 and 15/16) both ways.
+SEQUENCE = (20, 20, 20, 7, 7, 20) + tuple(range(19, 6, -1)) + tuple(range(8, 20))
+SETTLE = 2
+TIMING_SETTLE = 4
 HARD_JUMPS = ((7, 20), (20, 7), (7, 7), (20, 20))
 LAG = 2
 
@@ -84,12 +83,29 @@ def check_periods(counts, moduli, lag=LAG, settle=SETTLE):
 
 
 def coverage_missing(pairs, moduli=range(7, 21), jumps=HARD_JUMPS):
-    """Moduli and jumps of the expected sequence that the checked periods never exercised."""
+    """Moduli, entries and jumps of the expected sequence that the checked periods never exercised.
+
+    Every modulus but the smallest must be entered from a smaller one, and every one but the
+    largest from a larger one.
+    """
     expected = [pair[0] for pair in pairs]
     missing = [f"{m}" for m in moduli if m not in expected]
     seen = set(zip(expected[:-1], expected[1:]))
     missing += [f"{a}->{b}" for a, b in jumps if (a, b) not in seen]
+    low, high = min(moduli), max(moduli)
+    missing += [f"up to {m}" for m in moduli if m > low and not any(b == m and a < m for a, b in seen)]
+    missing += [f"down to {m}" for m in moduli if m < high and not any(b == m and a > m for a, b in seen)]
     return missing
+
+
+def sequence_reached(pairs, sequence=SEQUENCE, lag=LAG, settle=SETTLE):
+    """True when the checked periods run through the whole sequence after the settling periods.
+
+    A record cut short would otherwise drop the last moduli without a word.
+    """
+    expected = [pair[0] for pair in pairs]
+    wanted = list(sequence[max(settle, lag - 1) - lag + 1:])
+    return any(expected[start:start + len(wanted)] == wanted for start in range(len(expected) - len(wanted) + 1))
 
 
 def divider_figures(waves, vdd, lag=LAG, settle=SETTLE):
@@ -106,6 +122,8 @@ def divider_figures(waves, vdd, lag=LAG, settle=SETTLE):
     missing = coverage_missing(pairs)
     if missing:
         raise MeasureError("sequence not covered: " + " ".join(missing))
+    if not sequence_reached(pairs, lag=lag, settle=settle):
+        raise MeasureError("the record ends before the modulus sequence does")
     return miscounts, checked, pairs
 
 
@@ -164,7 +182,7 @@ def timing_in_periods(clock_edges, div_rises, div_falls, win_rises, win_falls, s
     }
 
 
-def output_timing(waves, vdd, settle=SETTLE):
+def output_timing(waves, vdd, settle=TIMING_SETTLE):
     """Worst output timing in VCO periods over the checked cycles: min and max of each edge."""
     time = waves["time"]
     clock_edges = crossings(time, waves["outp"] - waves["outn"], 0.0)

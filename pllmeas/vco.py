@@ -49,12 +49,20 @@ class TuningTable:
         return self.freq[:, -1] / self.freq[:, 0]
 
     def local_gain_ratios(self):
-        """Kvco/f per volt of every band at each inner control voltage (central differences).
+        """Kvco/f per volt of every band at each inner control voltage.
 
-        Column i belongs to vctrl[i + 1].
+        The slope is the three-point difference for uneven spacing, which is the plain central
+        difference on an even grid and exact for a parabola. Column i belongs to vctrl[i + 1].
         """
-        span = self.vctrl[2:] - self.vctrl[:-2]
-        return (self.freq[:, 2:] - self.freq[:, :-2]) / (span * self.freq[:, 1:-1])
+        below = self.vctrl[1:-1] - self.vctrl[:-2]
+        above = self.vctrl[2:] - self.vctrl[1:-1]
+        lower, middle, upper = self.freq[:, :-2], self.freq[:, 1:-1], self.freq[:, 2:]
+        slope = (
+            -above / (below * (below + above)) * lower
+            + (above - below) / (below * above) * middle
+            + below / (above * (below + above)) * upper
+        )
+        return slope / middle
 
     def gain_ratio(self):
         """Kvco/f per volt of every band at the middle control voltage."""

@@ -10,19 +10,24 @@ class MeasureError(ValueError):
     """A waveform that cannot give the figure asked for."""
 
 
+def load_table(path, what):
+    """The numbers of a text table as a two-dimensional array; what names the file in errors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such {what}")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable {what} ({error})") from None
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file as a dict of arrays.
 
     wrdata writes a time column before every vector, so a file of n vectors has
     2n columns. The names are given in the order of the wrdata command.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such waveform file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    data = load_table(path, "waveform")
     if data.shape[1] != 2 * len(names):
         raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
     if data.shape[0] < 2 or not np.all(np.isfinite(data)):

@@ -1,10 +1,10 @@
 // DAD gain trim by sign-sign LMS in the divider domain. Each comparator decision is
 // correlated with the sign of the DAD charge of the cycle it judged, and a block of such
-// products moves the gain code when it leans clearly one way. The step starts wide and
-// halves on every reversal and every block that does not move; the trim is done once the
-// code has stayed within one of where it settled at one-code steps, and fails when it
-// pushes against either end. Vote, block sum, code update and the settling check are
-// separate register stages, so the 12 ns divider clock holds at the slow corner.
+// products moves the gain code when it leans clearly one way. The step halves on every reversal
+// and every block that does not move, and the trim is done once the code stays within one of
+// where it settled at one-code steps, or fails when it pushes against an end. Vote, block sum,
+// code update and the settling check are separate register stages, so the 12 ns divider clock
+// holds at the slow corner.
 
 module gain_trim #(
     parameter int BLOCK     = 32,
@@ -40,10 +40,9 @@ module gain_trim #(
     logic vote_valid, vote_strong;
     logic [$clog2(IDLE)-1:0] idle;
 
-    // A high decision with positive charge means the DAD sourced too much. Cycles with
-    // |q| of one LSB or less are skipped as well as q = 0: where the residue moves slowly
-    // (near an integer channel) such a q is the 6-bit truncation itself, and it would read
-    // as too much gain at any code.
+    // A high decision with positive charge means the DAD sourced too much. Cycles with |q| of
+    // one LSB or less are skipped, because near an integer channel the residue moves slowly and
+    // such a q is the 6-bit truncation itself, which reads as too much gain at any code.
     assign usable     = q_judged > 8'sd1 || q_judged < -8'sd1;
     assign too_strong = cmpq == (q_judged > 0);
 

@@ -1,11 +1,10 @@
-// Third-order MASH of three first-order accumulators on a 20-bit fraction, with the
-// recombination y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3 = frac - (1 - z^-1)^3 e3, y in -3..+4.
-// To meet the 12 ns divider clock, each accumulator is cut into four 5-bit segments whose
-// carries are registered, so segment j runs j cycles behind segment 0 (a skewed pipeline).
-// Every register is cleared at its own skew, so y and e3 of the first sample appear
-// SEGMENTS edges after the first edge out of reset, and the identity holds exactly from
-// reset with zero history. Change frac only in reset, because the segments would take a
-// new value at different samples.
+// Third-order MASH of three first-order accumulators on a 20-bit fraction, recombined as
+// y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3 = frac - (1 - z^-1)^3 e3 with y in -3..+4. Each
+// accumulator is cut into four 5-bit segments with registered carries to meet the 12 ns
+// divider clock, so segment j runs j cycles behind segment 0. Every register is cleared at its
+// own skew, so the identity holds exactly from reset and the first y appears SEGMENTS edges
+// after the first edge out of reset. frac may change only in reset, because the segments would
+// take a new value at different samples.
 
 module mash111 (
     input  logic              clk,

@@ -55,7 +55,7 @@ module pll_ctrl
 
     // divider domain signals
     logic        run_div, trim_run_div, dad_en_div, trim_ovr_div;
-    logic [4:0]  gain_set_div, gain_forced;
+    logic [4:0]  gain_forced;
     logic        modulator_rst;
     logic signed [7:0] charge;
     logic [4:0]  gain_trimmed;
@@ -134,16 +134,28 @@ module pll_ctrl
         .state_code    (state_code)
     );
 
-    // The force pulse is the reference's high phase, gated by a flop that only changes while
-    // the reference is low, so the pulse is exactly one high phase and free of glitches.
-    logic force_arm;
+    // The force pulse runs from a rising reference edge to the falling edge one period later
+    // (30 ns), so that the switching charge at its ends is small against the current it
+    // compares. Each term is gated by a flop that changes only while its own term is off, and
+    // the hand-overs at the two middle edges overlap rather than leave a gap.
+    logic force_arm, force_mid, force_late;
 
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) force_arm <= 1'b0;
-        else            force_arm <= force_request;
+        if (!ref_rst_n) begin
+            force_arm  <= 1'b0;
+            force_late <= 1'b0;
+        end else begin
+            force_arm  <= force_request;
+            force_late <= force_arm;
+        end
     end
 
-    assign pfd_force = force_arm & ref_clk;
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) force_mid <= 1'b0;
+        else            force_mid <= force_arm;
+    end
+
+    assign pfd_force = (force_arm & ref_clk) | force_mid | (force_late & ref_clk);
 
     // The watchdog lives in the divider domain, because a stopped reference freezes the
     // reference domain with its outputs as they were.
@@ -158,25 +170,12 @@ module pll_ctrl
         .q     ({run_div, trim_run_div, dad_en_div, trim_ovr_div})
     );
 
-    pll_sync #(.WIDTH(5)) gain_to_div (
+    pll_sync_word #(.WIDTH(5), .RESET_VALUE(5'd16)) gain_to_div (
         .clk   (div_clk),
         .rst_n (div_rst_n),
         .d     (gain_set),
-        .q     (gain_set_div)
+        .q     (gain_forced)
     );
-
-    // forced gain taken when two samples agree
-    logic [4:0] gain_set_last;
-
-    always_ff @(posedge div_clk or negedge div_rst_n) begin
-        if (!div_rst_n) begin
-            gain_set_last <= 5'd16;
-            gain_forced   <= 5'd16;
-        end else begin
-            gain_set_last <= gain_set_div;
-            if (gain_set_div == gain_set_last) gain_forced <= gain_set_div;
-        end
-    end
 
     // modulator and DAD codes
     assign modulator_rst = ~run_div | ~div_rst_n;
@@ -286,25 +285,12 @@ module pll_ctrl
         .q     ({ref_lost_ref, trim_done_ref, trim_fail_ref})
     );
 
-    // gain read back through the same agreement check
-    logic [4:0] gain_sync, gain_sync_last;
-
-    pll_sync #(.WIDTH(5)) gain_to_ref (
+    pll_sync_word #(.WIDTH(5), .RESET_VALUE(5'd16)) gain_to_ref (
         .clk   (ref_clk),
         .rst_n (ref_rst_n),
         .d     (gain),
-        .q     (gain_sync)
+        .q     (gain_ref)
     );
-
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            gain_sync_last <= 5'd16;
-            gain_ref       <= 5'd16;
-        end else begin
-            gain_sync_last <= gain_sync;
-            if (gain_sync == gain_sync_last) gain_ref <= gain_sync;
-        end
-    end
 
     // Reference watchdog. A 2-bit Gray count of reference edges is watched from the divider
     // domain, where eight divider edges without a change set ref_lost until the modulator is

@@ -1,11 +1,9 @@
-// Divider-clock domain of the synthesizer logic, clocked on the falling edge of div.
-// The MASH sets the modulus p = nint + y for the divider, and the top six bits of its
-// third residue drive the DAD codes. The modulus of sample n is written MODULUS_DELAY edges
-// after it enters the MASH and acts DIVIDER_LATENCY divider periods later, while codes are
-// used at the very next divider edge, so the residue is delayed by DIVIDER_LATENCY edges
-// on its way to the DAD. The DAD charge at every divider edge then equals minus that
-// edge's accumulated phase error. With slow high the modulus is held at 20, the longest
-// divider cycle, as band search needs.
+// Divider-domain logic, clocked on the falling edge of div. The MASH sets the modulus
+// p = nint + y, and the top six bits of its third residue drive the DAD codes. A modulus acts
+// DIVIDER_LATENCY divider periods after it is written while codes act at the next divider edge,
+// so the residue is delayed by DIVIDER_LATENCY edges and the DAD charge at every divider edge
+// equals minus that edge's accumulated phase error. With slow high the modulus is held at 20,
+// the longest divider cycle, for band search.
 
 module pll_div #(
     parameter int DIVIDER_LATENCY = pll_pkg::DIVIDER_LATENCY

@@ -3,7 +3,9 @@
 // enabled, or when enable or restart is written. A channel outside 10.0 to 16.0 is refused and
 // sets range_err.
 
-module pll_regs (
+module pll_regs
+    import pll_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
 
@@ -37,17 +39,6 @@ module pll_regs (
     input  logic [4:0]  updn,
     input  logic [4:0]  ofs
 );
-
-    localparam logic [3:0] CTRL   = 4'd0;
-    localparam logic [3:0] NINT   = 4'd1;
-    localparam logic [3:0] FRAC0  = 4'd2;
-    localparam logic [3:0] FRAC1  = 4'd3;
-    localparam logic [3:0] FRAC2  = 4'd4;
-    localparam logic [3:0] STATUS = 4'd5;
-    localparam logic [3:0] BAND   = 4'd6;
-    localparam logic [3:0] TRIM   = 4'd7;
-    localparam logic [3:0] UPDN   = 4'd8;
-    localparam logic [3:0] CMPOFS = 4'd9;
 
     logic [4:0]  nint_written;
     logic [19:0] frac_written;

@@ -121,88 +121,67 @@ module pll_seq (
 
     // Comparator offset search, run from the start of reset beside band search with both
     // inputs at vmid. Each step keeps its trial bit when most of 16 fresh decisions are high.
-    logic       ofs_busy;
-    logic [2:0] ofs_bit;
-    logic       ofs_launch, ofs_step, ofs_finish;
-    logic       ofs_ready, ofs_high;
-    logic [4:0] ofs_kept;
-    logic       search_clear;
+    logic search_clear;
+    logic ofs_busy, ofs_last, ofs_ready;
+    logic ofs_launch, ofs_step, ofs_finish;
 
     assign search_clear = state == IDLE || state == HALT || (state == RESET && timer == 8'd0);
     assign ofs_launch   = state == RESET && timer == 8'd0 && !trim_ovr;
     assign ofs_step     = ofs_busy && ofs_ready && !search_clear;
-    assign ofs_finish   = ofs_step && ofs_bit == 3'd0;
-    assign ofs_kept     = ofs_high ? ofs_code : ofs_code & ~(5'd1 << ofs_bit);
+    assign ofs_finish   = ofs_step && ofs_last;
 
-    pll_votes ofs_votes (
+    pll_search #(.KEEP_HIGH(1'b1)) ofs_search (
         .clk            (clk),
         .rst_n          (rst_n),
+        .launch         (ofs_launch),
+        .clear          (search_clear),
         .restart        (ofs_launch || ofs_step),
         .need           (OFS_DECISIONS),
         .decisions      (decisions),
         .decisions_high (decisions_high),
+        .decide         (ofs_step),
+        .advance        (ofs_step),
         .ready          (ofs_ready),
-        .high           (ofs_high)
+        .busy           (ofs_busy),
+        .last           (ofs_last),
+        .code           (ofs_code)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            ofs_busy <= 1'b0;
-            ofs_code <= 5'd16;
-            ofs_bit  <= 3'd4;
-        end else if (ofs_launch) begin
-            ofs_busy <= 1'b1;
-            ofs_code <= 5'b10000;
-            ofs_bit  <= 3'd4;
-        end else if (search_clear) begin
-            ofs_busy <= 1'b0;
-        end else if (ofs_step) begin
-            if (ofs_bit == 3'd0) begin
-                ofs_code <= ofs_kept;
-                ofs_busy <= 1'b0;
-            end else begin
-                ofs_code <= ofs_kept | (5'd1 << (ofs_bit - 3'd1));
-                ofs_bit  <= ofs_bit - 3'd1;
-            end
-        end
-    end
-
     // Up/down trim, started as soon as the offset is known and run beside band search. Each
-    // step sends one forced pulse with share_en low, which leaves (Iup - Idn) times a reference
-    // high phase on the sampling capacitor, and a high majority of three fresh decisions means
+    // step sends one forced pulse with share_en low, which leaves (Iup - Idn) times 30 ns on the
+    // sampling capacitor, and a high majority of three fresh decisions means
     // up is stronger. share_en then stays high for two fresh decisions to bring the capacitor
     // back to vmid.
     updn_step_t updn_step;
-    logic       updn_busy;
-    logic [2:0] updn_bit;
     logic [1:0] updn_wait;
+    logic       updn_busy, updn_last, updn_ready;
     logic       updn_launch, updn_decide, updn_cleared, updn_restart;
-    logic       updn_ready, updn_high;
-    logic [4:0] updn_kept;
 
     assign updn_launch  = ofs_finish && (state == RESET || state == BAND_SEARCH || state == TRIM_WAIT);
     assign updn_decide  = updn_busy && updn_step == DECIDE && updn_ready && !search_clear;
     assign updn_cleared = updn_busy && updn_step == CLEAR && updn_ready && !search_clear;
-    assign updn_restart = (updn_busy && updn_step == PULSE_END && updn_wait == 2'd1) || updn_decide;
-    assign updn_kept    = updn_high ? updn_code & ~(5'd1 << updn_bit) : updn_code;
+    assign updn_restart = (updn_busy && updn_step == PULSE_END && updn_wait == 2'd2) || updn_decide;
 
-    pll_votes updn_votes (
+    pll_search #(.KEEP_HIGH(1'b0)) updn_search (
         .clk            (clk),
         .rst_n          (rst_n),
+        .launch         (updn_launch),
+        .clear          (search_clear),
         .restart        (updn_restart),
         .need           (updn_step == CLEAR ? CLEAR_DECISIONS : UPDN_DECISIONS),
         .decisions      (decisions),
         .decisions_high (decisions_high),
+        .decide         (updn_decide),
+        .advance        (updn_cleared),
         .ready          (updn_ready),
-        .high           (updn_high)
+        .busy           (updn_busy),
+        .last           (updn_last),
+        .code           (updn_code)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            updn_busy     <= 1'b0;
             updn_step     <= PULSE;
-            updn_bit      <= 3'd4;
-            updn_code     <= 5'd16;
             updn_wait     <= '0;
             share_en      <= 1'b1;
             force_request <= 1'b0;
@@ -210,13 +189,9 @@ module pll_seq (
             force_request <= 1'b0;
             updn_wait     <= updn_wait + 2'd1;
             if (search_clear) begin
-                updn_busy <= 1'b0;
-                share_en  <= 1'b1;
+                share_en <= 1'b1;
             end else if (updn_launch) begin
-                updn_busy <= 1'b1;
                 updn_step <= PULSE;
-                updn_bit  <= 3'd4;
-                updn_code <= 5'b10000;
                 updn_wait <= '0;
                 share_en  <= 1'b0;
             end else if (updn_busy) begin
@@ -226,23 +201,16 @@ module pll_seq (
                         updn_wait     <= '0;
                         updn_step     <= PULSE_END;
                     end
-                    // the pulse ends on the falling edge after the next high phase
-                    PULSE_END: if (updn_wait == 2'd1) updn_step <= DECIDE;
+                    // the pulse ends on the second falling edge after the request
+                    PULSE_END: if (updn_wait == 2'd2) updn_step <= DECIDE;
                     DECIDE: if (updn_decide) begin
-                        if (updn_bit == 3'd0) updn_code <= updn_kept;
-                        else                  updn_code <= updn_kept | (5'd1 << (updn_bit - 3'd1));
                         share_en  <= 1'b1;
                         updn_step <= CLEAR;
                     end
-                    CLEAR: if (updn_cleared) begin
-                        if (updn_bit == 3'd0) begin
-                            updn_busy <= 1'b0;
-                        end else begin
-                            share_en  <= 1'b0;
-                            updn_bit  <= updn_bit - 3'd1;
-                            updn_wait <= '0;
-                            updn_step <= PULSE;
-                        end
+                    CLEAR: if (updn_cleared && !updn_last) begin
+                        share_en  <= 1'b0;
+                        updn_wait <= '0;
+                        updn_step <= PULSE;
                     end
                     default: updn_step <= PULSE;
                 endcase
@@ -289,6 +257,16 @@ module pll_seq (
     assign step_target = group_total < 0 ? {1'b0, band_code} + 4'd1 : {1'b0, band_code} - 4'd1;
 
     logic trim_done_integer;
+
+    task automatic start_detection();
+        timer         <= '0;
+        window_mark   <= div_count;
+        window_timer  <= '0;
+        good_run      <= '0;
+        group_windows <= '0;
+        group_error   <= '0;
+        state         <= LOCK_DETECT;
+    endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -399,13 +377,7 @@ module pll_seq (
 
                     ACQUIRE: begin
                         if (timer == 8'(ACQUIRE_CYCLES - 1)) begin
-                            timer         <= '0;
-                            window_mark   <= div_count;
-                            window_timer  <= '0;
-                            good_run      <= '0;
-                            group_windows <= '0;
-                            group_error   <= '0;
-                            state         <= LOCK_DETECT;
+                            start_detection();
                         end
                     end
 
@@ -462,13 +434,7 @@ module pll_seq (
                             timer <= '0;
                             state <= ACQUIRE;
                         end else if (timer == 8'(STEP_WAIT - 1)) begin
-                            timer         <= '0;
-                            window_mark   <= div_count;
-                            window_timer  <= '0;
-                            good_run      <= '0;
-                            group_windows <= '0;
-                            group_error   <= '0;
-                            state         <= LOCK_DETECT;
+                            start_detection();
                         end
                     end
 

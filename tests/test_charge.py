@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllmeas.charge import integral, line_fit, pair_mismatch_pct, slot_charges, window_charges
+from pllmeas.charge import (code_values, integral, ladder_bits, line_fit, pair_mismatch_pct, slot_charges,
+                            switching_slopes, window_charges)
 from pllmeas.waves import MeasureError
 
 
@@ -109,10 +110,83 @@ def test_pair_mismatch_refuses_wrong_count_or_zero():
         pair_mismatch_pct([0.0, 1.0, 1.0, 0.0])
 
 
-def test_dad_post_fails_without_runs(tmp_path):
+def test_ladder_bits_per_array():
+    bits = np.array([[1.0, 2.0, 4.0, 8.0, 16.0, 32.0], [1.1, 2.1, 4.1, 8.1, 16.1, 32.1],
+                     [0.9, 1.9, 3.9, 7.9, 15.9, 31.9], [1.2, 2.2, 4.2, 8.2, 16.2, 32.2]])
+    base = 5.0
+    levels = [base] + [base + np.sum(bits[array, :bit + 1]) for array in range(4) for bit in range(6)]
+    assert ladder_bits(levels) == pytest.approx(bits)
+
+
+def test_ladder_bits_refuses_short_or_garbled_ladder():
+    with pytest.raises(MeasureError):
+        ladder_bits(np.zeros(24))
+    levels = np.zeros(25)
+    levels[7] = np.nan
+    with pytest.raises(MeasureError):
+        ladder_bits(levels)
+
+
+def test_code_values_sum_the_bits():
+    values = code_values([1.0, 10.0, 100.0])
+    assert values == pytest.approx([0, 1, 10, 11, 100, 101, 110, 111])
+    assert code_values([-0.3, -0.6])[3] == pytest.approx(-0.9)
+
+
+def bench_like_windows(slopes, drift=0.02, constant=0.5):
+    sets = np.array([(32, 31, 31, 32), (63, 31, 32, 0), (32, 31, 31, 32), (0, 31, 32, 63), (32, 31, 31, 32),
+                     (31, 63, 0, 32), (32, 31, 31, 32), (31, 0, 63, 32), (0, 31, 32, 31), (63, 31, 32, 31)])
+    slots = np.arange(4, 14)
+    residuals = constant + drift * slots + sets @ np.asarray(slopes)
+    return sets, residuals, slots
+
+
+def test_switching_slopes_known_answer():
+    slopes = [-0.010, -0.012, -0.009, -0.011]
+    sets, residuals, slots = bench_like_windows(slopes)
+    found, drift, left = switching_slopes(sets, residuals, slots, 126)
+    # both pairs add up to the same slope here, which the fit takes as given
+    assert found == pytest.approx(slopes, rel=1e-9)
+    assert drift == pytest.approx(0.02)
+    assert left < 1e-12
+
+
+def test_switching_slopes_follow_the_arrays_in_either_order():
+    found, _, _ = switching_slopes(*bench_like_windows([-0.010, -0.010, -0.010, -0.012]), 126)
+    assert found[3] < found[0]
+    found, _, _ = switching_slopes(*bench_like_windows([-0.012, -0.010, -0.010, -0.010]), 126)
+    assert found[0] < found[3]
+
+
+def test_switching_slopes_refuse_garbled_windows():
+    sets, residuals, slots = bench_like_windows([-0.01] * 4)
+    with pytest.raises(MeasureError):
+        switching_slopes(sets, residuals[:-1], slots, 126)
+    bad = residuals.copy()
+    bad[2] = np.inf
+    with pytest.raises(MeasureError):
+        switching_slopes(sets, bad, slots, 126)
+    with pytest.raises(MeasureError):
+        switching_slopes(sets[:8], residuals[:8], slots[:8], 126)
+
+
+def run_post(folder):
     script = Path(__file__).resolve().parent.parent / "benches" / "dad_post.py"
-    (tmp_path / "dad_count1.txt").write_text("0 1e-6 0\n")
-    result = subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-                            capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def test_dad_post_fails_without_runs(tmp_path):
+    (tmp_path / "dad_windows.txt").write_text("0 1e-6 0 0.9 0 -1e-5\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_dad_post_fails_on_a_garbled_ladder(tmp_path):
+    lines = [f"i(vamm) = {3.9e-5 - 3e-7 * k:.6e}" for k in range(25)]
+    lines[10] = "i(vamm) = nan-ish"
+    (tmp_path / "dad_bits.txt").write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
     assert result.returncode != 0
     assert "=" not in result.stdout

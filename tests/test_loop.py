@@ -135,17 +135,19 @@ def test_latency_read_from_package(tmp_path):
     assert read_latency(package) == 3
 
 
-def test_latency_missing_or_doubled_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    "package pll_pkg;\nendpackage\n",
+    "localparam int DIVIDER_LATENCY = 2;\nlocalparam int DIVIDER_LATENCY = 1;\n",
+    "localparam int DIVIDER_LATENCY = 0;\n",
+    None,
+])
+def test_latency_missing_doubled_low_or_absent_fails(tmp_path, text):
     from pllmeas.loop import read_latency
     package = tmp_path / "pll_pkg.sv"
-    package.write_text("package pll_pkg;\nendpackage\n")
+    if text is not None:
+        package.write_text(text)
     with pytest.raises(MeasureError):
         read_latency(package)
-    package.write_text("localparam int DIVIDER_LATENCY = 2;\nlocalparam int DIVIDER_LATENCY = 1;\n")
-    with pytest.raises(MeasureError):
-        read_latency(package)
-    with pytest.raises(MeasureError):
-        read_latency(tmp_path / "absent.sv")
 
 
 def test_printed_values_read_and_garbled():
@@ -176,26 +178,44 @@ def test_band_bisection_picks_nearest():
 
 
 def test_lock_point_on_curve():
-    from pllmeas.loop import lock_point, secant
+    from pllmeas.loop import lock_point
     points = np.linspace(0.55, 1.25, 8)
     curve = 500e6 * np.exp(0.4 * (points - 0.55))
     target = 500e6 * np.exp(0.4 * 0.35)
     assert lock_point(points, curve, target) == pytest.approx(0.9, abs=1e-9)
-    gain, vctrl = secant(0.9, 0.02, 600e6, 608e6, 606e6)
-    assert gain == pytest.approx(200e6)
-    assert vctrl == pytest.approx(0.91)
 
 
 def test_lock_point_outside_or_falling_curve_fails():
-    from pllmeas.loop import lock_point, secant
+    from pllmeas.loop import lock_point
     points = np.linspace(0.55, 1.25, 8)
     curve = np.linspace(500e6, 700e6, 8)
     with pytest.raises(MeasureError):
         lock_point(points, curve, 750e6)
     with pytest.raises(MeasureError):
         lock_point(points, curve[::-1], 600e6)
+
+
+def test_curve_gain_on_each_segment():
+    from pllmeas.loop import curve_gain
+    points = [0.55, 0.725, 0.9, 1.075]
+    curve = [530e6, 585e6, 648e6, 713e6]
+    assert curve_gain(points, curve, 0.817) == pytest.approx(360e6)
+    assert curve_gain(points, curve, 0.6) == pytest.approx(55e6 / 0.175)
+    # a point on a joint takes the segment above it, the last point the segment below
+    assert curve_gain(points, curve, 0.725) == pytest.approx(360e6)
+    assert curve_gain(points, curve, 1.075) == pytest.approx(65e6 / 0.175)
+
+
+def test_curve_gain_outside_or_garbled_fails():
+    from pllmeas.loop import curve_gain
+    points = [0.55, 0.725, 0.9]
+    curve = [530e6, 585e6, 648e6]
     with pytest.raises(MeasureError):
-        secant(0.9, 0.02, 608e6, 600e6, 606e6)
+        curve_gain(points, curve, 0.95)
+    with pytest.raises(MeasureError):
+        curve_gain(points, curve[:2], 0.7)
+    with pytest.raises(MeasureError):
+        curve_gain(points[::-1], curve, 0.7)
 
 
 def test_moduli_sampled_before_edges():
@@ -307,6 +327,17 @@ def test_worst_of_three_points():
     bump[np.abs(times - 0.5e-6) <= 80e-9] += 0.4e-9
     assert model_error_pct((times, bump), (times, errors), -2e-9) == pytest.approx(20.0)
     assert model_error_pct((times, errors), (times, bump), 2e-9) == pytest.approx(20.0)
+
+
+def test_step_means_at_each_point():
+    from pllmeas.loop import step_means
+    times, errors = decay()
+    means = step_means(times, errors, half_width=90e-9)
+    assert [at for at, _ in means] == [0.25e-6, 0.5e-6, 1.0e-6]
+    # the nine cycles from 420 to 580 ns
+    expected = np.mean(-2e-9 * np.exp(-np.arange(21, 30) * TREF / 0.3e-6))
+    assert means[1][1] == pytest.approx(expected)
+    assert means[0][1] < means[1][1] < means[2][1] < 0
 
 
 def test_agreement_needs_cycles_and_a_step():

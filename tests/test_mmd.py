@@ -43,7 +43,7 @@ def bench_waves(written, lag=2, slip=None, points=20):
 def test_ideal_divider_has_no_miscount():
     miscounts, checked, pairs = divider_figures(bench_waves(SEQUENCE), VDD)
     assert miscounts == 0
-    assert checked == len(SEQUENCE) - 3
+    assert checked == len(SEQUENCE) - 1
     assert pairs[0] == (20, 20)
 
 
@@ -58,8 +58,19 @@ def test_divider_one_period_late_is_caught():
 
 
 def test_divider_one_period_early_is_caught():
-    miscounts, _, _ = divider_figures(bench_waves(SEQUENCE, lag=1), VDD)
+    # the bench's record runs a period past the sequence, which an early divider needs
+    miscounts, _, _ = divider_figures(bench_waves(SEQUENCE + SEQUENCE[-1:], lag=1), VDD)
     assert miscounts > 10
+
+
+def test_record_cut_before_the_last_modulus_raises():
+    with pytest.raises(MeasureError, match="not covered: up to 19"):
+        divider_figures(bench_waves(SEQUENCE[:-1]), VDD)
+    # every modulus and entry is there, but the sequence is left before its end
+    with pytest.raises(MeasureError, match="ends before"):
+        divider_figures(bench_waves(SEQUENCE[:-1] + (17, 19)), VDD)
+    miscounts, checked, _ = divider_figures(bench_waves(SEQUENCE + (20, 20)), VDD)
+    assert (miscounts, checked) == (0, len(SEQUENCE) + 1)
 
 
 def test_short_run_misses_coverage():
@@ -115,8 +126,14 @@ def test_check_periods_rejects_mismatched_lengths():
 
 
 def test_coverage_names_missing_jump():
-    pairs = [(m, m) for m in range(7, 21)] + [(20, 20), (7, 7), (7, 7)]
-    assert coverage_missing(pairs) == ["7->20"]
+    expected = SEQUENCE[1:5] + SEQUENCE[6:]
+    assert coverage_missing([(m, m) for m in expected]) == ["7->20", "up to 20", "down to 19"]
+
+
+def test_coverage_names_missing_entries():
+    expected = (20, 20, 7, 7, 20, 7) + tuple(range(8, 21))
+    assert coverage_missing([(m, m) for m in expected]) == [f"down to {m}" for m in range(8, 20)]
+    assert coverage_missing([(m, m) for m in reversed(expected)]) == [f"up to {m}" for m in range(8, 20)]
 
 
 def test_state_file_matches_committed_table():

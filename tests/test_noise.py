@@ -160,18 +160,10 @@ def test_ring_density_from_a_flat_sensitivity(tmp_path):
     assert np.all(feed == 0)
 
 
-def test_parameter_file_rejects_garbage(tmp_path):
+@pytest.mark.parametrize("text", ["fref fifty\n", "frequency 50e6\n", "fref 50e6\nfref 40e6\n", "hold_ron pump 1e3\n"])
+def test_parameter_file_rejects_garbage(tmp_path, text):
     path = tmp_path / "p.txt"
-    path.write_text("fref fifty\n")
-    with pytest.raises(MeasureError):
-        paramfile.read(path)
-    path.write_text("frequency 50e6\n")
-    with pytest.raises(MeasureError):
-        paramfile.read(path)
-    path.write_text("fref 50e6\nfref 40e6\n")
-    with pytest.raises(MeasureError):
-        paramfile.read(path)
-    path.write_text("hold_ron pump 1e3\n")
+    path.write_text(text)
     with pytest.raises(MeasureError):
         paramfile.read(path)
 

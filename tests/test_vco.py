@@ -159,6 +159,21 @@ def test_local_gain_sign_of_a_falling_band():
     assert np.allclose(table.local_gain_ratios()[2], 0.4, rtol=2e-3)
 
 
+def test_local_gain_on_the_bench_grid():
+    # f = 1 + v + v^2 (in hundreds of MHz) has Kvco/f = (1 + 2v) / f, and the uneven
+    # three-point slope is exact for a parabola
+    vctrl = np.array([0.55, 0.6667, 0.9, 1.1333, 1.25])
+    freq = np.tile(1e8 * (1 + vctrl + vctrl**2), (BANDS, 1))
+    table = TuningTable(vctrl, freq, freq, freq, freq)
+    inner = vctrl[1:-1]
+    assert np.allclose(table.local_gain_ratios()[5], (1 + 2 * inner) / (1 + inner + inner**2), rtol=1e-9)
+    assert np.allclose(table.gain_ratio(), 2.8 / 2.71, rtol=1e-9)
+    # an exponential band keeps its Kvco/f on the uneven grid as well
+    exponential = np.tile(4e8 * np.exp(0.55 * vctrl), (BANDS, 1))
+    table = TuningTable(vctrl, exponential, freq, freq, freq)
+    assert np.allclose(table.local_gain_ratios(), 0.55, rtol=3e-3)
+
+
 def test_even_grid_has_no_middle_point():
     vctrl = np.linspace(0.55, 1.25, 6)
     freq = np.tile(5e8 * np.exp(0.4 * vctrl), (BANDS, 1))
@@ -278,15 +293,14 @@ def test_feed_point_in_both_orders(tmp_path, order):
     assert kvco == pytest.approx(300e6)
 
 
-def test_garbled_feed_point_raises(tmp_path):
+@pytest.mark.parametrize("text", [
+    "low 0.88 -1 1.15\nhigh 0.92 612e6 1.16\n",
+    "low 0.88 600e6 1.15\n",
+    "low 0.88 600e6 1.15\nhigh 0.92 6x2e6 1.16\n",
+])
+def test_garbled_feed_point_raises(tmp_path, text):
     path = tmp_path / "point.txt"
-    path.write_text("low 0.88 -1 1.15\nhigh 0.92 612e6 1.16\n")
-    with pytest.raises(MeasureError):
-        read_feed_point(path)
-    path.write_text("low 0.88 600e6 1.15\n")
-    with pytest.raises(MeasureError):
-        read_feed_point(path)
-    path.write_text("low 0.88 600e6 1.15\nhigh 0.92 6x2e6 1.16\n")
+    path.write_text(text)
     with pytest.raises(MeasureError):
         read_feed_point(path)
 

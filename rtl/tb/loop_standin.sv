@@ -48,31 +48,7 @@ module loop_standin (
     logic [2:0] band;
     logic       pfd_en, pfd_force, share_en, hold;
 
-    pll_ctrl logic_top (
-        .ref_clk   (ref_clk),
-        .div       (div),
-        .rst_n     (rst_n),
-        .cmpq      (cmpq),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_we    (reg_we),
-        .reg_rdata (reg_rdata),
-        .p         (p),
-        .d1        (d1),
-        .d2        (d2),
-        .d3        (d3),
-        .d4        (d4),
-        .gain      (gain),
-        .band      (band),
-        .updn      (updn),
-        .ofs       (ofs),
-        .pfd_en    (pfd_en),
-        .pfd_force (pfd_force),
-        .share_en  (share_en),
-        .hold      (hold),
-        .locked    (locked),
-        .lol       (lol)
-    );
+    pll_ctrl logic_top (.*);
 
     // reference, stopped low
     initial begin

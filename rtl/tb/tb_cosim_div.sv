@@ -1,5 +1,4 @@
-// cosim_div testbench: vector packing, clocking on the falling edge of div, and the
-// mean modulus of every channel preset against the channel frequency over a 50 MHz reference.
+// Testbench of the co-simulation top cosim_div and its channel presets
 
 module tb_cosim_div;
 

@@ -1,4 +1,4 @@
-// Self-checking bench of the logic around the loop model, one case a run chosen by +case
+// Testbench of the logic around the loop model, one case a run chosen by +case
 
 `ifndef LOOP_MODEL
 `define LOOP_MODEL pll_model
@@ -9,16 +9,7 @@ module tb_logic;
     timeunit 1ns;
     timeprecision 1ps;
 
-    localparam logic [3:0] CTRL   = 4'd0;
-    localparam logic [3:0] NINT   = 4'd1;
-    localparam logic [3:0] FRAC0  = 4'd2;
-    localparam logic [3:0] FRAC1  = 4'd3;
-    localparam logic [3:0] FRAC2  = 4'd4;
-    localparam logic [3:0] STATUS = 4'd5;
-    localparam logic [3:0] BAND   = 4'd6;
-    localparam logic [3:0] TRIM   = 4'd7;
-    localparam logic [3:0] UPDN   = 4'd8;
-    localparam logic [3:0] CMPOFS = 4'd9;
+    import pll_pkg::*;
 
     // CTRL and STATUS bits
     localparam logic [7:0] ENABLE    = 8'h01;
@@ -47,18 +38,7 @@ module tb_logic;
     logic       locked, lol;
     real        vctrl, phase_error;
 
-    `LOOP_MODEL loop (
-        .rst_n       (rst_n),
-        .ref_clk     (ref_clk),
-        .reg_addr    (reg_addr),
-        .reg_wdata   (reg_wdata),
-        .reg_we      (reg_we),
-        .reg_rdata   (reg_rdata),
-        .locked      (locked),
-        .lol         (lol),
-        .vctrl       (vctrl),
-        .phase_error (phase_error)
-    );
+    `LOOP_MODEL loop (.*);
 
     // case settings
     string case_name = "";

@@ -1,5 +1,4 @@
-// MASH-111 testbench: checks y = frac - (1 - z^-1)^3 e3 on every cycle, the range of y
-// and the mean of y over long runs at the test channels and the corner fractions.
+// MASH-111 testbench against its own identity y = frac - (1 - z^-1)^3 e3
 
 module tb_mash;
 

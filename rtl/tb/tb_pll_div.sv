@@ -1,9 +1,4 @@
-// pll_div testbench around an index-level model of the divider. A modulus written at
-// logic edge k sets divider period k + DIV_L (from rising edge k + DIV_L to the next), and
-// codes written at edge k serve the window at rising edge k + 1. The DAD charge
-// q = 126 - (d1 + d2 + d3 + d4) at each edge must equal minus the accumulated phase error
-// of that edge within the truncation bound. With RTL_L different from DIV_L the bench
-// must see the misalignment instead.
+// pll_div testbench around an index-level model of a divider of latency DIV_L
 
 module tb_pll_div;
 

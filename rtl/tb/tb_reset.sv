@@ -4,11 +4,13 @@
 
 module tb_reset;
 
+    import pll_pkg::*;
+
     logic       ref_clk = 1'b0;
     logic       div = 1'b0;
     logic       rst_n = 1'b0;
     logic       cmpq = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
+    logic [3:0] reg_addr = CTRL;
     logic [7:0] reg_wdata = 8'd0;
     logic       reg_we = 1'b0;
 
@@ -18,31 +20,7 @@ module tb_reset;
     logic [2:0] band;
     logic       pfd_en, pfd_force, share_en, hold, locked, lol;
 
-    pll_ctrl dut (
-        .ref_clk   (ref_clk),
-        .div       (div),
-        .rst_n     (rst_n),
-        .cmpq      (cmpq),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_we    (reg_we),
-        .reg_rdata (reg_rdata),
-        .p         (p),
-        .d1        (d1),
-        .d2        (d2),
-        .d3        (d3),
-        .d4        (d4),
-        .gain      (gain),
-        .band      (band),
-        .updn      (updn),
-        .ofs       (ofs),
-        .pfd_en    (pfd_en),
-        .pfd_force (pfd_force),
-        .share_en  (share_en),
-        .hold      (hold),
-        .locked    (locked),
-        .lol       (lol)
-    );
+    pll_ctrl dut (.*);
 
     // 50 MHz reference, divided clock at modulus 20 of a 600 MHz ring
     always #10 ref_clk = ~ref_clk;
@@ -82,12 +60,12 @@ module tb_reset;
 
         // a start, checked every reference cycle
         @(negedge ref_clk);
-        reg_addr  = 4'd0;
+        reg_addr  = CTRL;
         reg_wdata = 8'h0d;
         reg_we    = 1'b1;
         @(negedge ref_clk);
         reg_we    = 1'b0;
-        reg_addr  = 4'd5;
+        reg_addr  = STATUS;
         repeat (400) begin
             @(negedge ref_clk);
             cmpq = ~cmpq;

@@ -114,7 +114,7 @@ blocks a second time for its phase step.
 
 | Command | What it does |
 |---|---|
-| `make lock` | closes the loop at typical at 617.28 MHz and writes the lock transient to `doc/img/lock_tt.png` (the `loop` bench at tt, about 55 minutes on a busy machine) |
+| `make lock` | closes the loop at typical at 617.28 MHz and writes the lock transient to `doc/img/lock_tt.png` (the `loop` bench at tt, about 22 minutes of one core) |
 | `make test` | builds the co-simulation libraries and the model, runs the logic testbenches and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | builds the loop model (`build/model/Vmodel_bench`) around the real logic |
 | `make loop-full` | the whole transistor loop for 160 reference cycles at one corner (`CORNER=tt`), kept out of CI for its run time |

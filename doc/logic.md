@@ -1,11 +1,11 @@
 # Synthesizer logic
 
-`pll_ctrl` (`rtl/pll_ctrl.sv`) is all the logic of the synthesizer. It starts the loop from cold,
-trims the comparator, the pump and the DAD gain, finds the oscillator band, declares lock and
-watches for its loss, and holds the register block. It runs in two clock domains. The reference
-domain (50 MHz) holds the registers, the sequencer and the searches. The divider domain runs on
-the falling edge of `div` and holds the modulator and DAD codes (described in
-`doc/logic_div.md`), the gain trim, Gray counters of comparator decisions and the reference
+`pll_ctrl` (`rtl/pll_ctrl.sv`) is all the logic of the synthesizer. It starts the loop from
+cold, trims the comparator, the pump and the DAD gain, finds the oscillator band, declares lock
+and watches for its loss, and holds the register block. It runs in two clock domains. The
+reference domain (50 MHz) holds the registers, the sequencer and the searches. The divider
+domain runs on the falling edge of `div` and holds the modulator and DAD codes (described in
+Divider-domain logic), the gain trim, Gray counters of comparator decisions and the reference
 watchdog. One more Gray counter, on the rising edge of `div`, counts divider edges for band
 search and lock detection. The divider latency of two periods is defined once, as
 `DIVIDER_LATENCY` in `rtl/pll_pkg.sv`, and every file and script reads it from there.
@@ -30,7 +30,7 @@ search and lock detection. The divider latency of two periods is defined once, a
 | updn[4:0] | out | ref | pump up/down trim |
 | ofs[4:0] | out | ref | comparator offset trim |
 | pfd_en | out | ref | detector enable |
-| pfd_force | out | ref | up and dn on together, for exactly one high phase of `ref_clk` |
+| pfd_force | out | ref | up and dn on together, from a rising edge of `ref_clk` to the falling edge one period later (30 ns) |
 | share_en | out | ref | share switch enable |
 | hold | out | ref | hold switches on |
 | locked, lol | out | both | status, also cleared and set by the watchdog |
@@ -115,6 +115,11 @@ the change. The step then waits for its number of decisions and keeps the majori
 at 617.28 MHz with band 4 at vmid, one offset step takes 16 decisions at 33 ns plus about
 0.25 µs of marks and latency, about 0.7 µs in all.
 
+Both searches below are one module (`rtl/pll_search.sv`) that holds the trial code, the bit
+under trial and the votes. The offset search judges its bit and moves to the next one in the
+same cycle. The up/down trim judges its bit after the forced pulse and moves on only once the
+capacitor has been cleared.
+
 ### Comparator offset
 
 With hold and share_en on, both comparator inputs sit at vmid. A binary search on ofs[4:0] runs
@@ -135,8 +140,10 @@ and band 5 about 44.5, so band 4 is chosen.
 ### Up/down trim
 
 The up/down search starts as soon as the offset is known, still beside band search. With hold
-on and share_en low, one `pfd_force` pulse turns both pump currents on for a reference high
-phase (10 ns), which leaves (Iup − Idn)·10 ns on the sampling capacitor. Three fresh decisions
+on and share_en low, one `pfd_force` pulse turns both pump currents on for 30 ns (a reference
+high phase, the low phase and the next high phase), which leaves (Iup − Idn)·30 ns on the sampling
+capacitor. A single high phase was tried first, but the switching charge at the pulse's ends then
+moved by up to one trim step between seeds. Three fresh decisions
 after the pulse then give the sign, and a high majority means up is stronger, so the trial bit
 is cleared. share_en is then raised until two fresh decisions have passed, so that the capacitor
 returns to vmid. Five such steps set updn[4:0] within one step of balance.
@@ -190,12 +197,12 @@ trim. The trim runs while locked with trim_en and dad_en set and trim_ovr clear.
 | Signal | From | To | How |
 |---|---|---|---|
 | run, trim_run, dad_en, trim_ovr | ref | div | two-flop synchronizer |
-| forced gain | ref | div | two-flop synchronizer, taken when two samples agree |
+| forced gain | ref | div | two-flop synchronizer, taken when two samples agree (`pll_sync_word`) |
 | nint, frac | ref | div | none, they change only while the modulator is held in reset |
 | edge count (rising `div`) | div | ref | Gray code, falling then rising reference edge |
 | high and low decision counts | div | ref | Gray code, two-flop synchronizer |
 | ref_lost, trim_done, trim_fail | div | ref | two-flop synchronizer |
-| gain code (read back) | div | ref | two-flop synchronizer, taken when two samples agree |
+| gain code (read back) | div | ref | two-flop synchronizer, taken when two samples agree (`pll_sync_word`) |
 | reference edges (watchdog) | ref | div | 2-bit Gray count, two-flop synchronizer |
 
 ## Verification
@@ -240,14 +247,15 @@ code walks to an end.
 
 ## Results
 
-The `logic` bench was run with `signoff sim signoff/pll.toml logic --corner tt --out
-build/dev/logic2/sim` (Verilator 5.046, Icarus 13, the loop model with
-`tests/cases/model_params_tt.txt`). It printed `cases = 17`, `failures = 0` and
-`reset_unknowns = 0` in 35 s, most of it the Verilator build. In the lock cases, lock times count
-from the enabling write and trim times from lock. The other cases give simulation time, in which
-the enabling write ends at 0.49 µs. The count margin is the smaller of the times the edge count
-was settled before its falling-edge sample and held after it. It is a zero-delay figure at a
-reference duty of 50%, because the model does not yet take `+ref_duty`.
+The `logic` bench was run with
+`JOBS=2 signoff sim -j 1 signoff/pll.toml logic --out build/dev/logic/s2/final2/sim` (Verilator
+5.046, Icarus 13, the loop model with `tests/cases/model_params_tt.txt`). It printed
+`cases = 17`, `failures = 0` and `reset_unknowns = 0` in 44 s on two cores, most of it the
+Verilator build. In the lock cases, lock times count from the enabling write and trim times from
+lock. The other cases give simulation time, in which the enabling write ends at 0.49 µs. The
+count margin is the smaller of the times the edge count was settled before its falling-edge
+sample and held after it. It is a zero-delay figure at a reference duty of 50%, because the
+model does not yet take `+ref_duty`.
 
 | Case | Result |
 |---|---|
@@ -264,22 +272,22 @@ reference duty of 50%, because the model does not yet take `+ref_duty`.
 | trim_fail | lock at 13.29 µs, trim_fail at 18.63 µs with gain 31 |
 | band_fail | band_fail at 13.29 µs from band 0 |
 | reference_stop | locked cleared and lol set 0.21 µs after the reference stopped at 40 µs, and held for the next 5 µs |
-| oscillator_slow | lock at 13.69 µs in band 3, lol at 31.61 µs, lock again in band 4 at 43.29 µs |
+| oscillator_slow | lock at 13.73 µs in band 3, lol at 31.65 µs, lock again in band 4 at 43.33 µs |
 | channel_change | no unlocked sample while NINT and the low FRAC bytes were staged, lock again 12.80 µs after the FRAC high byte at 19.45 µs, in band 6, range_err never set |
 | range_error | range_err 0.10 µs after the FRAC high byte, lock kept |
-| offset_largest | code 30 for −7.25 mV, leaving −0.25 mV against a 0.5 mV step, vctrl within 0.072 mV of vmid in band search |
+| offset_largest | code 30 for −7.25 mV, leaving −0.25 mV against a 0.5 mV step, vctrl within 0.064 mV of vmid in band search |
 
 With the planted fault applied to a copy, `rtl/tb/logic_bench.sh` printed `failures = 6`:
 lock_617p28, lock_500p1, gain_low, gain_strong and gain_weak ended with trim_fail, and trim_fail
 pushed its code to 0 instead of 31.
 
-`make -C rtl synth` gives 2,862 generic cells, and abc mapped to the typical sky130_fd_sc_hd
-library gives 3,036 cells and 29,496 µm² before placement (Yosys with `read_slang`). As an own
-check outside the flow, the netlist mapped to ss_100C_1v60 and timed with OpenSTA (no wires,
-ideal clocks, 20 ns reference and 12 ns divider clock at 50% duty) had 6.73 ns of setup slack in
-the reference domain and 2.63 ns in the divider domain. The asynchronous reset, unbuffered there,
-fails its recovery check on the flops of the falling reference edge, which the flow's buffering
-must cover. The edge counter on the rising edge of `div` takes its reset from the divider
-domain's synchronizer, which releases on the falling edge, so its recovery check gets only the
-low time of `div` (1.38 ns of slack in the same setup). Note that `div` is high for only 2.5 VCO
-periods, so its low time is at least 5.6 ns at 800 MHz.
+`make -C rtl synth` gives 2,853 generic cells, and abc mapped to the typical sky130_fd_sc_hd
+library gives 3,003 cells and 29,364 µm² before placement (Yosys with `read_slang`). As an own
+check outside the flow, the flattened netlist mapped to ss_100C_1v60 and timed with OpenSTA (no
+wires, ideal clocks, 20 ns reference and 12 ns divider clock at 50% duty) had 5.92 ns of setup
+slack in the reference domain and 2.36 ns in the divider domain. The asynchronous reset,
+unbuffered there, fails its recovery check on the flops of the falling reference edge, which the
+flow's buffering must cover. The edge counter on the rising edge of `div` takes its reset from
+the divider domain's synchronizer, which releases on the falling edge, so its recovery check
+gets only the low time of `div` (1.38 ns of slack in the same setup). Note that `div` is high
+for only 2.5 VCO periods, so its low time is at least 5.6 ns at 800 MHz.

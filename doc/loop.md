@@ -7,21 +7,25 @@ settled and held.
 
 ## Sequence
 
-1. The oscillator is run at vctrl = 0.9 V with the divider and output buffer as its loads, band by
-   band in a bisection, and the band whose mid-window frequency lies nearest 617.28 MHz is preset.
-2. That band's tuning curve is taken at seven control voltages from 0.55 to 1.25 V. The lock
-   voltage is interpolated on it and refined by one secant step of ±20 mV, which also gives Kvco.
-3. The pump's up and down currents are measured with the filter node held at the lock voltage.
-4. The loop starts with the hold switches open, the filter's nodes (pump, filt, the zero node and
+1. The blocks are characterized at the corner (`benches/characterize.py` without the pump's
+   mismatch samples, the q sweep and the noise runs). The ring's lines come from `pll_core` itself,
+   so it carries the core's wire loads, the divider and the output buffer, as it runs in the loop.
+2. The band and lock voltage of 617.28 MHz are read from those curves exactly as the model reads
+   them (`model/run.py`, `step_start`): the band whose frequency at 0.9 V lies nearest, and the
+   voltage interpolated in log frequency. Kvco is the slope of the curve's segment there, as the
+   model and the settling run's oscillator interpolate it, and the pump's up and down currents
+   are read at trim code 16 and the lock voltage.
+3. The loop starts with the hold switches open, the filter's nodes (pump, filt, the zero node and
    vctrl) at the lock voltage, the logic in reset and the reference held low. The reference-domain
    codes are held by kit tie cells: force 0, share_en 1, hold 0, updn, ofs and gain at 16, and the
-   band from step 1. The detector enable pfd_en comes from a kit buffer. A 120 ns run with the reference off and the logic in reset finds
-   the divider's edges. Its first periods after power-up are irregular (21, 4 and 12 VCO periods
-   at tt, the third with a short window), so the run proper starts at the first divider edge that
-   lies between two periods of the nominal length. The detector enable rises 3 ns before that edge,
-   the reference's first edge comes 2 ns after it, and the logic leaves reset 1 ns after div falls.
-   The loop therefore starts with the divider 2 ns early and nothing fired into the filter
-   before.
+   band from step 2. The detector enable pfd_en comes from a kit buffer. A 90 ns run with the
+   reference off and the logic in reset finds the divider's edges, and a 130 ns run follows only
+   where the short one holds no usable edge. The divider's first periods after power-up are
+   irregular (about 17 and 4 VCO periods at tt, the second with a short window), so the run proper
+   starts at the first divider edge that lies between two periods of the nominal length. The
+   detector enable rises 3 ns before that edge, the reference's first edge comes 2 ns after it,
+   and the logic leaves reset 1 ns after div falls. The loop therefore starts with the divider
+   2 ns early and nothing fired into the filter before.
 
 Every transistor of the loop costs time at every step, and a step of the whole loop takes tens of
 milliseconds, so 160 reference cycles on transistors take well over 30 minutes a corner. CI
@@ -32,17 +36,42 @@ therefore uses the specification's two-run form, and each figure names its run:
 | transistor | every analog block as transistors, logic through d_cosim | 10 reference cycles from near lock | `count_errors`, `correction_sign`, `code_changes_in_window`, `transistor_share_clearance_ns` |
 | settling | oscillator and divider behavioural, fitted at the corner; detector, pump, DAD, comparator, filter and bias as transistors; the same logic | 160 reference cycles | `locked`, `lock_mean_ps`, `lock_drift_ps`, `slips`, `share_clearance_ns` |
 
-The behavioural oscillator is a d_osc whose frequency follows the tuning curve measured in step 2,
-so its edges are digital events and the analog solver steps only at the detector's, the DAD's and
-the share switch's edges. The behavioural divider (`rtl/divider_model.sv`) counts those edges,
+The behavioural oscillator is a d_osc whose frequency follows the band's curve from step 1 with
+straight segments, as the model's oscillator does, so its edges are digital events. The
+behavioural divider (`rtl/divider_model.sv`) counts those edges,
 loads the modulus with the latency that `rtl/pll_pkg.sv` defines (two), and gives div, win and
 share the transistor divider's timing on both VCO edges, delayed by the retiming delay measured in
 the transistor run. `locked_from_transistors` prints 0 for this form.
 
 `make loop-full` runs the whole loop on transistors for 160 reference cycles (`LOOP_FULL=1`), and
 then every figure, `locked` included, comes from transistors and `locked_from_transistors` prints 1.
-A linear model of the loop settles a 2 ns step to within 0.2 ns in about 0.75 us, so the last two
-lock windows of 160 cycles are well past settling.
+The settling run's mean error still drifts by about 0.3 ns between 1.2 and 2.4 µs, while C1
+settles with the filter's zero (R1·C1 is 0.78 µs), so the run is not shortened below 160 cycles.
+At 3.2 µs the two lock windows differ by less than 10 ps.
+
+## Simulation time
+
+Both runs carry the co-simulated logic, so ngspice lowers trtol to 1 unless `xtrtol` is set. Over
+30 cycles of the settling run at tt, `xtrtol` 3 cut the steps from 9,808 to 6,591 and moved no
+divider edge by more than 23 ps and vctrl by no more than 0.1 mV, while `xtrtol` 7 (4,585 steps)
+moved the edges by up to 79 ps. Both runs use 3.
+
+The transistor run steps at its ceiling most of the time, because the ring and the divider never
+rest. The ceiling is 32 ps, 50 steps a VCO period at 617.28 MHz. The settling run steps to every
+edge of the behavioural oscillator (about 25 a reference cycle), because the logic takes them as
+events, and in bursts of 20 to 60 steps at the detector's pulses, the DAD code change, the window,
+share and the comparator, and both reference edges.
+
+| Step of the bench at tt | Before | Now |
+|---|---|---|
+| oscillator and pump of the bench's own | 4 min | none |
+| characterization | 12 min, with the pump's mismatch samples | 4.0 CPU minutes |
+| start run | 4.5 min, 120 ns | 90 ns, 2.3 CPU minutes |
+| transistor run | 15,792 steps, 11.3 min | 9,587 steps, 5.1 CPU minutes |
+| settling run | 51,431 steps, 19.4 min | 34,413 steps, 12.0 CPU minutes |
+
+The "before" column is the wall time of the CI run of a16b1c2 and the "now" column the CPU time of
+`signoff sim signoff/pll.toml loop --corner tt`, both on a machine shared with other runs.
 
 ## Sampled filter
 
@@ -90,7 +119,10 @@ share pole slightly, and it does not depend on q.
 `share_clearance_ns` is the smallest time between a share pulse and any pump or DAD current (up, dn
 or the gated window high, each at vdd/2) over the last 64 reference cycles of the settling run.
 An overlap counts as negative. `transistor_share_clearance_ns` is the same figure over the ten
-cycles of the transistor run after reset. The row `share_clearance` asks for at least 0.5 ns.
+cycles of the transistor run after reset. The row `share_clearance` asks for at least 0.5 ns. Note
+that the transistor run's figure covers acquisition only. The modulator holds 12 for its first nine
+cycles after reset, so the error grows to about −4.6 ns before the first large modulus, and the
+longest pulses then reach into share (−0.09 ns at tt). No row judges that figure.
 
 ## Model against transistors
 
@@ -100,6 +132,12 @@ run the mean time error is taken over the reference cycles within 80 ns of 0.25,
 the step, and the figure is the largest difference between model and transistors at those three
 points, as a percentage of the 2 ns step. `pllmeas.loop.step_response` turns a run's edges into its
 record of (time after the step, time error), and `pllmeas.loop.model_error_pct` compares two records.
+
+The model's step is run from the parameter file of the bench's own characterization, at the same
+band and voltage as the preset, and with nominal pump devices like the transistors. The ten-cycle
+transistor run and the settling run then agree within 0.15 ns over their ten common cycles at tt,
+so the settling run stands for the transistors, and the remaining difference lies in the model (see
+the loop failure notes).
 
 ## Lock criterion
 
@@ -129,44 +167,33 @@ j − 1 (a latency of two).
 window or within 0.3 ns after it closes. div falls with the window, and the logic changes the codes
 about 0.7 ns later, so it must be zero.
 
-`correction_sign` is 1 when the charge stored on Cs, C1, C2 and C3 over the first four reference
-cycles, taken 8 ns before each reference edge where no pulse, window or share is active, has the
-sign that undoes the initial error: a divider edge that is early needs negative charge, which lowers the
-oscillator's frequency.
+`correction_sign` is 1 when the charge stored on Cs, C1, C2 and C3 (their values from the
+characterization) over the first four reference cycles, taken 8 ns before each reference edge
+where no pulse, window or share is active, has the sign that undoes the initial error: a divider
+edge that is early needs negative charge, which lowers the oscillator's frequency.
 
 ## Results
 
-These come from `signoff sim signoff/pll.toml loop --corner C` with the sampled filter on
-2026-12-20, on the schematic, on a machine shared with other simulations. The tt and ff runs used
-the first form of the start procedure (the detector enabled before the first divider edge that
-starts a period of the nominal length), and the ss run used the older start that follows the
-divider's first two edges. Both are described in the loop failure notes. The ff count below is
-taken from the first divider edge between two nominal periods, as the bench now does; counted from
-the earlier edge it read 1, a power-up period of 4 VCO cycles.
+These come from `signoff sim signoff/pll.toml loop --corner C` on the schematic, with the bench as
+it is now, on a machine shared with other simulations. The transistor and settling runs are
+described above, and every run started from the characterization's lock point.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, vctrl_lock | 6, 0.775 V | 6, 0.783 V | 5, 0.921 V |
-| kvco_per_v | 0.597 | 0.434 | 0.738 |
-| icp_up_ua, icp_dn_ua | 93.9, 93.9 | 101.8, 102.2 | 91.6, 90.9 |
-| count_errors (transistor run) | 0 | 0 | 0 |
-| correction_sign (transistor run) | 1 | 0, start not valid | 1 |
+| band, vctrl_lock | 6, 0.817 V | 6, 0.835 V | 5, 0.954 V |
+| kvco_per_v | 0.586 | 0.427 | 0.723 |
+| icp_up_ua, icp_dn_ua | 93.8, 93.7 | 101.5, 102.0 | 91.4, 90.7 |
+| initial_error_ns (transistor run) | −2.10 | −2.13 | −2.08 |
+| count_errors, periods counted (transistor run) | 0, 8 | 0, 8 | 0, 8 |
+| correction_sign, correction_charge_fc (transistor run) | 1, −786 | 1, −816 | 1, −777 |
 | code_changes_in_window (transistor run) | 0 | 0 | 0 |
 | locked (settling run) | 1 | 1 | 1 |
-| lock_mean_ps, lock_drift_ps (settling run) | −235.5, −0.9 | −200.3, −18.5 | −256.3, 24.1 |
-| share_clearance_ns (settling run) | 0.737 | 0.680 | 0.766 |
-| transistor run, steps and minutes | 16,623, 9.2 | 12,604, 8.4 | 16,912, 10.7 |
-| settling run, steps and minutes | 50,894, 17.3 | 47,830, 17.5 | 53,485, 18.3 |
+| lock_mean_ps, lock_drift_ps (settling run) | −299.9, 6.5 | −293.7, −11.0 | −322.1, 24.6 |
+| share_clearance_ns (settling run) | 0.726 | 0.669 | 0.765 |
+| model_error_pct | 44.73 | 48.96 | 32.62 |
+| steps, transistor and settling runs | 9,587, 34,413 | 8,796, 32,633 | 10,882, 35,539 |
+| CPU minutes: characterization, start, transistor, settling, whole bench | 4.0, 2.3, 5.1, 12.0, 23.4 | 4.4, 2.1, 5.1, 10.1, 21.7 | 6.2, 3.3, 8.3, 14.1, 31.8 |
 
-The ten-cycle transistor run was then repeated at tt with the bench's present start procedure and
-the divider's delayed share (a scratch script calling the bench's own deck and figure functions,
-with the band and lock voltage of the tt run above). It gave count_errors 0 over 7 periods,
-correction_sign 1 (−606 fC after a −2.09 ns start), code_changes_in_window 0 and
-transistor_share_clearance_ns 0.803, in 16,173 steps and 8.3 minutes. Before share was delayed the
-same figure read 0.49 ns.
-
-The whole bench took 38 minutes of wall time at tt. The settling run's clearance is set by the end
-of the window and the start of share, half a VCO period apart in the behavioural divider. The
-loop settles with a mean error of −0.2 to −0.26 ns at every corner, which the static phase error
-bench should explain before the corners are closed.
-
+The loop locks with no slip and no count error at every corner, and the correction has the right
+sign. It settles with a mean error of about −0.3 ns, and `model_agreement` misses its 20% at every
+corner. The loop failure notes give the causes.

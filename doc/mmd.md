@@ -125,20 +125,32 @@ passes through more gates than share's rise.
 The testbench (`benches/mmd.sp`) runs the ring oscillator at band 7 with vctrl at 1.25 V through
 10 kΩ, its reference current from the `bias` block, 15 fF on each ring output for the output
 buffer, and the divider behind it with estimates of its loads on div, win and share. After a short
-run that measures the ring's frequency, it steps through the modulus sequence (every modulus from 7
-to 20 and the jumps 7→20, 20→7, 7→7 and 20→20) at 40 time steps a VCO cycle. Each period from
-`div` rising edge to rising edge is counted in ring cycles and compared with the modulus written
-two periods earlier. The same record gives the output timing of every checked cycle in VCO periods
-from div's rising edge. The power run then picks the band nearest 800 MHz at mid window and sets
-vctrl by interpolating between the window ends.
+run that measures the ring's frequency, it steps through the modulus sequence and one more period
+of 19, with steps of at most a 25th of a VCO cycle. The edges hold the steps near 17 ps in any
+case, about 57 a cycle, so the length of the sequence sets the run time. The sequence is 20, 20,
+20, 7, 7, 20, then down from 19 to 7 and up from 8 to 19 (425 cycles). Every period from the
+second written 20 on is checked, so the checked periods contain the jumps 7→20, 20→7, 7→7 and
+20→20, and every modulus is entered from a smaller one (except 7) and from a larger one (except
+20). Each period from `div` rising edge to rising edge is counted in ring cycles and compared
+with the modulus written two periods earlier. The post-processing fails if any of these moduli or
+entries is missing or if the record ends before the sequence does. The first two periods after
+power-up are not checked, and the output timing leaves out the first four cycles. The same record gives the output timing of every
+checked cycle in VCO periods from div's rising edge. The power run then takes the band nearest
+800 MHz at mid window, trying bands downwards from 7 until one runs below 800 MHz, and sets vctrl by
+interpolating between the window ends. The power is the mean from 40 to 100 ns, which at 800 MHz
+falls in the first three periods of 20.
 
 | Corner | Ring top frequency | Periods checked | Miscounts | Divider power | Run time |
 |---|---|---|---|---|---|
-| tt | 940 MHz | 34 | 0 | 0.417 mW at 797 MHz | 764 s |
+| tt | 939 MHz | 31 | 0 | 0.474 mW at 797 MHz | 464 s |
+| ss | 895 MHz | 31 | 0 | 0.448 mW at 802 MHz | 377 s |
+| ff | 1028 MHz | 30 | 0 | 0.599 mW at 791 MHz | 648 s |
 
 | Corner | win opens before div | win closes after div | share from | share to | share to the next window |
 |---|---|---|---|---|---|
 | tt | 2.40 T | 2.62 T | 3.23 T | 4.26 T | 0.34 T |
+| ss | 2.39 T | 2.63 T | 3.29 T | 4.34 T | 0.26 T |
+| ff | 2.42 T | 2.60 T | 3.18 T | 4.20 T | 0.38 T |
 
 The window is late by about 0.1 T against the ideal 2.5 T on each side, because div's rising edge
 comes through the inverted clock, a flop and a NAND gate while win's edges come through a NOR
@@ -147,5 +159,7 @@ detector pulse with at least 0.4 T to spare. The last column is the case of modu
 ring's top frequency. In the loop, modulus 7 occurs only near 549 MHz, where the same delays leave
 about 0.64 ns.
 
-Schematic, `signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-20, one core on a shared
-machine. The ss and ff corners were not rerun after the retiming chain was changed.
+Schematic, `signoff sim -j 1 signoff/pll.toml mmd --corner tt` and the same at ss and ff, one core
+on a shared machine. The run time is CPU time. The tt and ss rows come from the present bench. The
+ff row comes from the bench before it, whose sequence ran 447 cycles and checked 30 periods, and
+whose power search timed six periods over 30 ns runs.

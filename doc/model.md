@@ -79,9 +79,13 @@ The noise budget's keys (`isf`, `ring_noise`, `feed_gain`, `feed_noise`, `pump_n
 | `qres` | q, charge | the `qsweep` bench's residual after its fit of the gain and the abs(q) term |
 | `vmid`, `pfd_reset_delay` | value | the bias block's vmid and the detector's reset path |
 
-The characterization does not yet measure the hold switches and the two delays. Where the file
-has none, the values that the blocks are sized for stand in (hold switches 2 kΩ at `filt`, 1 kΩ at
-`zero` and 5 kΩ at `vctrl`, both delays 0.2 ns), and each run prints a note saying so.
+Where the file has no `hold_ron`, `share_delay` or `divider_delay`, the values that the blocks are
+sized for stand in (hold switches 2 kΩ at `filt`, 1 kΩ at `zero` and 5 kΩ at `vctrl`, both delays
+0.2 ns), and each run prints a note saying so. The characterization measures all three. Its
+`hold_ron` is each node's conductance to vmid with the filter held, so the output resistance of
+the bias block's vmid follower (about 2 kΩ, common to the three switches) is split among the nodes,
+most of it to `zero`. The model then holds each node through its own resistor to a fixed vmid, so
+it does not show vmid itself moving while C1 charges after a cold start.
 
 Until the characterization's file is in use, `tests/cases/model_params_tt.txt` holds tt values
 entered by hand: the oscillator curves of the `vco` bench table in `tests/cases/vco_tuning_tt.txt`,
@@ -193,52 +197,41 @@ The fractional spur of this run is no real tone. Halfway between the harmonics o
 same projection reads −78.3 dBc, so −77.3 dBc is the floor that the residual quantization noise
 sets in a 100 µs record, and the spur lies at or below it.
 
-## Results with the characterization's tt file
+## Results from the model bench
 
-These come from the same command on the file that `benches/characterize.py` wrote in a run of
-`signoff sim signoff/pll.toml characterize --corner tt` on the tree of this step. They are the
-first model figures from measured blocks.
+These come from `signoff sim signoff/pll.toml model --corner CORNER` on the schematic, with the
+filter refitted (R1 3.07 kΩ, C1 260 pF) and the low-threshold hold switches. Each corner's
+characterization wrote the parameter file that the model ran on.
 
-| Figure | Value |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us (530.0, 617.28, 799.9 MHz) | 13.10, 13.08, 12.92 | 13.40, 13.34, 13.18 | 13.26, 12.80, 12.80 |
+| trim_us | 3.42 | 3.42 | 3.42 |
+| cancel_db (617.28, 500.1 MHz) | 5.0, 1.8 | 3.2, 0.07 | 4.9, 1.8 |
+| in-band time error, DAD off (617.28, 500.1 MHz) | 4.15, 5.26 ps rms | 4.18, 5.18 ps rms | 4.11, 5.37 ps rms |
+| ref_spur_dbc, frac_spur_dbc | −114.3, −39.85 | −101.9, −38.9 | −117.7, −39.71 |
+| step mean error at 0.25, 0.5, 1 µs | −1.40, 0.67, 0.48 ns | −1.75, 0.67, 0.54 ns | −1.18, 0.68, 0.39 ns |
+| CPU time of the model's cases | 61 s | 66 s | 69 s |
+
+One effect now takes the cancellation away. The q sweep leaves a residual that changes sign
+between q = −0.25 and +0.25 by 3.4 fC, about 2% of Icp·T, and falls off outward. That is a sign(q)
+charge left over by the fit of the gain and the abs(q) term, so it is unshaped and the trim cannot
+remove it. It comes from the detector and the pump (the model failure notes give the split). Runs
+of the model on the tt file of that bench, with the curve scaled, show how much of it can stay:
+
+| `qres` in the tt file | cancel_db (617.28, 500.1 MHz) |
 |---|---|
-| lock_us (530.0, 617.28, 799.9 MHz) | 13.28, 13.22, 12.98 (bands 5, 6, 7) |
-| trim_us | 3.42 |
-| cancel_db (617.28, 500.1 MHz) | 2.8, 0.15 |
-| in-band time error, DAD off and worst on (617.28 MHz) | 3.98 ps, 2.88 ps rms |
-| ref_spur_dbc, frac_spur_dbc | −97.5, −39.5 |
-| step mean error at 0.25, 0.5, 1 µs | −1.65, 0.64, 0.54 ns |
-| CPU time of all cases | 65 s on one core |
+| as measured | 5.0, 1.8 |
+| halved | 10.4, 7.5 |
+| a quarter | 15.0, 12.4 |
+| none | 19.4, 18.0 |
 
-The characterization's files at ss and ff (runs of the same bench at those corners) give the same
-picture:
-
-| Corner | lock_us | trim_us | cancel_db (617.28, 500.1) | ref_spur_dbc | frac_spur_dbc |
-|---|---|---|---|---|---|
-| tt | 13.28, 13.22, 12.98 | 3.42 | 2.8, 0.15 | −97.5 | −39.5 |
-| ss | 13.46, 13.40, 13.22 | 3.42 | 3.2, 0.05 | −101.6 | −39.6 |
-| ff | 13.24, 12.80, 12.80 | 4.06 | 5.1, 2.1 | −105.7 | −40.7 |
-
-Two measured effects take the cancellation away, and each alone is enough. Runs at 617.28 MHz with
-seed 1 show them:
-
-| Run | cancel_db |
-|---|---|
-| preset start, gain 16, updn 16, file as written | 5.4 |
-| preset start, the same without `qres` | 29.9 |
-| cold start, file as written (ofs 7, updn 25) | 2.8 |
-| cold start, without `qres` (ofs 7, updn 25) | 5.4 |
-| cold start, without `qres`, hold switches of the block comments (ofs 15, updn 31) | 19.4 |
-| the same with the nominal pump (ofs 15, updn 14) | 16.8 |
-
-The residual curve changes sign between q = −0.25 and +0.25 by 3.3 fC, about 2% of Icp·T, and
-falls off outward. That is a sign(q) charge left over by the fit of the gain and the abs(q) term,
-so it is unshaped and the trim cannot remove it.
-
-The measured hold switches are slow (2.8 kΩ on C1, 34 kΩ at `filt`, 91 kΩ at `vctrl`), so after a
-cold start from 0 V the filter is still rising towards vmid by tens of mV a cycle while the
-comparator's offset search makes its first decisions. The pump node, reset to `filt` at every
-share, then lags it by one cycle of that slew, and the search ends at ofs 7 (5.5 mV low). The
-up/down search works against that threshold and ends far from balance.
+The hold still sets the searches' result at ss. After a cold start from 0 V the filter
+rises towards vmid while the comparator offset search decides, and the pump node, reset to `filt`
+at every share, lags it by one cycle of that slew. At tt the 617.28 MHz cold start ends at ofs 15
+and updn 14 with the nominal pump, one code from a hold of 300 Ω or less, which is the searches'
+own resolution. At ss it ends at ofs 7 (about 4 mV low). The three switches share the vmid
+follower's output resistance, which sets C1's settling, as the filter's failure notes explain.
 
 ## What the model leaves out
 

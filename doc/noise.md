@@ -25,7 +25,7 @@ jitter directly.
 | `trimcmp` | `comparator` | 300 mV ramps clocked at 50 MHz with a share-wide clock, codes 0, 16 and 31, 3 mV a decision | `cmp_offset`, `cmp_step` |
 | `lpf` with the pump-node loads | `filter` | port admittances at 1 kHz, 1 MHz and 2 GHz, and the share switch's resistance at the lock voltage | `cs`, `r1`, `c1`, `c2`, `r3`, `c3`, `share_ron`, `vmid` |
 | `pfd` and `cp` | `pulse` | up pulse when ref and div rise together | `pump_on`, `pfd_reset_delay` |
-| `pfd`, `cp`, `dad` and the sampling capacitor | `qsweep` (the pump bench's own deck and post script) | residual net charge against q | `qres` |
+| `pfd`, `cp`, `dad` and the sampling capacitor | `qsweep` (the pump bench's own deck and post script) | one cycle from rest at each of 17 values of q, the step of v(pump) times the pump node's capacitance (found first from a 49 fC charge), less a fit of offset, q and abs(q) | `qres` |
 | ring | `isf_500`, `isf_617` | 24 charge kicks of 4 fC on `outp` in one transient, then a 5 uA step into the ring's supply node | `isf`, `feed_gain` |
 | ring and its feed | `ring_noise_500`, `ring_noise_617` | `.noise` of the current into `outp` with the ring frozen at 16 points of one cycle, and of the feed's current into the ring node | `ring_noise`, `feed_noise` |
 | `mmd` | `divider` | 70 ns at the 617.28 MHz lock point | `divider_delay` |
@@ -130,32 +130,34 @@ Without a record `noise.py` prints the device terms and their sum as `jitter_dev
 
 ## Results
 
-The figures below come from `signoff sim signoff/pll.toml characterize --corner CORNER` on the
-schematic, followed by `model/run.py` on the parameter file it wrote and `noise.py` with the
-model's records after trim (`on_617.28_N`, `on_500.1_N`, worst of seeds 1 to 10).
+The figures below come from `signoff sim signoff/pll.toml model --corner CORNER` on the
+schematic, which runs the characterization, `model/run.py` on the parameter file it wrote and
+`noise.py` with the model's records after trim (`on_617.28_N`, `on_500.1_N`, worst of seeds 1 to
+10). The filter is the refitted one (R1 3.07 kΩ, C1 260 pF).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth at 500.1, 617.28, 799.9 MHz (MHz) | 1.785, 1.851, 1.755 | 1.582, 1.709, 1.633 | 2.083, 1.957, 2.019 |
-| bandwidth at window low, high (MHz) | 1.842, 1.515 | 1.678, 1.458 | 2.097, 1.638 |
-| phase margin, lowest (deg) | 62.0 | 61.9 | 61.2 |
-| jitter at 500.1 MHz, total (ps rms) | 10.97 | 11.33 | 9.89 |
-| jitter at 617.28 MHz, total (ps rms) | 10.31 | 11.14 | 8.78 |
-| characterization CPU (s) | 1147 | 882 | 1257 |
+| bandwidth at 500.1, 617.28, 799.9 MHz (MHz) | 1.986, 2.056, 1.947 | 1.763, 1.899, 1.814 | 2.309, 2.166, 2.232 |
+| bandwidth at window low, high (MHz) | 2.067, 1.681 | 1.865, 1.622 | 2.324, 1.807 |
+| phase margin, lowest (deg) | 60.5 | 60.2 | 60.0 |
+| jitter at 500.1 MHz, total (ps rms) | 10.51 | 11.59 | 9.85 |
+| jitter at 617.28 MHz, total (ps rms) | 10.05 | 11.24 | 8.58 |
+| characterization CPU (s) | 962 | 764 | 982 |
 
-The window's top misses the bandwidth row at ss (1.458 MHz in band 6 at 1.25 V, where Kvco/f has
-fallen), as the third review's finding 29 expects from the spread of k·Icp. The characterization
-takes 15 to 21 minutes of one core a corner, against the 5 minutes planned. The q sweep deck alone
-takes about 7 minutes of it, the tuning curves about 3.5, and the divider delay, the comparator
-ramps, the pump samples and the two kick transients between half a minute and a minute each.
+The bandwidth lies within 1.62 to 2.33 MHz over the lock points and both ends of the window at
+the three corners, with at least 60 degrees of margin. The lowest is band 6 at the top of the
+window at ss, where Kvco/f has fallen to 0.38 per volt, and the highest band 6 at the bottom of
+the window at ff. The characterization takes 13 to 16 minutes of one core a corner. The q sweep
+deck takes 3.8 to 5.4 minutes of it, against about 7 minutes before it stopped reparsing the
+circuit for every q, and the tuning curves and the pump samples most of the rest.
 
 | Source (ps rms) | tt 500.1 | tt 617.28 | ss 500.1 | ss 617.28 | ff 500.1 | ff 617.28 |
 |---|---|---|---|---|---|---|
-| ring devices | 5.25 | 5.06 | 5.16 | 4.98 | 4.87 | 4.39 |
-| ring feed | 5.72 | 6.27 | 5.51 | 6.48 | 6.01 | 5.75 |
-| pump | 2.95 | 2.73 | 2.77 | 2.61 | 3.08 | 2.75 |
-| DAD | 1.44 | 1.31 | 1.34 | 1.23 | 1.52 | 1.35 |
-| filter | 1.75 | 1.77 | 1.66 | 1.70 | 1.81 | 1.76 |
-| reference buffer | 2.11 | 2.14 | 2.97 | 3.06 | 1.34 | 1.30 |
-| divider and detector | 3.65 | 3.70 | 5.14 | 5.30 | 2.31 | 2.25 |
-| residual quantization | 5.34 | 3.31 | 4.90 | 2.94 | 3.98 | 2.33 |
+| ring devices | 5.08 | 4.91 | 5.03 | 4.86 | 4.73 | 4.27 |
+| ring feed | 5.51 | 6.04 | 5.33 | 6.27 | 5.78 | 5.52 |
+| pump | 3.08 | 2.85 | 2.90 | 2.73 | 2.49 | 2.21 |
+| DAD | 1.50 | 1.36 | 1.40 | 1.29 | 1.59 | 1.40 |
+| filter | 1.72 | 1.74 | 1.62 | 1.67 | 1.77 | 1.73 |
+| reference buffer | 2.20 | 2.23 | 3.10 | 3.20 | 1.39 | 1.36 |
+| divider and detector | 3.81 | 3.86 | 5.37 | 5.55 | 2.42 | 2.35 |
+| residual quantization | 4.50 | 2.72 | 5.39 | 3.25 | 4.65 | 2.79 |

@@ -62,8 +62,34 @@ balance just above 16, which left -0.29% over the window (`cp` bench, tt). The d
 input now opens the up switch about 13 ps late (a narrower XUF2), half a step of charge, so the
 search decides half a step above the balance. The same run then ends at code 16 with +0.03%.
 
-## Ten seeds at tt
-Under mismatch the fixed charge of a forced pulse moves by one to two femtocoulombs from sample
-to sample, up to a step of the trim, and the mismatch curve tilts by up to 0.2% across the window.
-Seed 3 at tt ends at code 11 where 12 was nearer, with -0.40% over the window. This is still open.
-A longer forced pulse would shrink the first part in proportion.
+## Ten seeds at three corners
+Under mismatch the search missed +-0.3% in 1, 2 and 4 of ten seeds at tt, ss and ff (worst -0.464%
+at ff seed 6). Two parts added up. First, the trimmed mismatch tilted by up to 0.44% from 0.55 to
+1.25 V (ff seed 7). A gate offset of 1 mV on the single replica sink unit tilts the curve by 0.3
+trim steps over the window and one on the replica source cascode by 0.2, while the main devices
+average twelve units. Second, the forced pulse's charge moved against the DC balance by -0.4 to +0.6 steps
+between seeds. Per millivolt of gate offset the sink switches moved it by 0.02 steps, and twelve
+0.5/0.15 um units still have about 17 mV of threshold spread in this kit, so they were the
+largest term. The dump follower's offset came next (0.07 steps per mV, 3 to 4 mV spread).
+
+The replica now has four units of every device, with its capacitor scaled to 20 pF so the loop
+keeps its pole. The sink switches are 1/0.3 um, four times the area at the same W/L. The larger
+switches load dn more and moved the forced pulse's fixed part from +0.55 to +1.0 steps at tt, so
+the PMOS switches went from 2 to 2.3 um, which brings it to +0.89, +0.31 and +0.45 steps at tt,
+ss and ff. The `cp` bench with ten seeds then misses at ss only (seeds 1, 3 and 7, worst -0.335%),
+and passes every seed at tt and ff (worst 0.282% and -0.267%). The fixed part still differs by
+0.6 steps between corners and the random part is about 0.15 steps, so this is still open.
+
+A 30 ns forced pulse (a reference high phase, the low phase and the next high phase) shrinks
+both in proportion. A copy of the `cp` bench with its force source on from 5 to 35 ns, ten seeds at each corner,
+ends within -0.282% to +0.225% at every seed (worst tt seed 7). The logic now sends the 30 ns
+pulse, and the `cp` bench forces for 30 ns as the logic does.
+
+## DC sweeps in HSPICE compatibility mode
+The `cp` bench took 117 s of CPU a run at tt. In this mode ngspice solves each point of a DC sweep as
+a new operating point with gmin stepping, so the two 61-point sweeps cost 68 s. The window is now
+swept by a slow transient ramp, 792 us up and 792 us down, and the mean of the two ramps is taken
+at each point, because the replica's capacitor draws a current that follows the slope (about
+0.06% of Icp at this rate). The ramps start 35 mV outside the window so the replica has time to
+pick up the slope. The result agrees with the DC sweep within 0.0003% (tt and ff nominal, ff
+seed 2), and a run now takes 11 to 17 s of CPU (33 runs at three corners, 473 s in all).

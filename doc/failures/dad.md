@@ -137,3 +137,114 @@ deviation from the fitted line from about 1 to 1.8 LSB, most likely through the 
 and slower edges, so it was not kept. With the larger pair the charge at the q = 0 codes rose from about 0.5 to 2.5 to 2.9 LSB
 (two samples at tt), and this is open. The static phase error bench at nominal tt moved from 98 to
 105.5 ps at its worst level (1.25 V), where the pump and detector give most of it.
+
+## Bench took 8.9 minutes a run
+
+The bench counted every array through its 64 codes in four 1364 ns transients, plus four
+transients for the q = 0 codes. It now takes the bit currents from 25 operating points and the
+switching charge from one transient of 14 windows (274 ns), and computes each array's charge per
+code from the two. At tt, seed 2, the old bench gave a pair mismatch of 0.194% and the new one
+0.197% (arrays 2 and 3 in both).
+
+## Operating points in the whole bench
+
+With the pump, the filter and the 24 unit copies in the deck, every point of a DC sweep fell back
+to a gmin search and took 1 to 2 s, even for 1 mV steps of the pump level. KLU named internal
+body nodes of the kit FETs in the pump and in the unit copies as singular rows. Code bits made by
+B-sources did the same in a deck with the DAD alone. The bit currents therefore come from a
+second deck with the bias block, the window buffer, the tie cell and the DAD only, with plain
+sources for the bits and a 1 TOhm shunt on every node. Both decks place those four first and in
+the same order, so the DAD draws the same mismatch in both (bit currents within 0.33 nA of the
+whole bench's at seed 2).
+
+## Bits stepped in a transient read low
+
+A transient with the window held open and one bit added every 1 to 3 ns read every bit 0.4 to
+0.6% below its operating point, and each step left a tail longer than the step. With the pump held
+through 1 Ohm, trapezoidal integration also rang in the ammeter current. This was not kept.
+
+## Ladder with every array at 63
+
+The first ladder left each array at 63 once it had counted, so at the last steps nearly every
+unit was on the pump side and the dump servo had almost no load. At ss array 4's top bit then
+read 0.6% low in two seeds, and the bit currents alone gave a pair mismatch of 0.45% (sample 1).
+Each array is now turned off before the next one counts, and the same sample gives 0.07%.
+
+## Window charge depends on the window before
+
+At ss two windows with the same codes, one right after the other, differed by up to 0.6 LSB when
+the window before the first had other codes. With four arrays exchanging codes in a plain
+sequence, the fitted switching charge favoured the arrays measured first and gave 0.7 to 1.4% in
+two samples. Each window that sets a pair difference now follows the same middle set
+(32, 31, 31, 32). The fit has a constant and a linear drift, and it leaves 0.01 to 0.08 LSB rms at
+tt and 0.13 to 0.21 LSB at ss.
+
+This is not enough at ss. With the pair windows in the other order (array 4 before array 1, array
+3 before array 2) ss sample 1 moved from 0.59% to 1.96%, and the difference between arrays 2 and 3
+changed sign, while the bit currents alone give 0.07% there. In the ten-seed run of the bench at
+every corner the bit currents alone give at most 0.16% (tt), 0.13% (ss) and 0.20% (ff), so the
+units and the arrays match. What is left is the window charge's memory of the previous window,
+about 0.2 LSB rms at ss, which this bench cannot yet separate from a gain difference. It is open.
+
+## Code steps inside the window's close, and charge left on dump
+
+Small transient decks of the DAD alone were run at tt and at ss sample 1: the bias block, the kit
+window buffer and tie cell as in the testbench, every code bit through 1 kOhm, and the pump held
+by a source through an ammeter. They use Gear integration because the held pump rang with
+trapezoidal steps. Three paths make a window's charge depend on what came before it.
+
+The largest at ss is timing. The pump switches open about 0.8 ns after `win` falls at the
+buffer's input (wd rises 0.05 ns before the slot boundary and wp falls 0.23 ns after it), and the
+testbench steps the codes 0.1 ns into the slot, so the bits change while the pairs still conduct.
+A window followed by the same codes gave the pump 1.3 to 1.6 fC, but a step from the middle set to
+(63, 0, 0, 63) or (0, 63, 63, 0) took 1.9 fC more from the pump and the step back 1.3 to 1.4 fC more
+(0.5 to 0.75 LSB). With the codes stepped 3 ns into the slot these charges were gone and every
+window gave the pump 1.3 to 1.6 fC.
+The testbench takes a window's charge up to 2 ns after it closes, so each window also carried the
+step to the next set. Note that the div-domain logic updates the codes on the falling edge of div,
+which falls with `win`, so the codes of the IP also arrive within those 0.8 ns.
+
+The second is the capacitance behind the pump switches. With the pump stepped down 100 mV over
+2 ns in the middle of a q = 0 window and returned after the window closed, the DAD gave the pump
+56 fC more than with a flat pump (58.1 against 2.0 fC at tt, 57.8 against 1.5 fC at ss). The
+charge flows during the step (29 µA at 50 mV/ns) and not at the window edges, so the pairs'
+overlap is not the path. In the window the pump sees 0.36 pF with every code at 0 and 0.76 pF with
+every code at 63, that is the array nodes, the pair switches and the offset node plus 1.6 fF for
+each unit tail switched in. With the q = 0 set it sees 0.56 pF at tt and 0.53 pF at ss. This charge
+is restored from dump after the window and never from the pump, which matches the 55 fC a cycle
+that the loop's ten-cycle transistor run lacks.
+
+The third is the memory itself. The 56 fC returned at the close pulls dump 2.4 mV (tt) or 3.2 mV
+(ss) below the pump, and the dump servo brings it back slowly. At tt the offset peaks at −4.1 mV
+60 ns later and rings through zero to +2.9 mV at 210 ns. At ss it peaks at −4.6 mV near 100 ns and
+is still −1.3 mV at 210 ns. Every later window opens with its tails at the dump level and takes
+2.2 to 2.7 fC (tt) or 1.6 to 2.2 fC (ss) more from the pump for four or five windows, fading over
+about ten.
+About 0.35 fC of that comes with each mV of dump offset. The rest is consistent with the offset
+gate pg, which the replica amplifier moves by 0.12 mV during the swing and which recovers with the
+replica loop (about 0.5 µs).
+
+These changes were tried on copies. The testbench runs used the header and cells of sample 1.
+
+| Copy and corner | Change | Figure | Before | After |
+|---|---|---|---|---|
+| testbench, ss | codes step 3 ns into the slot | `pair_mismatch_pct`, both window orders | 0.59, 1.96% | 0.45, 0.55% |
+| testbench, ss | same | `switching_fit_lsb`, both orders | 0.21, 0.21 | 0.021, 0.023 |
+| testbench, tt | same | `pair_mismatch_pct` | 0.29% | 0.26% |
+| DAD, tt | XMsv m = 16, XCcd w = l = 31 (2 pF) | dump offset after one 100 mV swing | 4.1 mV | 1.2 mV |
+| DAD, tt | same | largest shift of a later window | 2.7 fC | 1.8 fC |
+| DAD, ss | same | dump offset, largest shift | 4.6 mV, 2.2 fC | 2.4 mV, 1.65 fC |
+
+With the late codes each array's LSB also reads lower (`a1_lsb_rel` 1.020 to 0.993 at ss, 0.988 to
+0.982 at tt), because the step charge had been fitted as part of every slope. A quarter of the
+Miller capacitor (w = l = 11) made the servo ring to +10.9 mV, and a quarter of the dump capacitor
+(w = l = 50) left −5.9 to +2.4 mV.
+
+The code timing accounts for the order dependence at ss, but 0.45 to 0.55% is left where the bit
+currents alone give 0.07%, and this is open. The faster servo removes only part of the memory,
+and it leaves the 56 fC for each 100 mV of swing untouched. That charge needs a term in the model
+or switches whose sources do not follow the pump. None of these changes is in the circuit or the
+testbench yet. The scratch decks were written by `python3 gen.py ss1 dad.spice mem mem_ss1g 0 0.1e-9`
+(and `... 3e-9` for the late codes) and `python3 gen.py tt dad.spice swing rec_tt 0.1 3e-9 1 12`,
+each run by `ngspice -b`, and the testbench copies by `python3 dad.py` with the sign-off variables
+set by hand.

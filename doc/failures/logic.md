@@ -113,3 +113,11 @@ range_err, and a change between valid channels restarted the sequence four times
 register block the channel_change case failed with range_err set at 18.37 µs. NINT and the low
 FRAC bytes are now staged, and the whole channel is checked and applied when the FRAC high
 byte is written.
+
+## Edge count converted behind its flops
+
+Folding the edge count's two rising-edge flops into `pll_sync` left the Gray-to-binary
+conversion after the last flop, in front of the window subtraction and the band error. Mapped
+by abc to ss_100C_1v60 and timed with OpenSTA (no wires, ideal clocks), the reference domain's
+setup slack fell from 6.73 ns to 3.44 ns. The count is converted on its way into the second
+flop again, and the same check gives 5.92 ns.

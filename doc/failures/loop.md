@@ -94,3 +94,59 @@ the logic leaves reset just after it, as the sequencer enables the detector only
 released. The next tt run showed that the edge must lie between two periods of the nominal length,
 not only before one: the edge that ended the short period still came with a one-period window and
 an early share pulse, which read as −1.2 ns of clearance.
+
+## Loop bench's oscillator curve read 2.5% fast
+
+The transistor loop of the CI run of a16b1c2 at tt started at the lock point of the loop bench's own
+oscillator deck (band 6, 0.7748 V), but with the modulus at 12 for its first cycles its error moved
+by only −0.085 ns a cycle, so the ring ran at 602.6 MHz near 0.771 V and not at 617 MHz. The
+characterization's curve, whose ring carries the core's own wire loads, divider and buffer, gives
+601.4 MHz at 0.771 V and puts 617.28 MHz at 0.8170 V. The loop bench's deck placed the blocks by
+hand without the core's wire loads (third review, finding 32). The loop bench now measures the
+blocks once, with the characterization, and takes the preset band and voltage, the settling run's
+oscillator curve, Kvco and the pump currents from it, so that the transistor run, the settling run
+and the model start from the same point.
+
+## Model against transistors: 38.1% at tt
+
+In the CI run of a16b1c2 the model's step response missed the settling run's by 38.1, 44.9 and
+22.5% (tt, ss, ff). The runs were taken apart from their records before anything was mended. The
+preset was not the cause: the settling run and the model each started at the lock point of their
+own curve (0.7748 and 0.8170 V at tt) and ended within 1.2 mV of it. Their gains differed little
+(357 against 362 MHz/V on the curves, Icp 93.9 against 93.7 µA). Four differences were found.
+
+| Cause | Effect at tt | Where it is mended |
+|---|---|---|
+| The model took the worst of the pump's ten mismatch samples (sample 4), the transistors nominal devices | 0.08 ns at 0.25 µs | the loop bench's characterization leaves out the mismatch samples, so the model's step runs on nominal devices |
+| The model's preset places its second reference edge 2 ns after its second divider edge, so its first reference period is 19.38 ns, while the transistors' reference runs free from its first edge | the model's errors trail the settling run's by one cycle up to the first large modulus | model |
+| The model's div-domain logic sees no clock edge before the first window, so the window carries the registers' initial zeros (q = +1.97, about +300 fC), while the transistors' logic, clocked through the power-up periods in reset, holds the q = 0 codes 63, 0, 0, 63 | vctrl rises 5 mV in the model's first cycle and falls 6.5 mV in the transistors' | model |
+| The transistor front end returns less charge than Icp times the detector's pulse, and settles with a static phase error that the model lacks | most of the difference at 0.25 µs, and 0.3 ns at 1 µs | open |
+
+The two model start-up differences pull in opposite ways. A scratch copy of the model with the
+reference free from its first edge and one clock edge in reset before the first window gave 47.9,
+53.0 and 30.4% against the same settling runs, with the first ten errors of both now rising
+together to the first large modulus at cycle 10.
+
+The last cause is the largest. In the ten transistor cycles at tt every window had q = 0, yet the
+charge that the pump node gained over each window stayed between −156 and −165 fC while the net
+detector pulse shrank from 2.28 to 1.64 ns (−214 to −154 fC at 93.9 µA), so the transistors
+return up to 55 fC a cycle less than the pulse width says, more for a longer pulse. In lock the
+same shows as a static phase error: the settling runs settle at −276, −232 and −298 ps (tt, ss,
+ff, mean over the last 1.6 µs) with the dn pulse 319 ps longer than up at tt, where the model
+(nominal pump) settles at +40, +85 and +10 ps. The pump node within a cycle of the ten-cycle
+transistor run from the new preset (below) shows where the charge comes from. With q = 0 the node
+rises 7 to 8 mV between the window opening and the detector's pulse, falls 75 to 105 mV during the pulse, and
+then jumps up by 8 to 12 mV within 0.5 ns of the window closing, more for a larger swing. That jump
+is the charge of the switched sources' internal nodes (about 0.3 pF), which follow the pump node
+during the pulse and return to the dump level when the window closes (third review, finding 14).
+The model's pump and DAD are characterized with the pump node held by a source, and its q-sweep
+curve holds only a charge against q, so it has no term for a swing that comes from phase error.
+The model needs that term, measured at the corner, or the front end needs it removed, before
+`model_agreement` can pass.
+
+With the bench measuring the blocks once, the ten-cycle transistor run at tt started at 0.8170 V
+and its errors (−2.09, −2.67, −3.18 ... −4.58 ns over cycles 0 to 9) follow the settling run's
+(−2.09, −2.62, −3.07 ... −4.56 ns) within 0.15 ns, while the model's read −2.00, −2.00, −2.58 ...
+−3.60 ns. The settling run therefore stands for the transistors. `model_agreement` then read 44.7, 49.0
+and 32.6% at tt, ss and ff (`signoff sim signoff/pll.toml loop --corner C`), with the model at
+−1.33 against −2.22 ns at 0.25 µs and 0.42 against 0.06 ns at 1 µs at tt.

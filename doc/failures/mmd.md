@@ -97,3 +97,27 @@ enable gate had added its delay to the window. Two slow inverters (0.5 µm long)
 back by about 0.3 ns. The bench then gave a gap of 0.60 periods after the window and 0.34 periods
 before the next one at modulus 7 and 940 MHz, about 0.64 ns at 549 MHz where modulus 7 occurs, and
 the transistor loop at tt gave 0.80 ns.
+
+## Divider bench over its CPU budget
+The divider bench took 11.5 minutes a corner in CI, against a share of about 3. The sequence run
+went on for 560 cycles, of which the last 113 only repeated a held modulus of 20, and the power
+search re-expanded the netlist after every `reset` and tried all four bands. The run now ends one
+period of 20 after the sequence (470 cycles after the first 20 ns), its post-processing fails if the
+record stops before the last modulus, the band and vctrl of the power runs are set with `alter`, and
+the band search stops at the first band below 800 MHz. KLU is on. The bench then took 489 s at tt
+(387 s at ss, 648 s at ff) with 0 miscounts over 30 periods, and at tt the output timing is the same
+to 0.01 T. The steps are set by the edges (median 17 ps, about 57 a VCO cycle) rather than by the
+step limit, so a coarser limit saves nothing, and the 447 cycles of the sequence cost about 400 s by
+themselves.
+
+## Divider sequence longer than its coverage needs
+The sequence of 447 cycles started with four periods of 20, of which three were never checked,
+and several moduli were entered only from a smaller one. The sequence is now 20, 20, 20, 7, 7, 20,
+down from 19 to 7 and up from 8 to 19 (425 cycles), and the counts are checked from the third
+period after power-up, so every modulus is entered from both sides where it can be and the three
+periods of 20 that the power run averages over stay in front. The post-processing fails if an
+entry is missing. The search and window-end runs time four periods from the 4th edge and stop at
+20 ns. The bench took 464 s at tt (489 s before) and 377 s at ss (387 s), with 0 miscounts over
+31 periods, the power unchanged at 0.474 mW (tt) and 0.448 mW (ss) and the output timing the same
+to 0.01 T. The edges set the step and not its limit, so the sequence still takes most of the run
+and the bench stays above 300 s. The ff corner was not run with this bench.

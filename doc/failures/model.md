@@ -75,3 +75,58 @@ This is the first recorded attempt at the row with the sampled filter. The next 
 the hold switches strong enough for C1 to settle within the reset step, and to remove the sign(q)
 step at its source (matched charge injection of the up and dn switches, or a lock point offset so
 that one side always leads), each rerun through the model bench at every corner.
+
+## Cancellation, second attempt: the detector's sign(q) step
+
+The q sweep at tt was split into its parts on copies of the deck (cases at q = ±0.25 and ±0.5, net
+charge fitted with an offset, q, abs(q) and sign(q)). With the DAD window held closed the detector
+and pump alone leave a sign(q) step of −4.8 fC, the DAD alone (detector disabled) 0.1 fC, and the
+two together −3.9 fC, so the step comes from the detector and pump. A pulse led by dn ends with a
+short up pulse and the other way round, and the short pulse is the detector's reset time, about
+250 ps. In that time the up side's make-before-break chain barely completes: the dump switch's
+gate (`up`) is high for only 180 ps of the pulse. The short pulse therefore delivers less charge
+than its width would give, and which side it falls on depends on the sign of q.
+
+Two circuit changes were tried on copies of the cells in the build folder, which are not kept. A
+dump capacitor ten times larger (40 pF) left the step at −3.75 fC, so the dump follower's lag is not
+the cause. Two kit `buf_1` cells added to the detector's reset path (about 140 ps more reset, the
+dump switch's gate then high for 320 ps) brought the detector's step to −2.2 fC and the whole
+sweep's to −1.6 to −1.9 fC. Four buffers gave −1.75 fC, so a longer reset alone does not remove the
+rest, and a longer reset also pushes the last detector pulse towards the end of the DAD window at
+800 MHz.
+
+The model turns the step into in-band noise directly. It adds the measured curve to Cs when each
+window closes, and sign(q) of a second-order shaped q is close to white, so about 1.7 fC a cycle (18
+ps over Icp) lands across the band unshaped. On the tt parameter file of the model bench run named
+below, with the refitted filter and the new hold switches, the model gives 5.0 dB (617.28 MHz) and
+1.8 dB (500.1 MHz) with the measured curve, 10.4 and 7.5 dB with the curve halved, and 19.4 and 18.0
+dB without it. Neither the filter nor the sampling can remove a charge that depends on which side
+leads, so the row stays open until the detector's short pulse delivers the same charge as the rising
+and falling edges of a long one. The model bench on this tree (`signoff sim signoff/pll.toml model
+--corner CORNER`) gives 5.0 and 1.8 dB at tt, 3.2 and 0.07 dB at ss and 4.9 and 1.8 dB at ff. Runs
+of the model on the tt file with the curve scaled reach 15.0 and 12.4 dB at a quarter of the step,
+so the step must come down to about 1 fC.
+
+## q sweep charge followed the time step
+
+While the sweep was split up, its integral of the current into Cs moved by 0.2 to 0.35 fC between
+a 20 ps and a 10 ps maximum step, and by more than 1 fC at 50 and 100 ps, which is the size of the
+effect being measured. The step of v(pump) across the same cycle moved by 0.1 fC. The sweep now
+reads the voltage step and multiplies it by the capacitance at pump, which it measures first with
+a 49 fC calibration charge (2.69 pF at tt). The step found is the same (−3.9 fC), so it is no
+artefact of the integral.
+
+## Pump mismatch samples spent minutes in gmin stepping
+
+The ten-copy pump deck of the mismatch samples swept v(pump) with `dc` over eight points in each
+of eight states. Under the HSPICE compatibility mode that the sign-off runs ngspice in, every sweep
+point fell back to gmin stepping, so the deck took 180 to 260 s a corner (38 s at ff without that
+mode). Raising `itl2` to 300 made it slower. The samples now come from one transient a state, with
+v(pump) ramped from 35 mV below the window to 35 mV above it over 100 µs and back, and each current
+is the mean of the two ramps at the eight window points, which cancels the current that the pump's
+replica loop draws from the slope. On the same cells at ff the ramps read every current within
+0.0084% of the DC sweep (the up currents within 0.0003%), and the up/down mismatch at code 16,
+which spans −2.2 to +2.1% over the ten copies, within 0.0085 points. The deck takes 45 s at ff in
+the model bench (`signoff sim signoff/pll.toml model --corner ff`), where the DC sweep took 202 s
+on the same cells. The nominal pump curve keeps its DC sweep, because it is cheap and the loop
+bench's phase step uses it.

@@ -34,3 +34,18 @@ With the bias block in place of the ideal 10 µA source, its output node was fir
 the name the bench's bisection uses for its control-voltage vector. After each transient ngspice
 read `vmid` as the node's waveform, so every search ended at the bias block's 0.89 V, and two of
 the first four samples at tt ran about 5% off target. The node is now `vmidbias`.
+
+## Duty-cycle bench over its CPU budget
+
+The duty-cycle row runs the bench 30 times (ten seeds at three corners), and the nominal run took
+73 s of CPU at tt, against a share of about 20 s. Each of its 22 transients re-expanded the netlist
+after `reset`, every search step ran 14 cycles at 50 steps a cycle, and the buffer ran 40 ns at
+5 ps. The band and vctrl are now set with `alter`. A search step runs 11 cycles at 25 steps a cycle
+and times 4 periods from the 3rd edge, so it still times any ring above 0.64 of the target. Two
+secant steps on log f, from the band's own point at 0.9 V, replace the six bisection steps. The
+buffer runs 20 ns at 10 ps and the duty is taken after 8 ns. On the recorded 40 ns waveforms the
+shorter window moved the duty by at most 0.03%, and 10 ps against 5 ps moved it by 0.004%. The
+nominal run at tt now takes 18 s and reads 49.88% and 50.01% at 500 and 800 MHz (49.88% and 49.99%
+before), with the ring at 501.5 MHz instead of 499.2 MHz.
+With `signoff sim -j 1`, ten seeds at tt took 236 s in all and read 49.45% to 50.10%, and two seeds
+took 38 s at ss (49.66% to 50.10%) and 77 s at ff (49.53% to 49.84%).

@@ -18,3 +18,63 @@ detector and pump alone, about 119 ps, while the DAD firing its q = 0 codes adds
 pump's own up/down balance at the top of the window therefore sets this figure. The DAD bench
 drives the pump with up and down together for 270 ps in every slot, and at tt the pump node ends
 each window about 4.3 mV (10 fC) above where it started, which agrees.
+
+The split in ff sample 1 at 1.25 V (second cycle, zero delay, reltol 1e-4 and the charge meter)
+reads the same way: 11.34 fC with every block, 8.95 fC with the window held low, 11.42 fC with
+the comparator unclocked and 8.99 fC with both. The detector and pump give about 9 fC there and
+the DAD 2.4 fC, while the comparator's kick is below 0.1 fC. Forced pulses (force through 200 Ohm,
+ref and div held low) of 0.25 and 1.25 ns gave 16.05 and 16.12 fC, so up and down currents agree
+within 0.1 uA at 1.25 V and the detector and pump charge is set at the switching edges.
+
+## Cycle charge depended on how it was integrated
+
+The 25 ps step did not remove the error, it only made it repeatable. In ff sample 1 at 1.25 V
+and zero delay, the second cycle read 14.61 fC with `meas integ` of the ammeter current at
+25 ps steps, 12.13 fC from a charge meter at the same steps, and 11.29 fC from the meter at 10 ps
+steps. Two things were wrong. `meas integ` sums the current by the trapezoid rule, while the
+simulator takes a backward-Euler step after every source corner, so the sum misses part of what
+actually flowed (up to 2.5 fC a cycle). The default reltol of 1e-3 also let the detector's pulse
+edges drift, which moved the pulse charge by about 1 fC. The bench now feeds the ammeter current
+into a 1 pF capacitor (1 mV per fC), which the simulator integrates by the same rule as every
+other charge, and runs at reltol 1e-4 with a 200 ps maximum step. That reads 11.27 fC, within
+0.05 fC of the 10 ps run, at a third of its cost.
+
+## Reset dropped the solver options
+
+Every `reset` in the search reloads the circuit and drops options set in the control block, so
+only the first of the 18 runs used KLU. With reltol set the same way, a run after a reset read
+12.60 fC where the first run read 11.04 fC on the same circuit. The bench now sets its options
+again after each reset.
+
+## A cycle remembers the previous one
+
+A first attempt put cycle 1 at zero delay and moved only cycle 2 to the predicted delay, which
+would have fitted 40 s. It was off by up to 17 ps, because a cycle's charge moves by about a fifth
+of the previous cycle's charge, the other way. In tt sample 2 at 0.55 V the second cycle at -109 ps
+read 2.08 fC after a first cycle of -9.3 fC, against 0.28 fC at -110 ps with both cycles there
+(zero at -105.8 ps from a sweep of both cycles in 20 ps steps). Both cycles of a run now share the
+delay, as in the old search, and each level takes two runs: zero delay, then the delay that a 70 uA
+slope predicts. The zero of the line through the two charges read -105.7 ps for that case. The
+slope of charge against delay was 60 to 120 uA over the cases tried, short of Icp.
+
+## Second cycle is not the settled cycle (open)
+
+The dump nodes of the pump and the DAD settle over about 150 ns once the pulses start. In ff
+sample 1 at 1.25 V, fifteen cycles at the bench's zero of 137.3 ps gave -0.17 fC in the second
+cycle and 1.4 to 2.0 fC from the seventh on, while the DAD's dump node moved from 1.1 to about
+4 mV above pump and the pump's own dump node from 3.7 to about 7 mV at the start of each cycle.
+With its slope of 84 uA, 1.5 fC is about 18 ps more, so the settled figure of that sample is
+near 155 ps. The
+bench still reads the second cycle, because ten warm-up cycles at three levels would cost
+several minutes a run.
+
+## Two runs were not enough at the top of the window
+
+After the pump's replica and sink switches grew and the vmid follower was made stiffer, the
+two-run line left 6 of 20 levels at 1.25 V with the second run 5 to 7.5 fC from zero (tt and ff,
+ten seeds each), so those samples printed no figure. The charge bends against the delay there, and
+a 70 uA guess lands far out on the bend. A level whose second run ends more than 1 fC off now
+takes a third run at the zero of the first line and reads the zero of the line through the last
+two. Every sample then gave its figure, with the last run within 2.1 fC of zero, and the bench
+took about 52 s of CPU a run (`signoff sim signoff/pll.toml spe --corner ff,tt --samples 10`).
+Two samples miss the row, ff sample 4 at 154.3 ps (0.55 V) and tt sample 5 at 152.5 ps (1.25 V).

@@ -96,3 +96,31 @@ With `mmd` in place of the 10 fF estimates, one point of the tuning bench took 4
 would have made 56 points about 40 minutes a corner. At band 4 and 0.55 V, 25 steps a cycle moved
 the frequency by 0.03% against 50, and counting 6 periods from the 4th edge moved it by 0.06%
 against 20 periods from the 8th, so the bench now does both. It takes 15 minutes a corner at tt.
+
+## Tuning bench over its CPU budget
+The tuning bench took 761 s of CPU at tt for 56 points (one core, shared machine), about three times
+its share of CI. About 4 s of every point went into re-expanding the netlist after `alterparam` and
+`reset`, and each point ran 26 cycles of the band's top estimate, up to 2.4 times what the
+measurement needs. The band and vctrl are now set with `alter`, each point runs 8.5 cycles of a
+lower bound taken from the point before, steps at about 30 a cycle of its predicted frequency, and
+times 4 periods from the 4th edge. Five control voltages (0.55, 0.6667, 0.9, 1.1333 and 1.25 V)
+replace seven. The bench then took 242 s at tt, 228 s at ss and 779 s at ff, where the operating
+point of every point fails dynamic gmin stepping and falls back to source stepping. At tt fmin went
+from 266.66 to 266.55 MHz, fmax from 959.48 to 958.51 MHz and the smallest overlap from 21.36% to
+21.10%. The old bench stepped the bottom of each band at 42 to 47 steps a cycle and its top at 25 to
+33, and at 25 to 30 steps a cycle the ring reads 0.2 to 0.3% fast, so its overlaps carried that
+difference. The Kvco/f figures now come from slopes over ±0.23 V and read 1.5 to 3% lower than over
+±0.12 V (k_band4 0.565 against 0.571, k_inner_max 0.583 against 0.600). At ss fmax reads 913.0 MHz
+(914.2 in the CI run of a16b1c2) and the smallest overlap 8.15% (7.77%), and at ff fmin reads 276.0
+MHz (276.1).
+
+## Start-up bench over its CPU budget
+The start-up bench took 8 minutes a corner in CI, against a share of about 2. It held the step to
+40 ps for the whole 2.32 µs, so the 0.8 µs before the ring starts alone cost 20,000 steps, and it
+waited 1 µs after the ramp before the band walk. The step limit is now 1 ns, which the ring's own
+edges bring down to about 29 steps a cycle once it runs, and the walk starts at 1.1 µs, 0.2 µs
+after the latest start seen (882 ns at ff). The run at tt went from about 58,000 to 9,341 steps
+and took 177 s (161 s at ss, 294 s at ff). Against a 100 ps limit, the ring at tt started 2 ns
+earlier and the band walk shift moved by 0.03 points. Every corner still runs in all nine cases.
+The band walk shift now reads 5.5% (tt), 0.5% (ss) and 14.0% (ff), because the feed is still
+settling at 1.1 µs, mostly at ff. It compares band 4 before and after the walk and is no row.
