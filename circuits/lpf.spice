@@ -37,8 +37,8 @@ XR3 filt vctrl vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm
 XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF
 
 * hold switches
-* Every hold current comes through the bias block's vmid follower, about 2 kOhm at vmid, so C1
-* settles with (2 kOhm + Ron) * 260 pF whatever the switch. The switches are sized to add little
+* Every hold current comes through the bias block's vmid follower, about 0.75 kOhm at ss, so C1
+* settles with (0.75 kOhm + Ron) * 260 pF whatever the switch. The switches are sized to add little
 * to that, and low-Vt devices keep them small at mid rail. Leakage is under 1 pA/um at ss, 125 C.
 XMzn zero hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with XMzp 65 Ohm at tt, 117 Ohm at ss; about 40 fC of injection into 260 pF (0.15 mV)
 XMzp zero holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twice the NMOS; l = 0.35 is the kit's shortest low-Vt PMOS

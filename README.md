@@ -26,89 +26,94 @@ co-simulated through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-20 on a clean clone of commit a16b1c2
+Every figure below comes from the CI run of 2026-12-21 on a clean clone of commit d78b753
 (`.ci/run`, `signoff run signoff/pll.toml`), on the schematic with junction areas and estimated
-wire loads. No block is drawn yet. That run's verdict was SIGNOFF FAIL, because `static_phase_error`,
-`model_agreement` and `dad_pair_matching` failed before they were listed. The pending list now
-holds every row that failed there, with its figure, and a planted circuit fault that the run also
-carried has since been taken out of CI for its run time. No circuit, bench or model changed after
-that run. The worst
-value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and
-C) is given with the corner or sample where it occurred. Model figures come from the loop model
-with the blocks characterized at that corner, and jitter is an estimate from simulated
-sensitivities and device noise.
+wire loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed stands in
+`signoff/pending` with its figure. The commit after it changes only the pending list's wording, the
+documents and plots, one comment in the filter, and the planted filter fault that CI does not run. The worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
+(1.89 V, −40 °C, low R and C) is given with the corner or sample where it occurred. Model figures
+come from the loop model with the blocks characterized at that corner, and jitter is an estimate
+from simulated sensitivities and device noise.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 276.1 MHz | ff | `vco` bench, transistors | met |
-| vco_fmax | ≥ 800 MHz | 914.2 MHz | ss | `vco` bench, transistors | met |
-| band_overlap | ≥ 3% | 7.77% | ss | `vco` bench, transistors | met |
+| vco_fmin | ≤ 500 MHz | 276.0 MHz | ff | `vco` bench, transistors | met |
+| vco_fmax | ≥ 800 MHz | 913.0 MHz | ss | `vco` bench, transistors | met |
+| band_overlap | ≥ 3% | 8.15% | ss | `vco` bench, transistors | met |
 | divider_moduli | 0 miscounts | 0 | tt, ss, ff | `mmd` bench, ring at its top frequency | met |
-| duty_cycle | 47 to 53% | 49.37% (range 49.37 to 50.26) | ff sample 5 | `outbuf` bench, 10 seeds a corner | met |
-| static_phase_error | ≤ 150 ps | 152.7 ps, and 5 samples unsettled | ff sample 1 | `spe` bench, 10 seeds a corner (tt 138.9, ss 129.9 ps) | missed, listed |
+| duty_cycle | 47 to 53% | 49.39% (range 49.39 to 50.29) | ff sample 5 | `outbuf` bench, 10 seeds a corner | met |
+| static_phase_error | ≤ 150 ps | 154.3 ps (tt sample 5 152.5, ss at most 129.3) | ff sample 4, 0.55 V | `spe` bench, 10 seeds a corner | missed, listed |
 | power | ≤ 22 mW | | | bench not built yet | listed |
-| lock_time | ≤ 20 µs | 13.46 µs | ss, 530.0 MHz | model, cold start | met |
-| trim_time | ≤ 40 µs | 4.06 µs | ff | model, lock to trim_done at 617.28 MHz | met |
-| bandwidth | 1.5 to 2.5 MHz | 1.458 MHz | ss, window top | model, linear loop with the share pole | missed, listed |
-| phase_margin | ≥ 55° | 61.17° | ff, bottom of the window | model, linear loop with the share pole | met |
-| jitter | ≤ 15 ps rms | 11.26 ps | ss, 500.1 MHz | model, noise budget with the worst seed's quantization (estimate) | met |
-| cancellation | ≥ 12 dB | 0.38 dB (range 0.38 to 5.55) | tt, 500.1 MHz | model, ten seeds with 1% unit mismatch | missed, listed |
-| ref_spur (stretch) | ≤ −40 dBc | −97.45 dBc | tt | model, 650.05 MHz | met |
-| frac_spur (stretch) | ≤ −40 dBc | −39.85 dBc | tt | model, 650.05 MHz | missed at tt, printed only |
-| lock_tt, lock_corners | locked | 1 (mean error of the last 32 cycles −313 ps, no slip) | ff | `loop`, settling run (two-run form) | met |
+| lock_time | ≤ 20 µs | 13.38 µs | ss | model, cold start, band search included | met |
+| trim_time | ≤ 40 µs | 7.32 µs (tt and ff 3.42) | ss | model, lock to trim_done | met |
+| bandwidth | 1.5 to 2.5 MHz | 1.624 to 2.326 MHz | ss window top, ff | model, linear loop with the share pole | met |
+| phase_margin | ≥ 55° | 59.97° | ff | model, linear loop with the share pole | met |
+| jitter | ≤ 15 ps rms | 11.71 ps | ss | model, noise budget with the worst seed's quantization (estimate) | met |
+| cancellation | ≥ 12 dB | −2.17 dB (range −2.17 to 2.10) | ff, 500.1 MHz | model, ten seeds with 1% unit mismatch | missed, listed |
+| ref_spur (stretch) | ≤ −40 dBc | −92.2 dBc | ff | model | met |
+| frac_spur (stretch) | ≤ −40 dBc | −35.5 dBc (tt −37.3, ss −38.0) | ff | model | missed, printed only |
+| lock_tt, lock_corners | locked | 1 at every corner (mean error of the last 32 cycles −301, −296 and −330 ps at tt, ss, ff, no slip) | | `loop`, settling run (two-run form) | met |
 | loop_count | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
 | loop_correction | 1 | 1 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
-| model_agreement | ≤ 20% | 44.9% (tt 38.1, ff 22.5) | ss | `loop`, model against the settling run on a 2 ns step | missed, listed |
+| model_agreement | ≤ 20% | 49.3% (tt 44.8, ff 32.1) | ss | `loop`, model against the settling run on a 2 ns step | missed, listed |
 | logic_bench, logic_cases, reset_test | 0, ≥ 6, 0 | 0 failures, 17 cases, 0 unknowns | | `logic`, Verilator bench around the model, Icarus reset test | met |
 | flow rows (ref_period to logic_power) | | | | the OpenROAD flow script is not built yet | listed |
-| pump_matching (own) | ±0.3% | −0.146% | ff | `cp` bench after the trim search, nominal devices | met |
-| pump_matching_mismatch (own) | ±0.3% | −0.464% | ff sample 6 | `cp` bench after the trim search, 10 seeds a corner | missed, listed |
-| dad_pair_matching (own) | ≤ 0.5% | 0.82% | ss sample 1 | `dad` bench, 3 seeds a corner | missed, listed |
+| pump_matching (own) | ±0.3% | −0.145% | ff | `cp` bench after the trim search, nominal devices | met |
+| pump_matching_mismatch (own) | ±0.3% | −0.331% (29 of 30 seeds within) | ss sample 7 | `cp` bench after the trim search, 10 seeds a corner | missed, listed |
+| dad_pair_matching (own) | ≤ 0.5% | 1.13% (13 of 30 seeds over) | ss sample 5 | `dad` bench, 10 seeds a corner | missed, listed |
 | dad_code_hold (own) | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
-| share_clearance (own) | ≥ 0.5 ns | 0.681 ns | ss | `loop`, settling run after lock | met |
-| vco_startup (own) | 0 failures | 0 (start within 888 ns of the ramp) | tt, ss, ff | `vco_startup` bench, supply ramp and every band switch | met |
+| share_clearance (own) | ≥ 0.5 ns | 0.670 ns | ss | `loop`, settling run after lock | met |
+| vco_startup (own) | 0 failures | 0 | tt, ss, ff | `vco_startup` bench, supply ramp and every band switch | met |
 
-The settling run locks at every corner with a mean error over its last 32 cycles of −291, −260
-and −313 ps at tt, ss and ff, about twice the static phase error that the `spe` bench measures.
-The difference is not explained yet.
+The settling run locks at every corner about 0.3 ns late. The DAD's switched sources hold about
+0.55 pF behind the pump switches, whose charge follows the pump node's swing inside a window and is
+returned from the dump node after it, so the transistors lose up to 55 fC a cycle against the
+detector's pulse. The model has no such term, and that is most of the `model_agreement` miss (the
+loop failure notes give the measurements).
 
-The loop locks with the sampled filter at every corner. Cancellation is the open problem: the
-pump and the DAD leave a step of about 3 fC between pulses led by up and pulses led by dn, which
-no gain trim removes, and the filter's hold switches are too weak for the comparator's offset
-search after a cold start. The model's failure notes give both effects with their figures.
+Cancellation is the open problem. The detector and pump leave a charge step of about 4 fC between
+pulses led by up and pulses led by dn, because the pump does not finish switching within the
+detector's reset pulse, and no gain trim removes it. The model shows that 12 dB needs it below
+about 1 fC. The DAD's codes also change about 0.7 ns after `div` falls, close to the 0.8 ns the
+DAD's pump switches take to open after `win` falls at ss, and its window charge remembers the
+previous window through the dump node. Both are listed.
 
 ![Lock transient at typical](doc/img/lock_tt.png)
 
+The lock transient is the settling run of `make lock` on commit d78b753 (the `loop` bench at tt).
+
 ![Tuning curves at typical](doc/img/vco_tuning.png)
+
+The tuning curves are the `vco` bench at tt (`make plots`) on commit d78b753, five control voltages a band.
 
 ## CPU time
 
-CI is well over its CPU aim. In the CI run of a16b1c2 on this 8-core machine the benches took
-these single-core minutes (from each run folder's first and last file, so the figures include
-waiting for a core):
+The CI run of d78b753 on this 8-core machine took 2,703 s of wall time and 16,042 s of CPU (15,902 s
+user and 140 s system), 267 core-minutes. That meets the 60-minute wall limit but not the aim of
+200 core-minutes, so a 2-core machine would need about 135 minutes. The benches took these
+minutes, from each run folder's first and last file (so they include waiting for a core), except
+the `loop` bench, which prints its own CPU time:
 
-| Bench | Runs | Minutes a run | Minutes in all |
-|---|---|---|---|
-| `loop` | 3 | about 55 (transistors 9 to 13, settling 18.5 to 19.4, characterization and model step about 12, oscillator and pump about 10) | about 165 |
-| `spe` | 30 | 3.7 | 112 |
-| `dad` | 9 | 8.9 | 80 |
-| `cp` | 33 | 1.9 | 64 |
-| `model` | 3 | 20.5 | 62 |
-| `vco` | 3 | 16.3 | 49 |
-| `outbuf` | 30 | 1.3 | 40 |
-| `mmd` | 3 | 11.5 | 35 |
-| `vco_startup` | 3 | 8 | 24 |
-| `logic` | 1 | 0.4 | 0.4 |
+| Bench | Runs | Minutes a run | Minutes in all | In the CI run of a16b1c2 |
+|---|---|---|---|---|
+| `loop` | 3 | 21.3 to 28.7 of CPU (characterization 4.1 to 6.2, start 2.3 to 3.6, ten transistor cycles 5.3 to 7.8, settling 9.6 to 11.1) | 73 | about 165 |
+| `spe` | 30 | 1.1 to 1.7 | 42 | 112 |
+| `model` | 3 | 12.5 to 15.4 | 41 | 62 |
+| `mmd` | 3 | 7.6 to 12.7 | 31 | 35 |
+| `vco` | 3 | 3.9 to 13.1 | 21 | 49 |
+| `dad` | 30 | 0.4 to 1.4 | 19 | 80 (9 runs) |
+| `outbuf` | 30 | 0.3 to 0.8 | 14 | 40 |
+| `vco_startup` | 3 | 2.7 to 4.4 | 10 | 24 |
+| `cp` | 33 | 0.2 to 0.4 | 9 | 64 |
+| `logic` | 1 | 0.4 | 0.4 | 0.4 |
 
-The whole run took 6,653 s of wall time on 8 cores and 40,463 s of CPU (40,256 s user and 207 s
-system), about 674 core-minutes against an aim of 200. Of the wall time, 5,296 s went to the
-`spec` checks and 1,239 s to the two planted faults, of which the circuit fault (rerunning the
-model bench at three corners) has since left CI, so the present CI should take about 91 minutes. The whole transistor loop is one time step of about 35 ms (about
-850 devices with the logic's kit buffers). Ten reference cycles at tt took 15,792 steps and
-11.3 minutes, and the 160-cycle settling run 51,431 steps and 19.4 minutes, so CI keeps the
-two-run form. The costs to cut are known: the `dad` and `spe` benches simulate whole windows for
-every code and search step where operating points would do, and the `loop` bench characterizes the
-blocks a second time for its phase step.
+The cuts came from simulating less, never from judging less: operating points and slow ramps in
+place of DC sweeps in ngspice's HSPICE compatibility mode (which solves every sweep point afresh
+with gmin stepping), `alter` in place of `alterparam` and `reset`, a characterization shared by the
+loop bench's runs, a line through two or three runs in place of a search, and shorter warm-ups.
+What is left is mostly the loop bench's fixed runs (ten transistor cycles and 160 settling
+cycles), the oscillator's operating points at ff, which all fall back to true gmin stepping, the
+divider's 425-cycle modulus sequence and the model's q sweep.
 
 ## Using it
 

@@ -175,7 +175,8 @@ edge that is early needs negative charge, which lowers the oscillator's frequenc
 ## Results
 
 These come from `signoff sim signoff/pll.toml loop --corner C` on the schematic, with the bench as
-it is now, on a machine shared with other simulations. The transistor and settling runs are
+it is now, on a machine shared with other simulations. They were taken before the pump's four-unit replica, the stiffer vmid follower and the 30 ns
+forced pulse went in, and the README gives the figures of the CI run on the final circuits. The transistor and settling runs are
 described above, and every run started from the characterization's lock point.
 
 | Figure | tt | ss | ff |

@@ -200,7 +200,8 @@ sets in a 100 µs record, and the spur lies at or below it.
 ## Results from the model bench
 
 These come from `signoff sim signoff/pll.toml model --corner CORNER` on the schematic, with the
-filter refitted (R1 3.07 kΩ, C1 260 pF) and the low-threshold hold switches. Each corner's
+filter refitted (R1 3.07 kΩ, C1 260 pF) and the low-threshold hold switches. They were taken before the pump's four-unit replica, the stiffer vmid follower and the 30 ns
+forced pulse went in, and the README gives the figures of the CI run on the final circuits. Each corner's
 characterization wrote the parameter file that the model ran on.
 
 | Figure | tt | ss | ff |

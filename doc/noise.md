@@ -133,7 +133,9 @@ Without a record `noise.py` prints the device terms and their sum as `jitter_dev
 The figures below come from `signoff sim signoff/pll.toml model --corner CORNER` on the
 schematic, which runs the characterization, `model/run.py` on the parameter file it wrote and
 `noise.py` with the model's records after trim (`on_617.28_N`, `on_500.1_N`, worst of seeds 1 to
-10). The filter is the refitted one (R1 3.07 kΩ, C1 260 pF).
+10). The filter is the refitted one (R1 3.07 kΩ, C1 260 pF). They were taken before the pump's four-unit replica,
+the stiffer vmid follower and the 30 ns forced pulse went in, and the README gives the figures of
+the CI run on the final circuits.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
