@@ -343,7 +343,8 @@ kit decks and a sampled-data loop model. Numbers continue the tables above.
      - The share pole raises the bandwidth by 8 to 10%, so the window end with Kvco/f 16% high reaches
        2.54 to 2.68 MHz.
      - medium
-     - Filter refitted with the share pole (R1 2.8 kOhm, C1 285 pF, C2 2.9 pF, Cs 2.35 pF).
+     - Filter refitted with the share pole (R1 3.07 kOhm, C1 260 pF, C2 2.9 pF, Cs 2.35 pF), which
+       gave 1.624 to 2.326 MHz over channels, window ends and corners in the CI run of d78b753.
      - Model ``bandwidth`` row at the lock points and the window's ends.
    * - 38
      - With one draw in eight below 12 dB, the worst of ten seeds fails the cancellation row 74% of the
@@ -367,7 +368,7 @@ kit decks and a sampled-data loop model. Numbers continue the tables above.
      - A ten-cycle transistor run cannot show a phase step's response.
      - medium
      - ``model_agreement`` compares the model with the settling run over 1 us.
-     - ``model_agreement`` (22.5 to 44.9%, missed and listed).
+     - ``model_agreement`` (32.1 to 49.3% in the CI run of d78b753, missed and listed).
    * - 42
      - The divider's modulus capture instant was not specified against the new retiming depth.
      - low

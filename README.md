@@ -29,8 +29,9 @@ co-simulated through d_cosim with Verilator.
 Every figure below comes from the CI run of 2026-12-21 on a clean clone of commit d78b753
 (`.ci/run`, `signoff run signoff/pll.toml`), on the schematic with junction areas and estimated
 wire loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed stands in
-`signoff/pending` with its figure. The commit after it changes only the pending list's wording, the
-documents and plots, one comment in the filter, and the planted filter fault that CI does not run. The worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
+`signoff/pending` with its figure. The commit after it (7be78b2) changes only the pending list's wording,
+the documents and plots, one comment in the filter, and the planted filter fault that CI does not
+run, and its own CI run on a clean clone gave every figure exactly as below, again SIGNOFF OPEN. The worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, −40 °C, low R and C) is given with the corner or sample where it occurred. Model figures
 come from the loop model with the blocks characterized at that corner, and jitter is an estimate
 from simulated sensitivities and device noise.
@@ -89,8 +90,9 @@ The tuning curves are the `vco` bench at tt (`make plots`) on commit d78b753, fi
 ## CPU time
 
 The CI run of d78b753 on this 8-core machine took 2,703 s of wall time and 16,042 s of CPU (15,902 s
-user and 140 s system), 267 core-minutes. That meets the 60-minute wall limit but not the aim of
-200 core-minutes, so a 2-core machine would need about 135 minutes. The benches took these
+user and 140 s system), 267 core-minutes. The run of 7be78b2 took 2,932 s and 17,274 s of CPU (288
+core-minutes) for the same figures. That meets the 60-minute wall limit but not the aim of 200
+core-minutes, so a 2-core machine would need 135 to 145 minutes. The benches took these
 minutes, from each run folder's first and last file (so they include waiting for a core), except
 the `loop` bench, which prints its own CPU time:
 
