@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from pllmeas import isf as isfmeas  # noqa: E402
 from pllmeas import params as paramfile  # noqa: E402
 from pllmeas import waves  # noqa: E402
+import swing  # noqa: E402
 
 FREF = 50e6
 WINDOW = (0.55, 1.25)
@@ -95,9 +96,12 @@ class Bench:
         ]))
         # stderr goes to its own file: mixed into stdout it can split a printed value
         errors = self.folder / f"{name}.err"
+        used = child_cpu()
         with log.open("w") as output, errors.open("w") as error_output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
                                   stderr=error_output, check=False)
+        with (self.folder / "characterize_cpu.txt").open("a") as record:
+            record.write(f"{name} {child_cpu() - used:.1f}\n")
         text = log.read_text(errors="replace")
         found = ERROR_LINE.search(text + errors.read_text(errors="replace"))
         if done.returncode != 0 or found:
@@ -115,6 +119,11 @@ class Bench:
         path = self.folder / f"header_seed{seed}.spice"
         path.write_text(text)
         return path
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
 
 
 def subckt_ports(text):
@@ -191,7 +200,10 @@ def oscillator_lines(bench, band, divider=True):
         "* the front end's mirror diodes as the bias sinks see them",
         "rload_cp vdd iref_cp 80k",
         "rload_dad vdd iref_dad 80k",
-        *[line for line in core_oscillator(bench) if divider or not re.match(r"\s*xmmd\b", line, re.I)],
+        *[divider_supply(line) for line in core_oscillator(bench) if divider or not re.match(r"\s*xmmd\b", line, re.I)],
+        # The divider powers up at the start of each run. Powered in the operating point, its
+        # floating dynamic nodes failed dynamic gmin stepping at ff, which cost about 8 s a point.
+        "vsupply_mmd vdd_mmd 0 pwl(0 0 0.2n {vdd})" if divider else "",
         "cload clk_out vss 50f",
         *static_bits(band, BAND_BITS, bench.vdd),
         *static_bits(MODULUS, MODULUS_BITS, bench.vdd),
@@ -199,6 +211,15 @@ def oscillator_lines(bench, band, divider=True):
         "rctl vctl_src vctrl 100",
     ]
     return lines
+
+
+def divider_supply(line):
+    if not re.match(r"\s*xmmd\b", line, re.I):
+        return line
+    fields = line.split()
+    if fields[-3:] != ["vdd", "vss", "mmd"]:
+        raise BenchError("pll_core's xmmd line does not end in vdd vss mmd")
+    return " ".join(fields[:-3] + ["vdd_mmd", "vss", "mmd"])
 
 
 def oscillator_runs(bench, name, divider, points, saved):
@@ -845,6 +866,12 @@ def main(full=True):
     record["dad"] = dad
     record["dad_offset"] = [(offset,)]
     record["dad_gain"] = gains
+    cap, at_opening, at_closing = swing.measure(bench, vlock)
+    record["window_cap"] = [(cap,)]
+    record["window_charge"] = [(at_opening, at_closing)]
+    print(f"window_cap_pf = {cap * 1e12:.4f}")
+    print(f"window_charge_open_fc = {at_opening * 1e15:.3f}")
+    print(f"window_charge_close_fc = {at_closing * 1e15:.3f}")
     offset_v, step_v = comparator(bench, vlock)
     record["cmp_offset"] = [(offset_v,)]
     record["cmp_step"] = [(step_v,)]
@@ -896,8 +923,7 @@ def main(full=True):
     sys.path.insert(0, str(ROOT / "model"))
     import noise
     noise.main([str(path)])
-    usage = os.times()
-    print(f"characterize_cpu_s = {usage.children_user + usage.children_system:.1f}")
+    print(f"characterize_cpu_s = {child_cpu():.1f}")
     return path
 
 

@@ -63,6 +63,9 @@ set num_threads=1
 * Each bit is set, up and dn are forced on for 30 ns, and the bit is cleared again when the pump
 * node rises. The code goes in by alter, so the deck is parsed once for all five pulses. Every
 * plot is destroyed after its measures, so a failed meas can never pass on an old value.
+* The pump ramps slowly under the forced pulse, so the step may grow to 1 ns there. That moved
+* the step at code 16 by 0.1% and no decision.
+* Operating points go straight to gmin stepping, because the plain Newton start fails here.
 let code = 0
 let weight = 16
 let steps = vector(5)
@@ -82,7 +85,8 @@ while index < 5
     alter vb0 dc = $&bit0
   end
   option reltol=1e-4
-  tran 100p 40n
+  option noopiter
+  tran 100p 40n 0 1n
   if index = 0
     let supply = v(vdd)[0]
     set supply = "$&supply"
@@ -105,6 +109,7 @@ set found = "$&code"
 * Reference and divider rise together at 4 ns, which gives the reset pulse on the pump switches'
 * gates (upb and dn). A lone divider edge at 14 ns then leaves dn on, and Icp is taken from the
 * sink alone at 0.9 V from 18 to 28 ns after that edge.
+* A 100 ps maximum step keeps the reset pulses within 0.5 ps of a 50 ps one.
 alterparam holdon = 0
 alterparam forcepulse = 0
 alterparam rsweep = 1
@@ -115,7 +120,8 @@ alterparam refperiod = 100n
 alterparam divperiod = 10n
 reset
 option reltol=1e-4
-tran 50p 42n
+option noopiter
+tran 50p 42n 0 100p
 let half = $supply/2
 set half = "$&half"
 meas tran up_rise when v(upb)=$half fall=1
@@ -163,6 +169,7 @@ while pass < 2
   alter vb1 dc = $&bit1
   alter vb0 dc = $&bit0
   option reltol=1e-4
+  option noopiter
   tran 12u 1584u 0 12u
   linearize i(vsweep)
   let mismatch = vector(61)

@@ -172,23 +172,22 @@ va23 vunit u23 0
 .control
 set num_threads=1
 option klu
+option noopiter
 
-* unit currents
-op
+* one window a slot
+tran 20p 274n 0 400p
+wrdata dad_windows.txt i(vamm) v(pump) i(viref_cp)
+
+* unit currents at the operating point the transient starts from
 let units = vector(24)
 let k = 0
 while k < 24
-  let units[k] = i(va{$&k})
+  let units[k] = i(va{$&k})[0]
   let k = k + 1
 end
 let sigma = 100*stddev(units)/mean(units)
 echo "unit_sigma_pct = $&sigma"
 let mean_na = 1e9*mean(units)
 echo "unit_current_na = $&mean_na"
-destroy all
-
-* one window a slot
-tran 20p 274n 0 400p
-wrdata dad_windows.txt i(vamm) v(pump) i(viref_cp)
 .endc
 .end

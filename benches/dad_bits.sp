@@ -12,7 +12,7 @@ viref_vco iref_vco vdd 0
 vwin wins 0 {vdd}
 Xwin wins vss vss vdd vdd win sky130_fd_sc_hd__buf_2
 
-* codes, each bit through the 1 kOhm of a small kit output
+* code levels, one kit buffer each after the DAD
 vb15 c1_5 0 0
 vb14 c1_4 0 0
 vb13 c1_3 0 0
@@ -37,30 +37,6 @@ vb43 c4_3 0 0
 vb42 c4_2 0 0
 vb41 c4_1 0 0
 vb40 c4_0 0 0
-rc15 c1_5 d1_5 1k
-rc14 c1_4 d1_4 1k
-rc13 c1_3 d1_3 1k
-rc12 c1_2 d1_2 1k
-rc11 c1_1 d1_1 1k
-rc10 c1_0 d1_0 1k
-rc25 c2_5 d2_5 1k
-rc24 c2_4 d2_4 1k
-rc23 c2_3 d2_3 1k
-rc22 c2_2 d2_2 1k
-rc21 c2_1 d2_1 1k
-rc20 c2_0 d2_0 1k
-rc35 c3_5 d3_5 1k
-rc34 c3_4 d3_4 1k
-rc33 c3_3 d3_3 1k
-rc32 c3_2 d3_2 1k
-rc31 c3_1 d3_1 1k
-rc30 c3_0 d3_0 1k
-rc45 c4_5 d4_5 1k
-rc44 c4_4 d4_4 1k
-rc43 c4_3 d4_3 1k
-rc42 c4_2 d4_2 1k
-rc41 c4_1 d4_1 1k
-rc40 c4_0 d4_0 1k
 
 * gain code 16, kit tie cells
 Xtie vss vss vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1
@@ -68,6 +44,34 @@ Xtie vss vss vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1
 XDUT d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0
 + d3_5 d3_4 d3_3 d3_2 d3_1 d3_0 d4_5 d4_4 d4_3 d4_2 d4_1 d4_0
 + win tiehi tielo tielo tielo tielo pump iref_dad vdd vss dad
+
+* code drivers
+* The buffers are placed after the DAD, so that the DAD draws the same mismatch here as in the
+* window deck.
+XD15 c1_5 vss vss vdd vdd d1_5 sky130_fd_sc_hd__buf_1
+XD14 c1_4 vss vss vdd vdd d1_4 sky130_fd_sc_hd__buf_1
+XD13 c1_3 vss vss vdd vdd d1_3 sky130_fd_sc_hd__buf_1
+XD12 c1_2 vss vss vdd vdd d1_2 sky130_fd_sc_hd__buf_1
+XD11 c1_1 vss vss vdd vdd d1_1 sky130_fd_sc_hd__buf_1
+XD10 c1_0 vss vss vdd vdd d1_0 sky130_fd_sc_hd__buf_1
+XD25 c2_5 vss vss vdd vdd d2_5 sky130_fd_sc_hd__buf_1
+XD24 c2_4 vss vss vdd vdd d2_4 sky130_fd_sc_hd__buf_1
+XD23 c2_3 vss vss vdd vdd d2_3 sky130_fd_sc_hd__buf_1
+XD22 c2_2 vss vss vdd vdd d2_2 sky130_fd_sc_hd__buf_1
+XD21 c2_1 vss vss vdd vdd d2_1 sky130_fd_sc_hd__buf_1
+XD20 c2_0 vss vss vdd vdd d2_0 sky130_fd_sc_hd__buf_1
+XD35 c3_5 vss vss vdd vdd d3_5 sky130_fd_sc_hd__buf_1
+XD34 c3_4 vss vss vdd vdd d3_4 sky130_fd_sc_hd__buf_1
+XD33 c3_3 vss vss vdd vdd d3_3 sky130_fd_sc_hd__buf_1
+XD32 c3_2 vss vss vdd vdd d3_2 sky130_fd_sc_hd__buf_1
+XD31 c3_1 vss vss vdd vdd d3_1 sky130_fd_sc_hd__buf_1
+XD30 c3_0 vss vss vdd vdd d3_0 sky130_fd_sc_hd__buf_1
+XD45 c4_5 vss vss vdd vdd d4_5 sky130_fd_sc_hd__buf_1
+XD44 c4_4 vss vss vdd vdd d4_4 sky130_fd_sc_hd__buf_1
+XD43 c4_3 vss vss vdd vdd d4_3 sky130_fd_sc_hd__buf_1
+XD42 c4_2 vss vss vdd vdd d4_2 sky130_fd_sc_hd__buf_1
+XD41 c4_1 vss vss vdd vdd d4_1 sky130_fd_sc_hd__buf_1
+XD40 c4_0 vss vss vdd vdd d4_0 sky130_fd_sc_hd__buf_1
 
 * pump held at vmid
 * An ideal source holds it here, because the figures are currents at a fixed pump level.
@@ -80,7 +84,9 @@ set num_threads=1
 option klu
 
 * A 1 TOhm shunt on every node lets each operating point converge without a long gmin search.
+* The plain Newton start never converges here, so every point goes straight to gmin stepping.
 option gshunt=1e-12
+option noopiter
 
 * ladder: every bit off, then each array's bits on one at a time, least significant first
 * One array is turned off again before the next one counts. With every array at 63 the dump node

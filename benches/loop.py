@@ -32,8 +32,13 @@ CORRECTION_CYCLES = 4
 QUIET_BEFORE = 8e-9          # before a reference edge: the last share has ended, the next window is shut
 LOCK_CYCLES = 64
 PRESETS = {"force": 0, "share_en": 1, "hold": 0, "holdb": 1}
+SEARCH_LIMIT = 130e-9        # the divider's power-up periods are over well before this
+REGULAR = 0.15               # a regular divider period lies within this fraction of the reference period
 START_RUNS = (90e-9, 130e-9)
+START_TOLERANCE = 50e-12
 ENABLE_LEAD = 3e-9           # the detector is enabled this long before the divider edge it first sees
+RESET_LAG = 1e-9
+PARKED = 1.0                 # the placed sources switch at 1 s until the control script moves them
 MID_CODE = 16
 MAX_STEP = "32p"             # 50 steps a VCO period at 617.28 MHz
 # ngspice drops trtol to 1 once XSPICE devices are present. At 3 the settling run took a third
@@ -138,17 +143,17 @@ def operating_point(path):
     }
 
 
-def logic_lines(library, outputs, clock, reset_until):
+def logic_lines(library, outputs, clock, start):
     """The div-domain logic through d_cosim; its analog-bound outputs drive kit buffers.
 
     clock is the analog node that clocks the logic, or None where the clock is already the
-    digital node lclk.
+    digital node lclk. The reset release is parked where start is None.
     """
     analog = "chan2 chan1 chan0 dad_on reset_in" + (f" {clock}" if clock else "")
     digital = "lch2 lch1 lch0 ldad lrst" + (" lclk" if clock else "")
     names = " ".join(f"l{name}" for name in outputs)
     return [
-        f"vreset reset_src 0 pwl(0 {{vdd}} {reset_until * 1e12:.1f}p {{vdd}} {reset_until * 1e12 + 100:.1f}p 0)",
+        reset_line(start),
         "rreset reset_src reset_in 1k",
         *ties(CHANNEL, ["chan2", "chan1", "chan0"]),
         tie("dad_on", 1),
@@ -159,20 +164,42 @@ def logic_lines(library, outputs, clock, reset_until):
     ]
 
 
-def buffered(names):
+def code_delay(names):
+    """The logic's own clock-to-output delay on the codes.
+
+    The settling run's cosim gives its divider outputs and the logic's codes one common delay, so
+    without this the codes would reach the DAD as win falls, inside the DAD's switch delay, where
+    the transistor run's logic steps them 0.6 ns later.
+    """
+    return [*[f"adelay_{name} l{name} m{name} logic_step" for name in names],
+            ".model logic_step d_buffer rise_delay=600p fall_delay=600p input_load=1f"]
+
+
+def buffered(names, delayed=()):
     """dac_bridge to the kit buffers that the logic's output cells stand for."""
     return [
-        "adac [" + " ".join(f"l{name}" for name in names) + "] [" + " ".join(f"a{name}" for name in names) + "] to_volts",
+        "adac [" + " ".join(f"{'m' if name in delayed else 'l'}{name}" for name in names) + "] ["
+        + " ".join(f"a{name}" for name in names) + "] to_volts",
         ".model to_volts dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=100p t_fall=100p",
         *[f"xbuf_{name} a{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in names],
     ]
 
 
+def reset_line(start):
+    if start is None:
+        return f"vreset reset_src 0 pulse({{vdd}} 0 {PARKED} 100p 100p 1 2)"
+    at = start["reset"] * 1e12
+    return f"vreset reset_src 0 pwl(0 {{vdd}} {at:.1f}p {{vdd}} {at + 100:.1f}p 0)"
+
+
 def reference_lines(start, stop):
-    """The crystal reference through 50 ohm and a kit buffer, low until its first edge."""
+    """The crystal reference through 50 ohm and a kit buffer, low until its first edge.
+
+    Where start is None the source is a pulse parked at 1 s, for the control script to move.
+    """
     lines = ["* crystal reference through 50 ohm and a kit buffer"]
     if start is None:
-        lines.append("vcrystal xtal 0 0")
+        lines.append(f"vcrystal xtal 0 pulse(0 {{vdd}} {PARKED} 100p 100p {TREF / 2 - 100e-12:.4e} {TREF:.4e})")
     else:
         points = ["0 0"]
         for edge in np.arange(start["reference"], stop + TREF, TREF):
@@ -187,9 +214,96 @@ def reference_lines(start, stop):
 def enable_lines(start):
     """The detector enable, as the sequencer raises it: low until just before the first divider edge
     that the detector is to see, so the divider's power-up periods fire nothing into the filter."""
-    at = start["enable"] if start else 1.0
-    return [f"vpfden pfden_src 0 pwl(0 0 {at * 1e12:.1f}p 0 {at * 1e12 + 100:.1f}p {{vdd}})",
-            "xbuf_pfden pfden_src vss vss vdd vdd pfd_en sky130_fd_sc_hd__buf_1"]
+    if start is None:
+        source = f"pulse(0 {{vdd}} {PARKED} 100p 100p 1 2)"
+    else:
+        at = start["enable"] * 1e12
+        source = f"pwl(0 0 {at:.1f}p 0 {at + 100:.1f}p {{vdd}})"
+    return [f"vpfden pfden_src 0 {source}", "xbuf_pfden pfden_src vss vss vdd vdd pfd_en sky130_fd_sc_hd__buf_1"]
+
+
+def control_lines(vdd, cycles, max_step, data, vectors):
+    """Run to the first regular divider period, place the start after it, and run on.
+
+    The divider's first periods after power-up are irregular. The script stops at each divider
+    edge and, once a period of the nominal length has passed, stops again as div falls. The next
+    divider edge starts the run: the detector enable rises before it, the reference follows it by
+    the initial error, and the logic leaves reset just after div falls, so no power-up period fires
+    into the filter. The start edge is predicted from the last period, because the enable must rise
+    before it, and the bench checks it against the recorded edge.
+
+    ngspice gives a pulse moved by alter no breakpoints, so its edges are resolved only by the time
+    step. Use this only in a deck whose maximum step is a fraction of the 100 ps edges.
+    """
+    half = vdd / 2
+    limit = SEARCH_LIMIT + 2 * TREF + cycles * TREF
+    crossing = ("time[n - 2] + (time[n - 1] - time[n - 2]) * (half - v(div)[n - 2])"
+                " / (v(div)[n - 1] - v(div)[n - 2])")
+    return [
+        ".control",
+        "set num_threads=1",
+        f"set xtrtol={XSPICE_TRTOL}",
+        "set numdgt=12",
+        f"let half = {half:.4f}",
+        "let previous = -1",
+        "let period = 0",
+        "let start_found = 0",
+        f"stop when v(div) > {half:.4f}",
+        f"tran 10p {limit:.5e} 0 {max_step}",
+        "",
+        "* divider edges until a regular period",
+        "while start_found eq 0",
+        "  let n = length(time)",
+        f"  if time[n - 1] gt {SEARCH_LIMIT:.4e}",
+        "    break",
+        "  end",
+        "  let rise = -1",
+        "  if n gt 1",
+        "    if v(div)[n - 2] lt half",
+        f"      let rise = {crossing}",
+        "    end",
+        "  end",
+        "  if previous gt 0",
+        "    let period = rise - previous",
+        f"    if abs(period - {TREF:.4e}) le {REGULAR * TREF:.4e}",
+        "      let start_found = 1",
+        "    end",
+        "  end",
+        "  let previous = rise",
+        "  delete all",
+        f"  stop when v(div) < {half:.4f}",
+        "  resume",
+        "  if start_found eq 0",
+        "    delete all",
+        f"    stop when v(div) > {half:.4f}",
+        "    resume",
+        "  end",
+        "end",
+        "",
+        "* reference, enable and reset after the next edge",
+        "if start_found eq 1",
+        "  let n = length(time)",
+        f"  let fall = {crossing}",
+        "  let start_edge = previous + period",
+        f"  let start_reference = start_edge + {-INITIAL_ERROR:.4e}",
+        f"  let start_enable = start_edge - {ENABLE_LEAD:.4e}",
+        f"  let start_reset = fall + period + {RESET_LAG:.4e}",
+        f"  let start_finish = start_reference + {cycles * TREF:.6e}",
+        "  let crystal_delay = start_reference - 50p",
+        f"  alter @vcrystal[pulse] = [ 0 {vdd} $&crystal_delay 100p 100p {TREF / 2 - 100e-12:.4e} {TREF:.4e} ]",
+        f"  alter @vpfden[pulse] = [ 0 {vdd} $&start_enable 100p 100p 1 2 ]",
+        f"  alter @vreset[pulse] = [ {vdd} 0 $&start_reset 100p 100p 1 2 ]",
+        "  print start_edge start_enable start_reference start_reset start_finish",
+        "  delete all",
+        "  stop when time > $&start_finish",
+        "  resume",
+        "end",
+        "print start_found",
+        "let loop_steps = length(time)",
+        "print loop_steps",
+        f"wrdata {data} {vectors}",
+        ".endc",
+    ]
 
 
 def initial(vctrl, nodes):
@@ -202,17 +316,17 @@ def saved(prefix, names, inner):
     return " ".join(f"v({paths[name] if name in inner else name})" for name in names)
 
 
-def transistor_deck(osc, start, stop):
+def transistor_deck(osc, cycles, vdd):
     codes = " ".join(CODES)
     prefix = "xcore.xfront."
     vectors = saved(prefix, VECTORS, ("c1", "up", "dn", "wing"))
     lines = [
         SUPPLY,
-        *reference_lines(start, stop),
-        *enable_lines(start),
+        *reference_lines(None, None),
+        *enable_lines(None),
         "* logic: div and reset in, modulus and DAD codes out",
         ".param logic_delay=600p",
-        *logic_lines("cosim_div.so", MODULUS + CODES, "div", start["reset"] if start else 1.0),
+        *logic_lines("cosim_div.so", MODULUS + CODES, "div", None),
         *buffered(MODULUS + CODES),
         *ties(osc["band"], ["b2", "b1", "b0"]),
         *presets(),
@@ -224,14 +338,7 @@ def transistor_deck(osc, start, stop):
         initial(osc["vctrl"], ["pump", "filt", "vctrl", f"{prefix}xlpf.zero"]) + " v(outp)=0 v(outn)=1",
         f".save {vectors}",
         ".option klu",
-        ".control",
-        "set num_threads=1",
-        f"set xtrtol={XSPICE_TRTOL}",
-        f"tran 10p {stop:.5e} 0 {MAX_STEP}",
-        "let loop_steps = length(time)",
-        "print loop_steps",
-        f"wrdata loop.data {vectors}",
-        ".endc",
+        *control_lines(vdd, cycles, MAX_STEP, "loop.data", vectors),
     ]
     return "\n".join(lines)
 
@@ -254,9 +361,9 @@ def settle_deck(osc, start, stop, logic_delay):
         "rvco vdd iref_vco 20k",
         "* behavioural divider and the real logic",
         f".param logic_delay={logic_delay:.4e}",
-        *logic_lines("cosim_settle.so", ["div", "win", "share", *MODULUS, *CODES], None,
-                     start["reset"] if start else 1.0),
-        *buffered(["div", "win", "share", *CODES]),
+        *logic_lines("cosim_settle.so", ["div", "win", "share", *MODULUS, *CODES], None, start),
+        *code_delay(CODES),
+        *buffered(["div", "win", "share", *CODES], CODES),
         *presets(),
         f"xfront ref div win share {codes} {' '.join(GAIN)} pfd_en force {' '.join(UPDN)} {' '.join(OFFSET)}"
         " share_en hold holdb cmpq pump filt vctrl iref_vco vdd vss pll_front",
@@ -298,10 +405,26 @@ def start_times(folder, name, deck_for, data, vectors, vdd, env):
         except waves.MeasureError:
             continue
         if falls[falls > edge].size:
-            reset = falls[falls > edge][0] + 1e-9
+            reset = falls[falls > edge][0] + RESET_LAG
             return {"reset": reset, "enable": edge - ENABLE_LEAD, "reference": edge - INITIAL_ERROR}
     raise BenchError(f"{name}: no divider edge between two periods of the nominal length in "
                      f"{START_RUNS[-1] * 1e9:.0f} ns")
+
+
+def placed_run(folder, name, deck, data, vectors, vdd, env):
+    """Run a deck with its start placed by the control script; return the log text, the start
+    times and the record up to the run's end."""
+    text = run_deck(folder, name, deck, env)
+    if loop.printed_values(text, "start_found")[-1] != 1:
+        raise BenchError(f"{name}: no divider period of the nominal length in {SEARCH_LIMIT * 1e9:.0f} ns")
+    start = {key: loop.printed_values(text, f"start_{key}")[-1]
+             for key in ("edge", "enable", "reference", "reset", "finish")}
+    run = waves.read_wrdata(folder / data, vectors)
+    kept = run["time"] <= start["finish"]
+    run = {key: values[kept] for key, values in run.items()}
+    rises = waves.crossings(run["time"], run["div"], vdd / 2)
+    start["edge"] = loop.start_edge(rises, start["edge"], TREF, START_TOLERANCE)
+    return text, start, run
 
 
 def clearance(run, vdd, after):
@@ -347,23 +470,17 @@ def main():
     print(f"icp_dn_ua = {osc['icp_dn'] * 1e6:.3f}")
 
     # transistors: ten reference cycles from near lock, or the whole run
-    def transistor(start, stop):
-        return transistor_deck(osc, start, stop)
-
-    used = cpu_minutes()
-    start = start_times(folder, "start", transistor, "loop.data", VECTORS, vdd, env)
-    print(f"start_cpu_minutes = {cpu_minutes() - used:.2f}")
     cycles = SETTLE_CYCLES if full else SHORT_CYCLES
     started, used = time.time(), cpu_minutes()
-    text = run_deck(folder, "loop", transistor(start, start["reference"] + cycles * TREF), env)
+    text, start, run = placed_run(folder, "loop", transistor_deck(osc, cycles, vdd), "loop.data", VECTORS, vdd, env)
     minutes = (time.time() - started) / 60
     print(f"transistor_cpu_minutes = {cpu_minutes() - used:.2f}")
-    run = waves.read_wrdata(folder / "loop.data", VECTORS)
     figures = loop.transistor_figures(run, vdd, TREF, start["reset"], latency, osc["capacitors"], CODES, MODULUS,
                                       CORRECTION_CYCLES, QUIET_BEFORE)
     print(f"transistor_cycles = {cycles}")
     print(f"transistor_steps = {int(loop.printed_values(text, 'loop_steps')[-1])}")
     print(f"transistor_minutes = {minutes:.2f}")
+    print(f"transistor_start_ns = {start['edge'] * 1e9:.3f}")
     print(f"initial_error_ns = {figures['initial_error'] * 1e9:.3f}")
     print(f"correction_charge_fc = {figures['correction_charge'] * 1e15:.1f}")
     print(f"correction_sign = {figures['correction_sign']}")

@@ -53,12 +53,16 @@ set num_threads=1
 option method=trap
 option klu
 
+* Keep the default truncation tolerance. The sequencer's A devices would otherwise cut trtol to 1
+* for the whole circuit, and the long run then took 2.5 times the steps.
+set xtrtol=7
+
 * Band and control voltage are changed with alter, because each reset re-expands the netlist.
 let supply = @vsup[dc]
 
 * top frequency from a short start-up run, then the whole sequence at 25 steps a cycle
-* The sequence takes 425 cycles, and the divider counts regular periods from about 10 cycles after
-* the start, so 450 cycles after 20 ns end one period of 19 after the last modulus.
+* The sequence takes 425 cycles from the first div edge, about one cycle after the start. Its last
+* period closed at cycle 439 (tt) to 448 (ss) in the CI run of d78b753, so the run stops at 460.
 tran 40p 25n
 let ftop = -1
 meas tran tfirst when v(outp)=v(outn) rise=4
@@ -69,7 +73,7 @@ end
 let ftop_mhz = ftop/1e6
 print ftop_mhz
 let tstep = 1/(25*ftop)
-let tstop = 20n + 450/ftop
+let tstop = 460/ftop
 tran $&tstep $&tstop 0 $&tstep
 wrdata mmd_waves.txt v(outp) v(outn) v(div) v(win) v(share) v(p4) v(p3) v(p2) v(p1) v(p0)
 destroy all

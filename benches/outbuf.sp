@@ -41,8 +41,10 @@ let supply = @vsup[dc]
 
 foreach target 500 800
   let ftarget = $target*1e6
+  * Ten cycles of the target, timed over four periods from the 2nd edge, still time a band that
+  * runs at 0.55 of the target (band 4 at 0.9 V is near 0.6 of 800 MHz at ss).
   let tstep = 1/(25*ftarget)
-  let tstop = 11/ftarget
+  let tstop = 10/ftarget
 
   * band: successive approximation at 0.9 V (steps 4 2 1), then the band above if nearer (step 0)
   let code = 0
@@ -64,8 +66,8 @@ foreach target 500 800
       tran $&tstep $&tstop 0 $&tstep
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(outp)=v(outn) rise=3
-      meas tran t2 when v(outp)=v(outn) rise=7
+      meas tran t1 when v(outp)=v(outn) rise=2
+      meas tran t2 when v(outp)=v(outn) rise=6
       let freq = 0
       if t1 > 0
         if t2 > t1
@@ -107,8 +109,8 @@ foreach target 500 800
     tran $&tstep $&tstop 0 $&tstep
     let t1 = -1
     let t2 = -1
-    meas tran t1 when v(outp)=v(outn) rise=3
-    meas tran t2 when v(outp)=v(outn) rise=7
+    meas tran t1 when v(outp)=v(outn) rise=2
+    meas tran t2 when v(outp)=v(outn) rise=6
     let flast = ftarget/2
     if t1 > 0
       if t2 > t1
@@ -129,8 +131,8 @@ foreach target 500 800
     tran $&tstep $&tstop 0 $&tstep
     let t1 = -1
     let t2 = -1
-    meas tran t1 when v(outp)=v(outn) rise=3
-    meas tran t2 when v(outp)=v(outn) rise=7
+    meas tran t1 when v(outp)=v(outn) rise=2
+    meas tran t2 when v(outp)=v(outn) rise=6
     let freq = 0
     if t1 > 0
       if t2 > t1
@@ -160,7 +162,7 @@ foreach target 500 800
 
   * buffer run
   alter vctl dc = $&vfinal
-  tran 10p 20n 0 10p
+  tran 10p 14n 0 10p
   wrdata outbuf_{$target}.txt v(out) i(vbuf) v(outp) v(outn)
   destroy all
 end

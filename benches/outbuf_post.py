@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pllmeas.outbuf import buffer_figures  # noqa: E402
 from pllmeas.waves import print_figure  # noqa: E402
 
-SETTLE = 8e-9
+# Only the first output cycle after the operating point is off, by up to 0.5 points. Cycles from 4 ns
+# to the end of the 14 ns run read within 0.03 points of those from 8 to 20 ns.
+SETTLE = 4e-9
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])

@@ -31,7 +31,9 @@ vshare shares 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0)
 Xshare shares vss vss vdd vdd share sky130_fd_sc_hd__buf_2
 Xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
 
-* DAD codes, one kit buffer a bit, set by the control block
+* DAD codes, set by the control block
+* The codes are static through a case, so each bit comes through 1 kOhm instead of a kit buffer.
+* On four cases at ff the charges moved by at most 0.03 fC, and the deck lost a fifth of its devices.
 vd15 s15 0 0
 vd14 s14 0 0
 vd13 s13 0 0
@@ -56,30 +58,30 @@ vd43 s43 0 0
 vd42 s42 0 0
 vd41 s41 0 0
 vd40 s40 0 0
-XB15 s15 vss vss vdd vdd d15 sky130_fd_sc_hd__buf_2
-XB14 s14 vss vss vdd vdd d14 sky130_fd_sc_hd__buf_2
-XB13 s13 vss vss vdd vdd d13 sky130_fd_sc_hd__buf_2
-XB12 s12 vss vss vdd vdd d12 sky130_fd_sc_hd__buf_2
-XB11 s11 vss vss vdd vdd d11 sky130_fd_sc_hd__buf_2
-XB10 s10 vss vss vdd vdd d10 sky130_fd_sc_hd__buf_2
-XB25 s25 vss vss vdd vdd d25 sky130_fd_sc_hd__buf_2
-XB24 s24 vss vss vdd vdd d24 sky130_fd_sc_hd__buf_2
-XB23 s23 vss vss vdd vdd d23 sky130_fd_sc_hd__buf_2
-XB22 s22 vss vss vdd vdd d22 sky130_fd_sc_hd__buf_2
-XB21 s21 vss vss vdd vdd d21 sky130_fd_sc_hd__buf_2
-XB20 s20 vss vss vdd vdd d20 sky130_fd_sc_hd__buf_2
-XB35 s35 vss vss vdd vdd d35 sky130_fd_sc_hd__buf_2
-XB34 s34 vss vss vdd vdd d34 sky130_fd_sc_hd__buf_2
-XB33 s33 vss vss vdd vdd d33 sky130_fd_sc_hd__buf_2
-XB32 s32 vss vss vdd vdd d32 sky130_fd_sc_hd__buf_2
-XB31 s31 vss vss vdd vdd d31 sky130_fd_sc_hd__buf_2
-XB30 s30 vss vss vdd vdd d30 sky130_fd_sc_hd__buf_2
-XB45 s45 vss vss vdd vdd d45 sky130_fd_sc_hd__buf_2
-XB44 s44 vss vss vdd vdd d44 sky130_fd_sc_hd__buf_2
-XB43 s43 vss vss vdd vdd d43 sky130_fd_sc_hd__buf_2
-XB42 s42 vss vss vdd vdd d42 sky130_fd_sc_hd__buf_2
-XB41 s41 vss vss vdd vdd d41 sky130_fd_sc_hd__buf_2
-XB40 s40 vss vss vdd vdd d40 sky130_fd_sc_hd__buf_2
+RB15 s15 d15 1k
+RB14 s14 d14 1k
+RB13 s13 d13 1k
+RB12 s12 d12 1k
+RB11 s11 d11 1k
+RB10 s10 d10 1k
+RB25 s25 d25 1k
+RB24 s24 d24 1k
+RB23 s23 d23 1k
+RB22 s22 d22 1k
+RB21 s21 d21 1k
+RB20 s20 d20 1k
+RB35 s35 d35 1k
+RB34 s34 d34 1k
+RB33 s33 d33 1k
+RB32 s32 d32 1k
+RB31 s31 d31 1k
+RB30 s30 d30 1k
+RB45 s45 d45 1k
+RB44 s44 d44 1k
+RB43 s43 d43 1k
+RB42 s42 d42 1k
+RB41 s41 d41 1k
+RB40 s40 d40 1k
 
 * detector, pump at code 16, DAD at gain 16
 Xpfd ref div en lo up upb dn dnb vdd vss pfd
@@ -104,12 +106,16 @@ let t0 = 7e-9
 * Each run gives the step of v(pump) from before the window to 9 ns after the divider edge, and
 * the step times the capacitance at pump is the net charge. An integral of the current into Cs
 * moved by up to 0.35 fC between a 20 and a 10 ps time step, where the voltage step moved by 0.1 fC.
+* A charge tolerance of 0.03 fC, 1/300 of the default, keeps the steps short across every edge
+* and lets them grow to 200 ps while the pump node floats. With the default, a 40 ps limit moved
+* the charges by up to 1.2 fC, and 0.1 fC still left them up to 0.29 fC off at ss.
+option chgtol=3e-17
 
 * capacitance at pump from 49 fC injected with the detector off and the window closed
 alter @ven[pwl] = [ 0 0 1n 0 ]
 alter @vwin[pwl] = [ 0 0 1n 0 ]
 alter @ical[pwl] = [ 0 0 3n 0 3.1n 10u 7.9n 10u 8n 0 ]
-tran 20p 16n
+tran 20p 16n 0 200p
 meas tran before find v(pump) at=2.5n
 meas tran after find v(pump) at=16n
 let cpump = 49e-15/(after - before)
@@ -176,7 +182,7 @@ while index < 19
   let top = edge + 100e-12
   alter @vref[pwl] = [ 0 0 $&edge 0 $&top $&supply ]
 
-  tran 20p 16n
+  tran 20p 16n 0 200p
   meas tran before find v(pump) at=2.5n
   meas tran after find v(pump) at=16n
   let charge = $cpump*(after - before)

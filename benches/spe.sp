@@ -80,9 +80,11 @@ while level < 3
   reset
   * Edges need reltol 1e-4: at the default 1e-3 a cycle's charge came out 0.9 fC high even
   * with 25 ps steps, while 1e-4 at 200 ps agrees with 10 ps steps within 0.05 fC. Reset drops
-  * every option, so each level sets them again.
+  * every option, so each level sets them again. The operating point goes straight to gmin
+  * stepping, because the plain Newton start never converges here.
   option klu
   option reltol=1e-4
+  option noopiter
   if level = 0
     set tag = low
   end

@@ -24,7 +24,9 @@ XDdad iref_dad iref_dad vddbias vddbias sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64
 Xdut vctrl b2 b1 b0 outp outn iref vdd 0 vco
 
 * divider at modulus 12 on its own supply, outputs into their estimated loads
-Vsupmmd vddmmd 0 {vdd}
+* The divider powers up at the start of every run. Powered in the operating point, its floating
+* dynamic nodes failed dynamic gmin stepping at ff and -40 C, which cost 8 s a point.
+Vsupmmd vddmmd 0 pwl(0 0 0.2n {vdd})
 Xmmd outp outn p4 p3 p2 p1 p0 div win share vddmmd 0 mmd
 Xp4 0 0 vddmmd vddmmd p4high p4 sky130_fd_sc_hd__conb_1
 Xp3 0 0 vddmmd vddmmd p3 p3low sky130_fd_sc_hd__conb_1
@@ -52,11 +54,14 @@ echo "band vctrl freq vmin vmax ring_v supply_a" > vco_tuning.txt
 * Band and vctrl change by alter, because a reset re-expands the netlist (about 4 s).
 let supply = @vsup[dc]
 
-* Each point is timed from the last frequency measured, a lower bound because every band rises with
-* vctrl and starts above the band below. Its step is a 30th of the period predicted with Kvco/f of
-* 0.55 per volt, so every point gets about the same steps a cycle and their errors cancel in the
-* overlaps. Four periods from the 4th edge read within 0.03% of six. A point that misses its 8th
-* edge runs again three times as long. The first point is stepped as for 454 MHz.
+* Each run is timed from a lower bound of its frequency, the last one measured raised with Kvco/f of
+* 0.25 per volt, because every band rises with vctrl at 0.38 per volt or more and starts above the
+* band below. Its step is a 30th of the period predicted with Kvco/f of 0.55 per volt, so every point
+* gets about the same steps a cycle and their errors cancel in the overlaps. Four periods are timed
+* from the 2nd edge, because only the first period after the start is off by more than the 0.1%
+* that four periods resolve.
+* A point that misses its 6th edge runs again three times as long. The first point is stepped as
+* for 454 MHz.
 set fbottom = 1.8e8
 set fprevious = $fbottom
 set vprevious = 0.55
@@ -75,17 +80,18 @@ foreach b 0 1 2 3 4 5 6 7
       let predicted = $fprevious*exp(0.55*($v - $vprevious))
       set fstep = "$&predicted"
     end
-    set length = 8.5
+    set length = 6.5
     set measured = -1
     foreach attempt 1 2
      if $measured < 0
       let tstep = 1/(30*$fstep)
-      let tstop = $length/$fprevious
+      let flower = $fprevious*exp(0.25*($v - $vprevious))
+      let tstop = $length/flower
       tran $&tstep $&tstop 0 $&tstep
       let tfirst = -1
       let tlast = -1
-      meas tran tfirst when v(outp)=v(outn) rise=4
-      meas tran tlast when v(outp)=v(outn) rise=8
+      meas tran tfirst when v(outp)=v(outn) rise=2
+      meas tran tlast when v(outp)=v(outn) rise=6
       let freq = -1
       if tfirst > 0
         if tlast > tfirst
@@ -100,7 +106,7 @@ foreach b 0 1 2 3 4 5 6 7
         echo "$b $v $&freq $&vmin $&vmax $&ringv $&supply_a" >> vco_tuning.txt
         set measured = "$&freq"
       else
-        set length = 25.5
+        set length = 19.5
       end
       destroy all
      end

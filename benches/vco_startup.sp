@@ -1,8 +1,9 @@
 vco start-up: supply ramp with no initial condition, then every band switch
 
 * The band bits follow the ramp as the logic's would, then walk 4 0 7 3 5 1 6 2 4, which
-* visits every code and moves every bit both ways.
-.param tramp=1u tfirst=1.1u dwell=40n
+* visits every code and moves every bit both ways. The walk starts just after the ramp ends, 0.14 us
+* after the latest start seen (882 ns at ff), and each band is judged on the last 20 ns of its 25 ns.
+.param tramp=1u tfirst=1.02u dwell=25n
 
 Vsup vdd 0 pwl(0 0 {tramp} {vdd})
 
@@ -48,15 +49,15 @@ option klu
 
 * No step limit below 1 ns: until the ring starts nothing moves faster than the ramp, and once it
 * runs its own edges set the steps (about 29 a cycle in band 4).
-let tstop = 1.1u + 8*40n
+let tstop = 1.02u + 8*25n
 tran 1n $&tstop 0 1n
 wrdata vco_startup.txt v(outp) v(outn) v(vdd) v(xdut.xfeed.pon) v(xdut.xfeed.fgate) v(iref)
 echo "name start stop band" > vco_startup_cases.txt
-echo "ramp 0 1.1e-6 4" >> vco_startup_cases.txt
+echo "ramp 0 1.02e-6 4" >> vco_startup_cases.txt
 let index = 0
 foreach code 0 7 3 5 1 6 2 4
-  let start = 1.1u + index*40n
-  let stop = start + 40n
+  let start = 1.02u + index*25n
+  let stop = start + 25n
   echo "switch $&start $&stop $code" >> vco_startup_cases.txt
   let index = index + 1
 end

@@ -71,7 +71,8 @@ module loop_analog (
                                   output real dphase);
         real i_share;
         i_share = switch_closed ? (vf - vp) / share_ron : 0.0;
-        dvp = (node_current(vp) + i_share) / cs;
+        // the DAD's internal nodes follow the pump node while the window is open
+        dvp = (node_current(vp) + i_share) / (win_on ? cs + window_cap : cs);
         dvf = (-i_share - (vf - vz) / r1 - (vf - vc) / r3 + hold_current(vf, hold_ron_filt)) / c2;
         dvz = ((vf - vz) / r1 + hold_current(vz, hold_ron_zero)) / c1;
         dvc = ((vf - vc) / r3 + hold_current(vc, hold_ron_vctrl)) / c3;
@@ -152,6 +153,13 @@ module loop_analog (
         cmpq = (v_pump - v_filt) > threshold;
     end
 
+    // The DAD's internal nodes (window_cap) open at the dump level, which the servo holds at the
+    // resting pump node, so only the switches' own charge lands as the window opens.
+    always @(posedge win) begin
+        advance();
+        v_pump += window_charge_open / (cs + window_cap);
+    end
+
     // Charge of the switched internal nodes, measured against q, lands as the window closes.
     // The window's q is kept from its opening, because the codes change as it closes.
     real q_window = 0.0;
@@ -159,6 +167,7 @@ module loop_analog (
 
     always @(negedge win) begin
         advance();
+        v_pump += window_charge_close / cs;
         if (qres_points > 1) v_pump += interpolate(q_window, qres_q, qres_charge, qres_points) / cs;
     end
 

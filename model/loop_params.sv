@@ -31,6 +31,9 @@ package loop_params;
     real qres_charge [POINTS];
     int  qres_points;
 
+    // internal nodes behind the DAD's pump switches, and the window edges' own charge
+    real window_cap, window_charge_open, window_charge_close;
+
     // comparator, filter and timing
     real cmp_offset, cmp_step;
     real cs, r1, c1, c2, r3, c3, share_ron;
@@ -70,6 +73,9 @@ package loop_params;
         pfd_reset_delay = MISSING;
         divider_delay = MISSING;
         dad_offset = MISSING;
+        window_cap = MISSING;
+        window_charge_open = MISSING;
+        window_charge_close = MISSING;
         vdd = MISSING;
         fref = 50.0e6;
     endfunction
@@ -192,6 +198,11 @@ package loop_params;
                     qres_charge[qres_points] = number(path, line, words[2]);
                     qres_points++;
                 end
+                "window_charge": begin
+                    fields(path, line, words, 3, "window_charge OPEN CLOSE");
+                    window_charge_open = number(path, line, words[1]);
+                    window_charge_close = number(path, line, words[2]);
+                end
                 "hold_ron": begin
                     fields(path, line, words, 3, "hold_ron NODE OHM");
                     a = number(path, line, words[2]);
@@ -220,6 +231,7 @@ package loop_params;
                         "pfd_reset_delay": pfd_reset_delay = a;
                         "divider_delay":   divider_delay = a;
                         "dad_offset":      dad_offset = a;
+                        "window_cap":      window_cap = a;
                         "fref":            fref = a;
                         "vdd":             vdd = a;
                         default:           fail(path, line, {"unknown key ", key});
@@ -260,6 +272,10 @@ package loop_params;
         hold_ron_vctrl = standing_in(path, "hold_ron vctrl", hold_ron_vctrl, 5.0e3);
         share_delay = standing_in(path, "share_delay", share_delay, 0.2e-9);
         divider_delay = standing_in(path, "divider_delay", divider_delay, 0.2e-9);
+
+        if (!present(window_cap) || !present(window_charge_open))
+            $fatal(1, "%s: window_cap and window_charge must both be given", path);
+        if (window_cap < 0.0) $fatal(1, "%s: window_cap must not be negative", path);
 
         for (int code = 0; code < CODES; code++)
             if (!dad_gain_seen[code]) dad_gain[code] = (48.0 + code) / 64.0;

@@ -57,6 +57,7 @@ class Loop:
     r3: float
     c3: float
     share_ron: float
+    window_cap: float = 0.0
 
     # states: v(pump) on Cs, v(filt), v(zero), v(vctrl), divider edge time error
     def matrices(self):
@@ -80,7 +81,9 @@ class Loop:
         """State transition over one reference period, and the input for one second of error.
 
         The detector's charge lands on Cs at the reference edge, share moves it to the filter
-        from 3 to 4 VCO periods later, and the error is read at the next reference edge.
+        from 3 to 4 VCO periods later, and the error is read at the next reference edge. The
+        DAD's internal nodes are on the pump node while the pulse lands and leave with their
+        share of it when the window closes, so Cs keeps only cs / (cs + window_cap) of the charge.
         """
         base, shared = self.matrices()
         tvco = 1 / self.fvco
@@ -89,7 +92,7 @@ class Loop:
         if rest <= 0:
             raise MeasureError("share does not fit in a reference period")
         phi = expm(base * rest) @ expm(shared * width) @ expm(base * start)
-        gamma = phi @ np.array([self.icp / self.cs, 0, 0, 0, 0])
+        gamma = phi @ np.array([self.icp / (self.cs + self.window_cap), 0, 0, 0, 0])
         return phi, gamma
 
     def open_loop(self, freqs):
@@ -183,11 +186,16 @@ def pump_current(params, point):
     return 0.5 * (up + down)
 
 
+def window_cap(params):
+    """The DAD's internal-node capacitance behind the pump switches."""
+    return params.value("window_cap")
+
+
 def loop_at(params, fvco, vctrl, k):
     return Loop(icp=pump_current(params, vctrl), k=k, fvco=fvco, fref=params.value("fref"),
                 cs=params.value("cs"), c2=params.value("c2"), r1=params.value("r1"),
                 c1=params.value("c1"), r3=params.value("r3"), c3=params.value("c3"),
-                share_ron=params.value("share_ron"))
+                share_ron=params.value("share_ron"), window_cap=window_cap(params))
 
 
 def loop_cases(params):

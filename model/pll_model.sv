@@ -2,7 +2,7 @@
 // The detector, divider and oscillator place every edge at its own time, and the pump node and
 // filter are integrated between those edges, so each pulse's charge and centroid are exact.
 // With +preset the div-domain logic runs alone from preset codes and voltages, as the
-// transistor loop starts, and the reference follows the divider's first two edges by +step_ns.
+// transistor loop starts, and the reference runs free from +step_ns after the divider's first edge.
 
 `timescale 1ps/1fs
 
@@ -77,9 +77,14 @@ module pll_model (
         .lol       (lol)
     );
 
+    // One clock edge in reset before the first window, so that window carries the reset codes
+    // 63, 0, 0, 63 as the transistor loop's logic does after the divider's power-up periods.
+    logic boot = 1'b1;
+    initial #1 boot = 1'b0;
+
     // div domain alone for the preset start, the reference-domain outputs held as tie cells would
     pll_div fixed_div (
-        .clk    (~div),
+        .clk    (~div && !boot),
         .rst    (fixed_rst),
         .slow   (1'b0),
         .nint   (5'(preset_nint)),
@@ -191,14 +196,12 @@ module pll_model (
         run = 1'b1;
     end
 
-    // crystal reference, or for the preset start two edges that follow the divider's first two
+    // crystal reference, or for the preset start a free-running one whose first edge follows the
+    // divider's first edge by step_ns
     initial begin
         ref_clk = 1'b0;
         wait (run);
         if (preset) begin
-            @(posedge div);
-            #(step_ns * 1000.0) ref_clk = 1'b1;
-            #(TREF_PS / 4) ref_clk = 1'b0;
             @(posedge div);
             #(step_ns * 1000.0);
         end else begin

@@ -296,6 +296,23 @@ def first_regular_edge(rises, period, after=-np.inf, tolerance=0.15):
     return float(rises[both[0] + 1])
 
 
+def start_edge(rises, predicted, period, tolerance):
+    """The recorded divider edge at a predicted start of the run.
+
+    It must lie within tolerance of the prediction and no earlier than the first edge between two
+    periods of the nominal length, so that the run starts after the power-up periods.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.size == 0:
+        raise MeasureError("no divider edge in the record")
+    nearest = float(rises[np.argmin(np.abs(rises - predicted))])
+    if abs(nearest - predicted) > tolerance:
+        raise MeasureError(f"the start edge came {(nearest - predicted) * 1e12:.0f} ps from its prediction")
+    if nearest < first_regular_edge(rises, period):
+        raise MeasureError("the start edge lies among the power-up periods")
+    return nearest
+
+
 def divider_delay(vco_edges, div_edges):
     """Median delay of the divider's edges from the VCO crossing before each, either direction."""
     vco = np.sort(np.asarray(vco_edges, dtype=float))

@@ -1,4 +1,4 @@
-"""Records, events and lock figures of the loop model's runs."""
+"""Records, events and lock figures of the loop model's runs, and its window term."""
 
 import re
 from pathlib import Path
@@ -10,6 +10,9 @@ from .waves import MeasureError
 RECORD_COLUMNS = ("time", "phase_error", "q", "gain", "band", "vctrl", "vco_error", "locked")
 SETTLE_WINDOW = 32
 SETTLE_LIMIT = 0.5e-9
+EDGE_BEFORE = 0.5e-9
+OPEN_SPAN = 1.5e-9
+CLOSE_AFTER = 1.5e-9
 
 EVENT_LINE = re.compile(r"^event (\w+) (\S+)$", re.M)
 SPUR_LINE = re.compile(r"^spur (\d+) (\S+) (\S+) (\S+) (\S+)$", re.M)
@@ -102,3 +105,55 @@ def after(record, start):
     if not np.all(np.isfinite(part["phase_error"])):
         raise MeasureError(f"a cycle slipped after {start * 1e6:.2f} us")
     return part
+
+
+def charge(wave, start, stop):
+    """Integral of wave["current"] from start to stop, trapezoidal through the samples."""
+    time, current = wave["time"], wave["current"]
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("the current is not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(points, time, current), points))
+
+
+def swing_slope(runs, start, stop):
+    """Charge into the held pump node against its swing over the window, a straight-line fit."""
+    if len(runs) < 2:
+        raise MeasureError(f"{len(runs)} swings, at least two are needed")
+    swings, charges = [], []
+    for wave in runs:
+        swings.append(float(np.interp(stop, wave["time"], wave["pump"]) - np.interp(start, wave["time"], wave["pump"])))
+        charges.append(charge(wave, start, stop))
+    if np.ptp(swings) < 1e-3:
+        raise MeasureError("the runs do not swing the pump node")
+    return float(np.polyfit(swings, charges, 1)[0])
+
+
+def window_terms(opened, shut, edges, open_current, shut_current):
+    """The DAD window's internal-node capacitance and its edges' charge into the pump node.
+
+    opened and shut map the pump node's swing (V) to a run with the window opened or kept shut,
+    each a dict of time, pump and current (the DAD's current into the held node). edges are the
+    window's opening and closing times, open_current and shut_current the DAD's DC currents
+    into the node. Returns (window_cap, charge at the opening, charge at the closing), the charges
+    taken from the run without swing and net of the DC currents.
+    """
+    opens, closes = edges
+    if not opens + OPEN_SPAN < closes:
+        raise MeasureError("the window is shorter than its opening span")
+    if 0.0 not in opened:
+        raise MeasureError("no run of the open window without swing")
+    start, stop = opens - EDGE_BEFORE, closes + CLOSE_AFTER
+
+    # A falling node draws charge out of every capacitance on it, so both slopes are negative and
+    # the shut window's is the node's own part.
+    window_cap = swing_slope(list(shut.values()), start, stop) - swing_slope(list(opened.values()), start, stop)
+
+    still = opened[0.0]
+    middle = opens + OPEN_SPAN
+    at_opening = charge(still, start, middle) - shut_current * EDGE_BEFORE - open_current * OPEN_SPAN
+    at_closing = charge(still, middle, stop) - open_current * (closes - middle) - shut_current * CLOSE_AFTER
+    return window_cap, at_opening, at_closing

@@ -13,7 +13,7 @@ FIELDS = {
     "dad": 3, "dad_offset": 1, "dad_gain": 2,
     "cmp_offset": 1, "cmp_step": 1,
     "cs": 1, "r1": 1, "c1": 1, "c2": 1, "r3": 1, "c3": 1, "share_ron": 1,
-    "qres": 2,
+    "qres": 2, "window_cap": 1, "window_charge": 2,
     "isf": 3, "ring_noise": 4, "feed_gain": 2, "feed_noise": 3,
     "pump_noise": 2, "pump_on": 1, "dad_noise": 2,
     "ref_jitter": 1, "divider_jitter": 1,

@@ -381,3 +381,21 @@ def test_first_regular_edge_needs_one():
         first_regular_edge(np.array([1.0, 35.0, 41.0, 61.0]) * 1e-9, 20e-9)
     with pytest.raises(MeasureError):
         first_regular_edge(np.array([1.0, 21.0]) * 1e-9, 0.0)
+
+
+def test_start_edge_found_near_prediction():
+    from pllmeas.loop import start_edge
+    rises = np.array([1.46, 42.93, 49.56, 69.49, 89.49, 109.54]) * 1e-9
+    assert start_edge(rises, 89.47e-9, 20e-9, 50e-12) == pytest.approx(89.49e-9)
+    assert start_edge(rises, 109.56e-9, 20e-9, 50e-12) == pytest.approx(109.54e-9)
+
+
+def test_start_edge_off_prediction_or_in_power_up_fails():
+    from pllmeas.loop import start_edge
+    rises = np.array([1.46, 42.93, 49.56, 69.49, 89.49, 109.54]) * 1e-9
+    with pytest.raises(MeasureError):
+        start_edge(rises, 89.60e-9, 20e-9, 50e-12)
+    with pytest.raises(MeasureError):
+        start_edge(rises, 49.56e-9, 20e-9, 50e-12)
+    with pytest.raises(MeasureError):
+        start_edge(np.array([]), 89.49e-9, 20e-9, 50e-12)

@@ -47,6 +47,14 @@ def test_double_pump_current_moves_the_crossover():
     assert double["bw"] > 1.5 * base["bw"]
 
 
+def test_window_nodes_take_their_share_of_the_pump_charge():
+    halved = noise.Loop(icp=50e-6, k=0.5, fvco=617e6, fref=50e6, share_ron=200.0, **FILTER).margins()
+    shared = noise.Loop(icp=100e-6, k=0.5, fvco=617e6, fref=50e6, share_ron=200.0, window_cap=FILTER["cs"],
+                        **FILTER).margins()
+    assert shared["crossover"] == pytest.approx(halved["crossover"], rel=1e-6)
+    assert shared["pm_deg"] == pytest.approx(halved["pm_deg"], abs=1e-6)
+
+
 def test_sampling_costs_half_a_reference_period_of_phase():
     loop = noise.Loop(icp=100e-6, k=0.5, fvco=617e6, fref=50e6, share_ron=1.0, **FILTER)
     figures = loop.margins()
@@ -119,7 +127,8 @@ def curve_params(tmp_path, k_by_band, bottoms=None):
             lines.append(f"osc {band} {vctrl:.4f} {bottoms[band] * math.exp(k * (vctrl - 0.55)):.6e}")
     for vpump in (0.55, 1.25):
         lines.append(f"pump 16 {vpump} 100e-6 100e-6")
-    lines += ["cs 2e-12", "r1 3e3", "c1 266e-12", "c2 3.4e-12", "r3 10e3", "c3 1.1e-12", "share_ron 200"]
+    lines += ["cs 2e-12", "r1 3e3", "c1 266e-12", "c2 3.4e-12", "r3 10e3", "c3 1.1e-12", "share_ron 200",
+              "window_cap 0"]
     path = tmp_path / "p.txt"
     path.write_text("\n".join(lines) + "\n")
     return paramfile.read(path)
@@ -160,7 +169,8 @@ def test_ring_density_from_a_flat_sensitivity(tmp_path):
     assert np.all(feed == 0)
 
 
-@pytest.mark.parametrize("text", ["fref fifty\n", "frequency 50e6\n", "fref 50e6\nfref 40e6\n", "hold_ron pump 1e3\n"])
+@pytest.mark.parametrize("text", ["fref fifty\n", "frequency 50e6\n", "fref 50e6\nfref 40e6\n", "hold_ron pump 1e3\n",
+                                  "window_charge 1e-14\n", "window_cap 1e-13\nwindow_cap 2e-13\n"])
 def test_parameter_file_rejects_garbage(tmp_path, text):
     path = tmp_path / "p.txt"
     path.write_text(text)
@@ -171,9 +181,22 @@ def test_parameter_file_rejects_garbage(tmp_path, text):
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "p.txt"
     path.write_text("\n".join(["corner ss", paramfile.line("fref", 50e6), paramfile.line("hold_ron", "zero", 1e3),
-                               paramfile.line("osc", 3, 0.9, 6.1e8)]) + "\n")
+                               paramfile.line("osc", 3, 0.9, 6.1e8), paramfile.line("window_cap", 6e-13),
+                               paramfile.line("window_charge", 1.2e-14, -8e-15)]) + "\n")
     params = paramfile.read(path)
     assert params["corner"] == "ss"
     assert params.value("fref") == 50e6
     assert params.value("hold_ron_zero") == 1e3
     assert params.table("osc") == [(3.0, 0.9, 6.1e8)]
+    assert params.value("window_cap") == 6e-13
+    assert params.table("window_charge") == [(1.2e-14, -8e-15)]
+
+
+
+def test_loop_needs_the_window_cap(tmp_path):
+    curve_params(tmp_path, {0: 0.5})
+    path = tmp_path / "p.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("window_cap")))
+    with pytest.raises(MeasureError):
+        noise.loop_cases(paramfile.read(path))

@@ -18,14 +18,32 @@ settled and held.
 3. The loop starts with the hold switches open, the filter's nodes (pump, filt, the zero node and
    vctrl) at the lock voltage, the logic in reset and the reference held low. The reference-domain
    codes are held by kit tie cells: force 0, share_en 1, hold 0, updn, ofs and gain at 16, and the
-   band from step 2. The detector enable pfd_en comes from a kit buffer. A 90 ns run with the
-   reference off and the logic in reset finds the divider's edges, and a 130 ns run follows only
-   where the short one holds no usable edge. The divider's first periods after power-up are
-   irregular (about 17 and 4 VCO periods at tt, the second with a short window), so the run proper
-   starts at the first divider edge that lies between two periods of the nominal length. The
-   detector enable rises 3 ns before that edge, the reference's first edge comes 2 ns after it,
-   and the logic leaves reset 1 ns after div falls. The loop therefore starts with the divider
-   2 ns early and nothing fired into the filter before.
+   band from step 2. The detector enable pfd_en comes from a kit buffer. The divider's first
+   periods after power-up are irregular, so the run proper starts at a divider edge that ends a
+   period of the nominal length (20 ns within 15%). The detector enable rises 3 ns before that
+   edge, the reference's first edge comes 2 ns after it, and the logic leaves reset 1 ns after div
+   falls. The loop therefore starts with the divider 2 ns early and nothing fired into the filter
+   before.
+
+The transistor run finds its start edge within its own transient. The reference, enable and reset
+sources are pulses parked at 1 s, and the deck's control script halts the run at every divider
+edge until one regular period has passed, and once more as div falls. The next edge, predicted
+from that period, becomes the start edge. The script moves the three sources with `alter` and
+resumes. The bench then checks that the recorded edge lies within 50 ps of the prediction and
+after the first edge between two regular periods, and fails otherwise.
+
+The start edge therefore comes one period later than in a separate start run, which needs regular
+periods on both sides of its edge. At ff the divider was regular from 22.3 ns in both forms, and
+the run started at 61.1 ns against 41.7 ns (`signoff sim signoff/pll.toml loop --corner ff`, and
+the CI run of d78b753). The extra period cost 702 steps at ff, against the 3,925 of the start
+run that it replaces.
+
+Note that ngspice sets a pulse source's breakpoints one corner at a time, so a pulse that
+`alter` moves gets none, and its 100 ps edges are then resolved only by the time step. The
+transistor run never steps more than 32 ps, which puts three points on every edge. The settling
+run steps up to 1 ns, so it keeps a separate start run of its own: 90 ns with the reference off
+(483 steps at ff), after which the settling run is made with a piecewise-linear reference whose
+every corner is a breakpoint.
 
 Every transistor of the loop costs time at every step, and a step of the whole loop takes tens of
 milliseconds, so 160 reference cycles on transistors take well over 30 minutes a corner. CI
@@ -57,21 +75,51 @@ divider edge by more than 23 ps and vctrl by no more than 0.1 mV, while `xtrtol`
 moved the edges by up to 79 ps. Both runs use 3.
 
 The transistor run steps at its ceiling most of the time, because the ring and the divider never
-rest. The ceiling is 32 ps, 50 steps a VCO period at 617.28 MHz. The settling run steps to every
-edge of the behavioural oscillator (about 25 a reference cycle), because the logic takes them as
-events, and in bursts of 20 to 60 steps at the detector's pulses, the DAD code change, the window,
-share and the comparator, and both reference edges.
+rest. The ceiling is 32 ps, 50 steps a VCO period at 617.28 MHz. At ff it took 10,885 steps for
+its 44 ns of power-up and ten cycles in the CI run of d78b753, 895 a reference cycle after the
+start against 625 at the ceiling alone.
 
-| Step of the bench at tt | Before | Now |
-|---|---|---|
-| oscillator and pump of the bench's own | 4 min | none |
-| characterization | 12 min, with the pump's mismatch samples | 4.0 CPU minutes |
-| start run | 4.5 min, 120 ns | 90 ns, 2.3 CPU minutes |
-| transistor run | 15,792 steps, 11.3 min | 9,587 steps, 5.1 CPU minutes |
-| settling run | 51,431 steps, 19.4 min | 34,413 steps, 12.0 CPU minutes |
+The settling run took 221 steps a reference cycle at ff in the same run. The behavioural
+oscillator does not set them. Its edges are digital events that reach the analog solver only when
+the logic's outputs change, and from 11.5 to 16.5 ns after the reference edge the run takes 1 ns
+steps through six oscillator periods. The steps come in bursts of 10 to 40 ps wherever a
+transistor block switches:
 
-The "before" column is the wall time of the CI run of a16b1c2 and the "now" column the CPU time of
-`signoff sim signoff/pll.toml loop --corner tt`, both on a machine shared with other runs.
+| Event in a reference cycle (ff, cycle 100) | Steps |
+|---|---|
+| reference rising edge and the detector's pulses | 40 |
+| window closing, div falling and the DAD codes changing | 50 |
+| share rising and the comparator's decision | 25 |
+| share falling | 25 |
+| reference falling edge | 20 |
+| window opening | 35 |
+| quiet spans between them | 25 |
+
+Each bridge output and each corner of the reference is a breakpoint, after which ngspice restarts
+at a tenth of the last step, but the kit buffers behind them switch in tens of picoseconds and hold
+the step down anyway. The first 0.25 µs of that settling deck, rerun alone, spent 78% of its time
+loading the devices, with 4.6 Newton iterations a timepoint and 24% of the timepoints rejected.
+Raising `itl4` to 20 or 40 left every count unchanged. `xtrtol` 5 and 7 cut the iterations by 8%
+and 13% and moved the divider edges by up to 50 ps over those ten cycles, and `.option bypass=1`
+cut the load time by 16 to 38% against two runs without it on the shared machine, but moved the
+edges as much. The run keeps its settings until a whole run shows that the lock figures hold.
+
+The table gives the cost of the three runs that the loop rows need, in single-core CPU minutes and
+steps. "Before" is the CI run of d78b753, with a separate 90 ns start run, and "now" is
+`signoff sim signoff/pll.toml loop --corner C` with the start found inside the transistor run.
+The settling runs took the same steps in both, yet 10 to 31% more CPU now, because other runs
+shared the machine, so the steps are the fairer measure.
+
+| Run | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| start run | 2.37 min, 3,525 steps | none | 2.29 min, 3,259 steps | none | 3.62 min, 3,925 steps | none |
+| transistor run | 6.50 min, 9,585 steps | 6.06 min, 10,202 steps | 5.26 min, 8,794 steps | 5.06 min, 9,362 steps | 7.82 min, 10,885 steps | 9.08 min, 11,587 steps |
+| settling run and its start run | 10.15 min, 34,875 steps | 11.22 min, 34,838 steps | 9.60 min, 32,943 steps | 12.58 min, 32,935 steps | 11.06 min, 35,971 steps | 13.58 min, 36,002 steps |
+| sum | 19.02 min | 17.28 min | 17.15 min | 17.64 min | 22.50 min | 22.66 min |
+
+The transistor side now takes 22% fewer steps at every corner. At the CI run's cost a step, ff
+would come to about 8.3 minutes for the transistor run and 19.4 for the sum, against 14 aimed at.
+The rest lies in the settling run, whose steps the switching events set.
 
 ## Sampled filter
 
@@ -174,27 +222,31 @@ edge that is early needs negative charge, which lowers the oscillator's frequenc
 
 ## Results
 
-These come from `signoff sim signoff/pll.toml loop --corner C` on the schematic, with the bench as
-it is now, on a machine shared with other simulations. They were taken before the pump's four-unit replica, the stiffer vmid follower and the 30 ns
-forced pulse went in, and the README gives the figures of the CI run on the final circuits. The transistor and settling runs are
+These come from `signoff sim signoff/pll.toml loop --corner C` on the schematic, with the start
+found inside the transistor run, on the working tree after 6e6df59. The transistor and settling runs are
 described above, and every run started from the characterization's lock point.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, vctrl_lock | 6, 0.817 V | 6, 0.835 V | 5, 0.954 V |
-| kvco_per_v | 0.586 | 0.427 | 0.723 |
-| icp_up_ua, icp_dn_ua | 93.8, 93.7 | 101.5, 102.0 | 91.4, 90.7 |
-| initial_error_ns (transistor run) | −2.10 | −2.13 | −2.08 |
+| band, vctrl_lock | 6, 0.8170 V | 6, 0.8345 V | 5, 0.9543 V |
+| kvco_per_v | 0.5864 | 0.4268 | 0.7233 |
+| icp_up_ua, icp_dn_ua | 93.77, 93.73 | 101.59, 101.97 | 91.40, 90.75 |
+| transistor_start_ns (transistor run) | 54.83 | 54.98 | 61.08 |
+| initial_error_ns (transistor run) | −2.114 | −2.148 | −2.085 |
 | count_errors, periods counted (transistor run) | 0, 8 | 0, 8 | 0, 8 |
-| correction_sign, correction_charge_fc (transistor run) | 1, −786 | 1, −816 | 1, −777 |
+| correction_sign, correction_charge_fc (transistor run) | 1, −796.2 | 1, −904.3 | 1, −779.4 |
+| divider_delay_ps (transistor run) | 526.2 | 606.1 | 465.1 |
 | code_changes_in_window (transistor run) | 0 | 0 | 0 |
-| locked (settling run) | 1 | 1 | 1 |
-| lock_mean_ps, lock_drift_ps (settling run) | −299.9, 6.5 | −293.7, −11.0 | −322.1, 24.6 |
-| share_clearance_ns (settling run) | 0.726 | 0.669 | 0.765 |
-| model_error_pct | 44.73 | 48.96 | 32.62 |
-| steps, transistor and settling runs | 9,587, 34,413 | 8,796, 32,633 | 10,882, 35,539 |
-| CPU minutes: characterization, start, transistor, settling, whole bench | 4.0, 2.3, 5.1, 12.0, 23.4 | 4.4, 2.1, 5.1, 10.1, 21.7 | 6.2, 3.3, 8.3, 14.1, 31.8 |
+| transistor_share_clearance_ns | −0.093 | −0.865 | 0.340 |
+| locked, slips (settling run) | 1, 0 | 1, 0 | 1, 0 |
+| lock_mean_ps, lock_drift_ps (settling run) | −301.1, 5.1 | −295.2, −9.0 | −330.1, 24.1 |
+| share_clearance_ns (settling run) | 0.726 | 0.671 | 0.765 |
+| loop_step at 0.25, 0.5, 1 µs (settling run), ns | −2.225, 0.627, 0.059 | −2.677, 0.701, 0.027 | −1.759, 0.691, −0.132 |
+| model_error_pct | 44.82 | 49.16 | 32.19 |
 
-The loop locks with no slip and no count error at every corner, and the correction has the right
-sign. It settles with a mean error of about −0.3 ns, and `model_agreement` misses its 20% at every
-corner. The loop failure notes give the causes.
+Against the CI run of d78b753 the initial error moved by 9 to 22 ps and the correction charge by
+0.5 to 1.3%, because the reference now starts one divider period later and its edges are found
+by the time step. Every settling-run figure stayed within 0.6 ps of lock mean and 1 ps of drift,
+and `model_error_pct` within 0.2. The loop locks with no slip and no count error at every corner,
+and the correction has the right sign. It settles with a mean error of about −0.3 ns, and
+`model_agreement` misses its 20% at every corner. The loop failure notes give the causes.

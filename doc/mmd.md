@@ -125,9 +125,10 @@ passes through more gates than share's rise.
 The testbench (`benches/mmd.sp`) runs the ring oscillator at band 7 with vctrl at 1.25 V through
 10 kΩ, its reference current from the `bias` block, 15 fF on each ring output for the output
 buffer, and the divider behind it with estimates of its loads on div, win and share. After a short
-run that measures the ring's frequency, it steps through the modulus sequence and one more period
-of 19, with steps of at most a 25th of a VCO cycle. The edges hold the steps near 17 ps in any
-case, about 57 a cycle, so the length of the sequence sets the run time. The sequence is 20, 20,
+run that measures the ring's frequency, it steps through the modulus sequence with steps of a 25th
+of a VCO cycle and stops 460 cycles after the start. The sequencer's XSPICE devices would make
+ngspice cut trtol from 7 to 1, which tied the steps to the edges at about 57 a cycle, so the deck
+keeps the default. The sequence is 20, 20,
 20, 7, 7, 20, then down from 19 to 7 and up from 8 to 19 (425 cycles). Every period from the
 second written 20 on is checked, so the checked periods contain the jumps 7→20, 20→7, 7→7 and
 20→20, and every modulus is entered from a smaller one (except 7) and from a larger one (except
@@ -142,24 +143,23 @@ falls in the first three periods of 20.
 
 | Corner | Ring top frequency | Periods checked | Miscounts | Divider power | Run time |
 |---|---|---|---|---|---|
-| tt | 939 MHz | 31 | 0 | 0.474 mW at 797 MHz | 464 s |
-| ss | 895 MHz | 31 | 0 | 0.448 mW at 802 MHz | 377 s |
-| ff | 1028 MHz | 30 | 0 | 0.599 mW at 791 MHz | 648 s |
+| tt | 939 MHz | 31 | 0 | 0.474 mW at 797 MHz | 264 s |
+| ss | 891 MHz | 30 | 0 | 0.449 mW at 805 MHz | 224 s |
+| ff | 1034 MHz | 31 | 0 | 0.596 mW at 786 MHz | 314 s |
 
 | Corner | win opens before div | win closes after div | share from | share to | share to the next window |
 |---|---|---|---|---|---|
-| tt | 2.40 T | 2.62 T | 3.23 T | 4.26 T | 0.34 T |
-| ss | 2.39 T | 2.63 T | 3.29 T | 4.34 T | 0.26 T |
-| ff | 2.42 T | 2.60 T | 3.18 T | 4.20 T | 0.38 T |
+| tt | 2.40 to 2.42 T | 2.61 to 2.63 T | 3.21 to 3.23 T | 4.24 to 4.26 T | 0.35 T |
+| ss | 2.40 T | 2.62 to 2.63 T | 3.28 to 3.29 T | 4.34 T | 0.26 T |
+| ff | 2.42 to 2.44 T | 2.59 to 2.60 T | 3.17 to 3.18 T | 4.18 to 4.20 T | 0.39 T |
 
 The window is late by about 0.1 T against the ideal 2.5 T on each side, because div's rising edge
 comes through the inverted clock, a flop and a NAND gate while win's edges come through a NOR
 gate on the rising clock. At 617 MHz that is about 0.06 T, and the window still encloses every
 detector pulse with at least 0.4 T to spare. The last column is the case of modulus 7 at the
 ring's top frequency. In the loop, modulus 7 occurs only near 549 MHz, where the same delays leave
-about 0.64 ns.
+about 0.64 ns. The ranges are the scatter over the checked cycles, about half a time step.
 
 Schematic, `signoff sim -j 1 signoff/pll.toml mmd --corner tt` and the same at ss and ff, one core
-on a shared machine. The run time is CPU time. The tt and ss rows come from the present bench. The
-ff row comes from the bench before it, whose sequence ran 447 cycles and checked 30 periods, and
-whose power search timed six periods over 30 ns runs.
+on a shared machine. The run time is CPU time. At ss the period of 19 held after the sequence does
+not close before the run ends, so one period fewer is checked there.

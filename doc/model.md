@@ -35,6 +35,7 @@ of the phase crossing, and any residue stays in the phase, so no phase is lost.
 | detector | up is set by the reference, dn by div, both only while en is high; both clear one reset delay after both are set; force turns both on | `pfd_reset_delay` |
 | pump | i = up·I_up(v_pump, updn) − dn·I_dn(v_pump, updn), each held at its end value past the table and zero beyond the rail it flows from | `pump` or one `pump_sample`, `vdd` |
 | DAD | i = win·k·G(g)·[I_off − Σ_a (I_a(d_a) + ε_a(d_a))], win gated by the detector enable | `dad`, `dad_offset`, `dad_gain`, `+dad_gain_scale` (k) |
+| window nodes | while the window is open the pump node carries Cs + C_w, and Q_open and Q_close are added at its opening and closing | `window_cap`, `window_charge` |
 | residual | Q_res(q) is added to Cs when the window closes, q = (126 − d1 − d2 − d3 − d4)/64 of that window | `qres` |
 | sampled filter | the node equations below | `cs`, `share_ron`, `c2`, `r1`, `c1`, `r3`, `c3`, `hold_ron`, `vmid`, `share_delay` |
 | comparator | at each rising edge of share, cmpq = (v_pump − v_filt) > V_os + V_extra + (ofs − 16)·V_step, held until the next | `cmp_offset`, `cmp_step`, `+cmp_offset_mv` |
@@ -42,12 +43,23 @@ of the phase crossing, and any residue stays in the phase, so no phase is lost.
 The node equations, with S the share switch (closed from `share_delay` after share rises, while
 share_en is high, until `share_delay` after it falls) and H the hold switches:
 
-    Cs dv_pump/dt = i_pump + i_dad + S (v_filt − v_pump)/R_on
+    (Cs + W C_w) dv_pump/dt = i_pump + i_dad + S (v_filt − v_pump)/R_on
     C2 dv_filt/dt = −S (v_filt − v_pump)/R_on − (v_filt − v_zero)/R1 − (v_filt − v_ctrl)/R3 + H (v_mid − v_filt)/R_hf
     C1 dv_zero/dt = (v_filt − v_zero)/R1 + H (v_mid − v_zero)/R_hz
     C3 dv_ctrl/dt = (v_filt − v_ctrl)/R3 + H (v_mid − v_ctrl)/R_hc
 
 During hold the pump node is reset to vmid through the share switch, as in the `lpf` block.
+
+W is the DAD window. Behind the DAD's pump switches sit the array nodes, the unit tails that the
+codes steer onto them and the offset source's drain, about 0.5 to 0.6 pF in all. While the window
+is open these nodes are part of the pump node and follow its swing. When it closes they go back
+to dump, which the dump servo holds at the resting pump node, and take with them the charge of
+the swing they followed. So a pulse of charge Q inside the window leaves only Q·Cs/(Cs + C_w) on
+Cs. With C_w = 0.6 pF and Cs = 2.9 pF that is 17% of every detector and DAD charge, which shows
+as a slower first response to a phase step and as 17% less loop gain in the linear loop
+(`model/noise.py` scales Icp/Cs the same way). The switches also inject a fixed charge at each
+edge of the window, Q_open while the internal nodes are attached and Q_close after they have
+left, whatever the swing.
 
 The unit mismatch follows the arrays' structure. Bit b of array a holds 2^b unit cells, each with
 its own error of σ (1% in the cancellation row), so the bit's error is drawn as a single normal
@@ -77,7 +89,22 @@ The noise budget's keys (`isf`, `ring_noise`, `feed_gain`, `feed_noise`, `pump_n
 | `hold_ron` | node, ohms | the hold switches of `filt`, `zero` and `vctrl` |
 | `share_delay`, `divider_delay` | seconds | share rising to the switch closing; an oscillator edge to div, win and share |
 | `qres` | q, charge | the `qsweep` bench's residual after its fit of the gain and the abs(q) term |
+| `window_cap`, `window_charge` | farads; opening and closing charge | the DAD alone at the lock voltage with the q = 0 codes and a real window, the pump node held by a source (`benches/swing.py`) |
 | `vmid`, `pfd_reset_delay` | value | the bias block's vmid and the detector's reset path |
+
+The window deck (`benches/swing.py`, called by the characterization with its `Bench` and the
+617.28 MHz lock voltage) holds the pump node with a source and opens one 5-period window through a
+kit buffer, with the codes of q = 0 (31, 32, 32, 31) and gain 16. In five runs the node steps by
+−100, −50, 0, 50 and 100 mV over 1 ns in the middle of the window and comes back 2 ns after the
+close, and in three more the same steps are made with the window shut. The charge into the node
+from 0.5 ns before the opening to 1.5 ns after the close is fitted against the step in each set.
+Every capacitance on the node makes that slope negative, and the shut window's slope is the
+node's own part, which Cs already holds, so C_w is the shut slope less the open one. The run
+without a step gives the edge charges, net of the DAD's DC currents with the window open and
+shut: Q_open up to 1.5 ns after the opening and Q_close the rest. The node is held until 2 ns
+after the close because the DAD's switches follow win through five gates and finish about
+0.8 ns after it falls. At tt this gives C_w = 0.595 pF, Q_open = 11.5 fC and Q_close = −8.0 fC,
+and C_w reads 0.65 pF for the falling steps and 0.54 pF for the rising ones.
 
 Where the file has no `hold_ron`, `share_delay` or `divider_delay`, the values that the blocks are
 sized for stand in (hold switches 2 kΩ at `filt`, 1 kΩ at `zero` and 5 kΩ at `vctrl`, both delays
@@ -85,7 +112,8 @@ sized for stand in (hold switches 2 kΩ at `filt`, 1 kΩ at `zero` and 5 kΩ at 
 `hold_ron` is each node's conductance to vmid with the filter held, so the output resistance of
 the bias block's vmid follower (about 2 kΩ, common to the three switches) is split among the nodes,
 most of it to `zero`. The model then holds each node through its own resistor to a fixed vmid, so
-it does not show vmid itself moving while C1 charges after a cold start.
+it does not show vmid itself moving while C1 charges after a cold start. Without
+`window_cap` and `window_charge` the window term is left out, again with a note.
 
 Until the characterization's file is in use, `tests/cases/model_params_tt.txt` holds tt values
 entered by hand: the oscillator curves of the `vco` bench table in `tests/cases/vco_tuning_tt.txt`,
@@ -132,7 +160,9 @@ and needs no q, so it stays right with the DAD off, where the codes are frozen a
 The preset start is the transistor loop's: the div-domain logic `pll_div` runs alone, the
 reference-domain outputs are held (band, gain, updn, ofs 16, detector on, share on, hold
 off), all filter nodes start at `+preset_vctrl`, the logic leaves reset 1 ns after div first falls,
-and the reference's first two edges follow the divider's first two by `+step_ns`.
+and the reference runs free from `+step_ns` after the divider's first edge. The logic gets one
+clock edge in reset at time zero, so the first window carries the reset codes of q = 0 (63, 0, 0,
+63), as the transistor loop's logic does after the divider's power-up periods.
 
 ## Cases and figures
 
@@ -237,6 +267,8 @@ follower's output resistance, which sets C1's settling, as the filter's failure 
 ## What the model leaves out
 
 Device noise is not in the model, because the noise budget adds it from the measured
-sensitivities. The switches have no charge injection beyond what `qres` carries, the comparator
-has no kickback, and nothing leaks. The logic runs with zero delay, which is safe because the codes
-change only after div falls, two periods before the next window opens.
+sensitivities. The switches have no charge injection beyond the window's edge charges and what
+`qres` carries, the comparator has no kickback, and nothing leaks. The logic runs with zero
+delay, and the DAD's switches follow win at once. In the transistors they close about 0.8 ns
+after win falls, so a code step that comes sooner kicks the pump node (about 20 fC for a step of
+the top bits at tt), and the model does not show that.

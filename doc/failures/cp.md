@@ -93,3 +93,15 @@ at each point, because the replica's capacitor draws a current that follows the 
 0.06% of Icp at this rate). The ramps start 35 mV outside the window so the replica has time to
 pick up the slope. The result agrees with the DC sweep within 0.0003% (tt and ff nominal, ff
 seed 2), and a run now takes 11 to 17 s of CPU (33 runs at three corners, 473 s in all).
+
+## Search pulses at the print step
+The five search runs had no maximum step, so ngspice held them to the 100 ps print step and each
+40 ns run took 525 time points. The Icp run took 1049 at 50 ps. The forced pulse ramps the pump
+slowly, so the search now lets the step grow to 1 ns (208 points) and the Icp run to 100 ps
+(682 points). At tt sample 1 the code, the mismatch figures and Icp stayed within 1e-5 of their
+old values, the step at code 16 went from 2.1748 to 2.1723 mV and the reset pulses moved by at
+most 0.4 ps. A 250 ps step moved the up reset pulse by 1.5 ps and was not kept. The operating
+points also skip the plain Newton start, which failed on every run. Over the 33 runs at tt, ss and
+ff the mismatch figures matched the CI run of d78b753 within 4e-6 %, and the bench took 5.8 minutes
+of CPU in all (`signoff sim signoff/pll.toml cp --corner tt,ss,ff -j 1`), against 9.1 minutes from
+the run folders of that CI run.

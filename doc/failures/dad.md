@@ -248,3 +248,22 @@ testbench yet. The scratch decks were written by `python3 gen.py ss1 dad.spice m
 (and `... 3e-9` for the late codes) and `python3 gen.py tt dad.spice swing rec_tt 0.1 3e-9 1 12`,
 each run by `ngspice -b`, and the testbench copies by `python3 dad.py` with the sign-off variables
 set by hand.
+
+## Static codes without a driver
+
+The bit ladder set its codes with DC sources through 1 kOhm, with no kit cell between source and
+DAD. Each code bit now comes through a kit buffer (sky130_fd_sc_hd__buf_1), placed after the DAD
+in the deck so that the DAD draws the same mismatch as in the window deck. At ff sample 1 the 25
+ladder currents agreed with the old deck's within one part in 1e9.
+
+## Two operating points in the window deck
+
+The window deck solved one operating point for the unit copies and another at the start of the
+transient, each through true gmin stepping (about 5 s each at ff). The unit figures are now read
+from the first point of the transient, which gave the same unit_sigma_pct and unit_current_na at
+ff sample 1. Both decks also skip the plain Newton start, which never converged here, and the
+ladder then took 23% fewer iterations for the same currents. Over ten seeds at tt, ss and ff the
+pair figures matched the CI run of d78b753 within 1e-6 %, and the bench took 17.5 minutes of CPU
+(`signoff sim signoff/pll.toml dad --corner tt,ss,ff -j 1`), against 19.3 minutes from the run
+folders of that CI run. The window deck's transient is most of it, and a 1 ns maximum step there
+moved the pair figure of ff sample 1 from 0.505% to 0.669%, so it keeps 400 ps.

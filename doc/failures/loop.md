@@ -150,3 +150,85 @@ and its errors (−2.09, −2.67, −3.18 ... −4.58 ns over cycles 0 to 9) fol
 −3.60 ns. The settling run therefore stands for the transistors. `model_agreement` then read 44.7, 49.0
 and 32.6% at tt, ss and ff (`signoff sim signoff/pll.toml loop --corner C`), with the model at
 −1.33 against −2.22 ns at 0.25 µs and 0.42 against 0.06 ns at 1 µs at tt.
+
+## Moved reference without breakpoints
+
+To drop the separate start run, the settling deck was given a reference, enable and reset that
+are pulses parked at 1 s, and a control script that halts at the divider's edges and moves them
+with `alter` once a regular period has passed. At ff the loop then slipped nine times and did not
+lock (`share_clearance_ns` −5.8, on the characterization of the CI run of d78b753). The
+detector's up flop set itself 0.6 ns before a falling reference edge, inside a 0.56 ns step, and
+the first falling edge of the reference crossed vdd/2 0.1 ns early. ngspice sets a pulse source's
+breakpoints one corner at a time, starting from a breakpoint on a corner, so a pulse moved in the
+middle of a run gets none, and 1 ns steps then cross its 100 ps edges. A piecewise-linear source
+with a delay, moved the same way, lost its breakpoints too. The settling run keeps its own short
+start run and a piecewise-linear reference with every corner in the deck. The transistor run
+keeps the moved pulses, because it never steps more than 32 ps, and its figures matched the CI
+run within 4 ps of initial error and 0.5% of correction charge.
+
+## Model against transistors: the window's internal nodes and the settling run's codes
+
+The model now carries the DAD's internal nodes. Behind the DAD's pump switches sit the array
+nodes, the unit tails that the codes steer onto them and the offset source's drain. While the
+window is open they are part of the pump node, so the node carries Cs + C_w, and when it closes
+they go back to dump with the swing they followed. The switches also leave a fixed charge at
+each edge of the window. The window deck (`benches/swing.py`) measures the three values on the
+DAD alone at the lock voltage, with the pump node held and stepped by up to ±100 mV inside the
+window.
+
+| Corner | C_w | Q_open | Q_close |
+|---|---|---|---|
+| tt | 0.595 pF | 11.5 fC | −8.0 fC |
+| ss | 0.548 pF | 11.1 fC | −10.3 fC |
+| ff | 0.519 pF | 10.7 fC | −6.3 fC |
+
+Against the settling runs of the CI run of d78b753 (offline, `run.phase_step` and the loop
+bench's comparison on its run folders) `model_agreement` moved as follows.
+
+| Model | tt | ss | ff |
+|---|---|---|---|
+| as in d78b753 | 44.8% | 49.3% | 32.1% |
+| C_w only | 24.1% | 30.1% | 31.0% |
+| C_w and the edge charges | 23.0% | 30.7% | 29.1% |
+| the same with the preset start mended | 21.6% | 30.2% | 29.5% |
+| preset start mended, no window term | 51.6% | 55.6% | 39.4% |
+
+With C_w and the mended preset the model's dip at 0.25 µs deepens from −1.33 to −1.79 ns at tt,
+against −2.23 ns in the settling run. What remained was the settling run's static phase error of
+about −0.3 ns, which the window's edge charges (3.5 fC net at tt) do not give.
+A rerun of the settling deck at tt with the DAD's internal nodes saved showed where it comes from.
+In the settling run the logic and the behavioural divider share one d_cosim delay, so the codes
+reach the DAD as win falls, while the DAD's pump switches follow win through five gates and close
+about 0.8 ns later. A bit that steps in that gap kicks the pump node through the switch that is
+still closing (com1 rises 25 mV, and the pump node gains 1 to 37 fC at the close in cycles 150
+to 153). In the window deck, codes stepped as win falls move the closing charge from −7.9 fC to
++20 fC for 31, 32, 32, 31 to 63, 0, 0, 63 and to +25 fC for 63, 32, 32, 63, and a step 0.7 ns
+later moves nothing. In the transistor run the logic steps the codes 0.59 ns (tt), 0.55 ns (ss)
+and 0.62 ns (ff) after the gated window falls. The settling deck with a 600 ps digital delay on
+the codes (the transistor deck's logic delay) locks at +47, −5 and −70 ps at tt, ss and ff,
+where the CI run gave −301, −296 and −329 ps. Without that delay the settling run does not stand for the
+transistors on the static phase error, whatever the model does.
+
+| Model, against the settling run with the codes delayed | tt | ss | ff |
+|---|---|---|---|
+| as in d78b753 | 22.5% | 34.1% | 13.6% |
+| C_w and the edge charges | 24.5% | 24.1% | 17.2% |
+| C_w and the edge charges, preset start mended | 13.9% | 16.5% | 17.6% |
+| preset start mended, no window term | 28.4% | 40.4% | 18.5% |
+
+The loop bench in a copy of the tree, with the window deck in the characterization and the code
+delay in its settling deck, gave `model_agreement` 13.93%, 16.48% and 17.63% at tt, ss and ff
+(`signoff sim signoff/pll.toml loop --corner C`). At tt the model reads −1.79, 0.79 and 0.32 ns
+at 0.25, 0.5 and 1 µs against −1.76, 1.07 and 0.41 ns, at ss −2.08, 0.72 and 0.41 ns against
+−2.38, 1.05 and 0.28 ns, and at ff −1.53, 0.91 and 0.47 ns against −1.34, 0.92 and 0.11 ns.
+
+The preset start now lets the reference run free from its first edge and gives the logic one
+clock edge in reset, so the first window carries 63, 0, 0, 63. With C_w in it helps at tt and ss
+and costs 0.4% at ff.
+
+Two side findings. The means are taken over the cycles within 80 ns of each time, and the
+reference period is 20 ns, so the cycles at exactly ±80 ns are kept or dropped by rounding. At ff
+a preset of 0.9543 V instead of 0.95434 V drops one of them and moves the 1 µs mean by 0.2 ns
+(10% of the step) with the records otherwise identical. And the linear loop now scales Icp/Cs by
+Cs/(Cs + C_w), which takes the bandwidth at the top of the window to 1.37 MHz at tt and 1.35 MHz
+at ss, below the specification's 1.5 MHz.

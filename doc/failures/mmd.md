@@ -121,3 +121,19 @@ entry is missing. The search and window-end runs time four periods from the 4th 
 31 periods, the power unchanged at 0.474 mW (tt) and 0.448 mW (ss) and the output timing the same
 to 0.01 T. The edges set the step and not its limit, so the sequence still takes most of the run
 and the bench stays above 300 s. The ff corner was not run with this bench.
+
+## Divider bench still over its CPU budget
+In the CI run of d78b753 the bench took 7.6 to 12.7 minutes a corner. The sequencer's XSPICE
+devices make ngspice cut trtol from 7 to 1 for the whole circuit, so the truncation error rather
+than the step limit set the steps (57 a VCO cycle at tt, 65 at ff, 30,815 steps for the long run at
+ff). The deck now sets `xtrtol` to 7, the value every other bench of the ring runs with, and the
+long run takes 25 to 26 steps a cycle from its limit. It also stops 460 cycles after the start
+instead of 20 ns plus 450 cycles, because the sequence's last period closed by cycle 448 at every
+corner. With `signoff sim -j 1` the bench took 264 s at tt, 224 s at ss and 314 s at ff, one core
+on a shared machine, with 0 miscounts at each corner. The short runs of the ring now read 0.5% lower
+at ss and 0.6% higher at ff (ftop 890.8 and 1033.5 MHz against 895.0 and 1027.6), and the divider
+power moved by at most 0.4% (0.474, 0.449 and 0.596 mW). The output timing now scatters by up to
+0.025 T from cycle to cycle against 0.005 T, which is about half the 0.04 T step limit, and the
+worst values moved by at most 0.02 T (share to the next window 0.345, 0.263 and 0.385 T). At ss the
+held period of 19 after the sequence no longer closes inside the run, so 30 periods are checked
+there instead of 31. The sequence itself is checked in full at every corner.

@@ -130,3 +130,101 @@ which spans −2.2 to +2.1% over the ten copies, within 0.0085 points. The deck 
 the model bench (`signoff sim signoff/pll.toml model --corner ff`), where the DC sweep took 202 s
 on the same cells. The nominal pump curve keeps its DC sweep, because it is cheap and the loop
 bench's phase step uses it.
+
+## q sweep step held at 20 ps everywhere
+
+The q sweep took 310 s of the 854 s characterization at ff in the CI run of d78b753. Every case
+ran at its 20 ps step limit from start to end, although the pump node only floats for most of the
+cycle. The limit was there because ngspice's default charge tolerance (10 fC) is larger than the
+effect being measured, so a 40 ps limit moved the charges by 0.5 to 1.2 fC. With the tolerance at
+0.1 fC and a 200 ps limit the steps stay short across the edges and grow where the pump node
+floats. At ff the seventeen charges came out 0.03 to 0.21 fC below the fixed 20 ps step, the way a
+10 ps step moves them, but at ss five of them moved by 0.25 to 0.29 fC. At 0.03 fC every charge
+stays within 0.18 fC of the fixed step at ss, and at ff all but one within 0.19 fC (q = 1.75
+reads 0.28 fC low), in `signoff sim signoff/pll.toml model --corner CORNER`. The fixed 20 ps step
+is itself up to 0.19 fC from a 10 ps step at ff, so the comparison sits at the old deck's own
+resolution. The static code bits now come through 1 kOhm instead of kit buffers, which moved
+four cases at ff by at most 0.03 fC. The deck takes 120 to 150 s a corner in the model bench,
+against 310 s at ff before.
+
+One transient through all q values was tried first and dropped. After each window the pump's
+dump follower, the DAD's dump servo and the pump's 0.2 us sense filter are still settling, so a
+case that follows another read up to 12 fC away from the same case started at rest, even with
+share closing between cases and 6 ns of quiet before each window.
+
+A 1 ns step limit on the comparator ramps was tried as well. At ff it read all three thresholds
+within 0.001 mV of the 100 ps limit in 12 s instead of 52 s, but at tt one decision on the ramp's
+3 mV grid flipped, cmp_offset moved from -0.30 to +2.70 mV, and the model's trim_us went from
+3.42 to 4.06 us. The comparator deck keeps its 100 ps limit.
+
+The loaded oscillator deck now costs as much as the q sweep (140 to 150 s at ff). Its operating
+points with the divider in place fail dynamic gmin stepping and fall back to true gmin stepping,
+about 8 s each of the deck's eight. A 10 GOhm shunt on every node let them converge directly but
+moved the band's frequency by 0.13%, so it was not used.
+
+## Cancellation, third attempt: the lagging pulse's switch chains
+
+The q sweep at tt was split once more on copies of its deck, with a zero-volt source in series with
+each pump switch so that the up and dn charges read apart, the DAD window held closed, and q at
+±0.25, ±0.5 and a few points between. The lagging side's pulse, which lasts only the reset time,
+did not let its switch chain finish. dnb was pulled down by a minimum-width NMOS against the 40 fF
+balance capacitor and the dump switches and fell 400 ps after dn, so a lagging dn pulse never
+opened its dump switch (dnb stayed above 1.22 V) and its current split between pump and dump. A
+lagging up pulse took upb only down to 0.13 V and up only to 1.67 V. A leading pulse finishes both
+chains before the reset, so the two kinds of pulse left different charges for the same width.
+
+On a copy of the tree the reset got two kit `buf_1` cells (about 420 ps instead of 310 ps), XDT2
+went from 0.42 to 1.26 µm and XCDNB was removed (dnb now falls 75 ps after dn), XUA2 and XUT2 were
+doubled (upb falls 110 ps after qu) and XUB1 went from 3 to 5 µm. XUF2 went to 1.5 µm, half of XUA2,
+so that a forced pulse still sources about half a trim step less (with XUF2 scaled like XUA2 the
+search settled at code 15 and −0.28%).
+
+| Figure (tt unless named) | Committed cells | Changed cells |
+|---|---|---|
+| sign(q) term of the q sweep at tt, ss and ff, fitted with offset, q, abs(q) and sign(q) | −3.18, −3.71 and −3.22 fC | −0.33, −0.33 and −0.42 fC |
+| residual curve that the model takes, tt | −2.39 to 2.43 fC | −0.48 to 0.37 fC |
+| cancel_db at 617.28 and 500.1 MHz, model on the tt file of the CI run of d78b753 | 1.99 and −0.72 dB | 16.41 and 11.07 dB |
+| the same on the ss file | 2.10 and 0.08 dB | 15.50 and 12.59 dB |
+| the same on the ff file | 1.25 and −2.17 dB | 14.88 and 11.00 dB |
+| pump_matching at tt and ff | 0.034 and −0.145% | 0.034 and −0.145% |
+| pump_matching_mismatch at tt and ff, ten seeds | −0.28 to 0.20 and −0.22 to 0.23% | −0.21 to 0.15 and −0.23 to 0.23% |
+| static_phase_error, ten seeds | 68 to 152 ps | 236 to 315 ps |
+
+The runs were `signoff sim signoff/pll.toml qsweep --corner C` (4.5 minutes of one core at tt,
+5.1 before, 3.9 at ss and 3.6 at ff), `python3 model/run.py --params FILE --out DIR` with the `qres`
+rows of each corner's file replaced by that corner's new curve, and `signoff sim -j 1 signoff/pll.toml cp` at tt and ff and `spe` at tt.
+The same tt file gives 25.25 and 22.82 dB with no curve. Because 500.1 MHz stays below 12 dB at tt,
+the model bench itself was not run.
+
+Two things are left. First, a step of about 1 fC remains within |q| < 0.1, where the lagging
+pulse starts while the leading side is still switching. Beyond it the lagging pulse's charge grows
+with |q| (up by about 10 fC per unit of q, dn by 3.3) because sp or sn joins pump at a voltage that
+the leading pulse has already moved, and that growth starts only about 0.1 in q after the leading
+edge. Four reset buffers instead of two, shorter make-before-break overlaps (XUB1 10 µm, XDT2 2 µm)
+and 2 pF on vcp and vcn each moved the sign(q) term by 0.1 fC or less. A 40 pF dump capacitor cut
+it by a third on the closed-window points but bent the whole curve (−0.76 fC at q = 0), and the
+model gave 13.14 and 9.53 dB (12 pF: 14.31 and 10.06 dB), so dump keeps 4 pF. On the same tt file
+the curve's points within |q| ≤ 0.5 alone give 18.06 and 10.12 dB and the outer points alone 25.21
+and 19.74 dB, so only the region near q = 0 still matters. The next step is less capacitance on
+sp (the twelve cascode drains are most of it) or a dump node that follows pump within the pulse.
+
+Second, the longer reset costs static phase error at the top of the window. Without mismatch the
+spe bench's 1.25 V point moves from +105 to +282 ps and the 0.55 V point from −41 to −65 ps, and one kit
+buffer added to the committed detector's reset alone already moves it to +192 ps. The switches'
+effective pulse widths depend on the pump voltage through their thresholds, and we expect that the
+truncated 250 ps pulses had hidden much of that. Stronger drivers for una and upb narrowed the
+spread between 0.55 and 1.25 V from 347 to 250 ps, against 146 ps on the committed cells, so the
+change cannot go in until the switch edges are fast enough that their thresholds stop setting the
+pulse width. At 800 MHz and q = 1.97 the pump switches turn off 90 ps before the DAD window starts
+to close, against 245 ps on the committed detector (tt only, ss not run).
+
+## Loaded oscillator's operating points
+
+The loaded oscillator deck and the divider delay deck solved every operating point with the
+divider powered, and at ff each one fell back from dynamic to true gmin stepping (about 8 s a
+point, eight points), because the divider's dynamic nodes float. The `vco` bench had met the same
+thing and now powers the divider up at the start of each run. Both characterization decks now do
+the same (the divider's supply rises in its first 0.2 ns). On the ff characterization of the model
+bench the loaded deck went from 139 to 103 s of CPU and the divider deck from 43 to 40 s, with
+every band's divider load unchanged to 0.01% and the divider delay 1.3 ps shorter (1235.4 against
+1236.7 ps).

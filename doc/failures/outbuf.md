@@ -49,3 +49,15 @@ nominal run at tt now takes 18 s and reads 49.88% and 50.01% at 500 and 800 MHz 
 before), with the ring at 501.5 MHz instead of 499.2 MHz.
 With `signoff sim -j 1`, ten seeds at tt took 236 s in all and read 49.45% to 50.10%, and two seeds
 took 38 s at ss (49.66% to 50.10%) and 77 s at ff (49.53% to 49.84%).
+
+## Duty-cycle bench still over its CPU budget
+In the CI run of d78b753 the 30 runs of the bench took 14 minutes. A search step now runs 10 cycles
+of the target and times four periods from the 2nd edge, so it times any ring above 0.55 of the
+target, and the buffer runs 14 ns with the duty taken after 4 ns. On the CI run's waveforms at tt,
+ss and ff only the first output cycle is off (by up to 0.5 points), and a 4 to 14 ns window reads
+within 0.03 points of the 8 to 20 ns one. A step of 20 ps in the buffer run saved no time, because
+the edges and not the limit set the steps there, and moved the duty by up to 0.05 points, so it
+stays at 10 ps. With `signoff sim -j 1` a run took 19 s at tt and ss and 33 s at ff (7,582 steps at
+ff against 9,243). The two samples run at tt and ss and the ten at ff read 0.005 to 0.03 points
+above the CI run's (49.40% to 50.11% at ff), the ring within 0.25% and the buffer power within
+0.2% of it.

@@ -78,3 +78,40 @@ takes a third run at the zero of the first line and reads the zero of the line t
 two. Every sample then gave its figure, with the last run within 2.1 fC of zero, and the bench
 took about 52 s of CPU a run (`signoff sim signoff/pll.toml spe --corner ff,tt --samples 10`).
 Two samples miss the row, ff sample 4 at 154.3 ps (0.55 V) and tt sample 5 at 152.5 ps (1.25 V).
+
+## The charge rings for about half a microsecond (open)
+
+To read a settled cycle without restarting from the operating point, we tried one transient a
+level that pauses between cycles (`stop when`, `alter` on the reference source, `resume`) and
+moves the reference edge after every cycle to the zero of the line. In ff sample 1 at 1.25 V the
+zero read 148.8 ps after eight cycles, 135.6 ps after sixteen, and settled near 134.1 ps from the
+24th cycle on (the zeros of cycles 23 to 32 lay within 133.6 and 135.2 ps). The bench reads
+122.4 ps there. At 0.55 V the same sample read 0.1 ps after eight cycles, -17.5 ps after sixteen
+and -13.9 to -16.8 ps over cycles 24 to 32, against -37.9 ps from the second cycle. At 0.9 V it
+settled at 41.0 to 43.3 ps against 33.1 ps. The settled worst of that sample is therefore about
+134 ps against the bench's 122.4 ps.
+
+The charge does not creep towards its settled value, it rings. The DAD's dump offset went from
+-0.8 mV to 4.8 mV at the seventh cycle, down to 2.7 mV at the fourteenth and settled near 3.3 mV.
+Over the 32 cycles the pump's replica node nr rose by 2.6 mV and its low-pass node pumpf moved
+from 2.5 mV below the pump to 1.0 mV above. Eight cycles land on the overshoot, so they read
+further from the settled value than the second cycle does.
+
+Initial conditions on the two dump nodes alone (4.2 and 6.55 mV above the pump, from the long
+run) did not help. The dump servo's Miller node gd was solved against the forced dump, the servo
+slewed, and the DAD's dump fell 77 mV below the pump within three cycles. A settled start needs
+the whole slow state (the DAD's dump, gd and pg, the pump's dump, nr and pumpf) from a settled
+run, and a settled run costs about 25 cycles a level against two a run now. The bench therefore
+still reads the second cycle. In that sample the settled zeros lay 9 to 23 ps from the second
+cycle's, and nothing shows that the difference keeps its sign in other samples. The runs were
+scratch copies of the bench's deck for ff sample 1 (header and cells from
+`signoff sim signoff/pll.toml spe --corner ff`), each run by `ngspice -b`.
+
+## A longer step moved the runs far from zero
+
+A 1 ns maximum step cut the time points of a cycle by about a tenth, and at the zero each cycle
+stayed within 0.05 fC of the 200 ps run (ff sample 1, 1.25 V). Far from the zero it did not. In
+ff sample 2 at 1.25 V the run at 155 ps read -7.05 fC with a 50 ps step, -6.30 fC with 200 ps,
+-6.69 fC with 500 ps and -6.73 fC with 1 ns, and the level's figure came out 76.5, 75.0, 69.1 and
+70.8 ps. The bench keeps 200 ps. Its runs far from the zero carry up to 0.75 fC of step error,
+which moved that figure by 1.5 ps.

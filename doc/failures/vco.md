@@ -124,3 +124,33 @@ and took 177 s (161 s at ss, 294 s at ff). Against a 100 ps limit, the ring at t
 earlier and the band walk shift moved by 0.03 points. Every corner still runs in all nine cases.
 The band walk shift now reads 5.5% (tt), 0.5% (ss) and 14.0% (ff), because the feed is still
 settling at 1.1 µs, mostly at ff. It compares band 4 before and after the walk and is no row.
+
+## Tuning bench still over its CPU budget at ff
+In the CI run of d78b753 the tuning bench took 3.9 to 13.1 minutes a corner. At ff and -40 C every
+one of its 40 operating points failed dynamic gmin stepping and fell back to true gmin stepping,
+about 8 s a point. The divider load caused it: with the clock held by the initial condition its
+TSPC outputs float, and at -40 C nothing but leakage holds them. A `.nodeset` of every node only
+helped at the band it was taken from. The divider's own supply now rises in the first 0.2 ns of
+each run, so the operating point sees it unpowered and dynamic gmin stepping converges in about
+1.8 s. Each run is also timed from a lower bound raised with Kvco/f of 0.25 per volt, and it times
+four periods from the 2nd edge instead of the 4th, so a point runs 6.5 cycles instead of 8.5 or
+more. On single points run for 14 periods at tt and ff, only the first period after the start
+(up to 2% long) stood out of the 0.1% to 0.4% by which single periods scatter at 30 steps a
+cycle. With `signoff sim -j 1` the
+bench took 167 s at tt, 154 s at ss and 428 s at ff, one core on a shared machine. Against the CI
+run the 40 frequencies moved by 0.07% rms at tt (at most 0.19%), 0.04% at ss and 0.12% at ff (at
+most 0.44%), which is the scatter of a four-period measurement. fmin and fmax moved by at most
+0.08%, the smallest overlap went from 21.03% to 21.19% (tt), 8.15% to 8.02% (ss) and 38.60% to
+38.22% (ff), every Kvco/f figure stayed within 0.007 per volt, the output swing figures within
+4.4 mV and the supply current within 0.15%.
+
+## Start-up bench still over its CPU budget
+In the CI run of d78b753 the start-up bench took 2.7 to 4.4 minutes a corner, most of it with the
+ring running between its start (695 to 882 ns) and the end of the band walk at 1.42 µs. The walk now
+starts at 1.02 µs, just after the ramp and still 0.14 µs after the latest start, and each band is
+held for 25 ns, of which the last 20 ns are judged as before. At ff the run went from 11,606 to 7,069
+steps. With `signoff sim -j 1` the bench took 99 s at tt, 78 s at ss and 189 s at ff, with every
+corner running in all nine cases and the same start times (812.9, 695.4 and 882.2 ns). The band walk
+shift, which is no row, now reads 11.0% (tt), 10.3% (ss) and 18.7% (ff) against 5.7%, 0.6% and
+14.2%, because band 4 is now timed right at the end of the ramp and 0.2 µs later, while the feed
+is still settling after the supply step.
