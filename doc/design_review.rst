@@ -192,7 +192,8 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
        edge), full scale Icp/5 per array, pump internal nodes kept small.
      - The ``qsweep`` deck (pump, DAD and Cs, 17 values of q), run inside the model bench's
        characterization at every corner. Its curve shows a sign(q) step of about 3 fC, which the
-       model carries.
+       model carries. The window deck (``benches/swing.py``) measures the 0.52 to 0.60 pF of
+       switched nodes behind the DAD's pump switches, which the model also carries.
    * - 15
      - With the reference running and the ring at modulus 20 the detector fires into the held pump
        node, so the offset trim walks to a rail.
@@ -272,8 +273,10 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - k*Icp spreads about +-21% over corners against +-15% budgeted.
      - medium
      - R1 raised to 3.07 kOhm and C1 lowered to 260 pF, which keeps the zero and centres the
-       bandwidth in its window over corners. The model bench at tt, ss and ff on that filter gave
-       1.62 to 2.32 MHz with at least 60.0 deg of margin.
+       bandwidth in its window over corners. Once the model carried the DAD's switched nodes,
+       which keep about 18% of each pulse's charge off Cs, R1 went to 3.59 kOhm and C1 to 222 pF.
+       The model bench at tt, ss and ff on that filter gave 1.62 to 2.28 MHz with at least 58.9 deg
+       of margin.
      - Model ``bandwidth`` and ``phase_margin``.
    * - 30
      - The ring's current feed gives 39 to 48 ps of jitter inside the loop.
@@ -294,7 +297,8 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
        bench's deck left out (2.5% at tt). The characterization now takes the oscillator's lines
        from the core itself, and the loop bench takes its preset and its settling run's
        oscillator from that characterization.
-     - ``model_agreement``, which still misses for other causes (loop failure notes).
+     - ``model_agreement`` (met at every corner once the model carried the DAD's switched nodes
+       and the settling run's codes were delayed as the logic steps them).
 
 Review of the calibrated loop's implementation plan
 ---------------------------------------------------
@@ -368,7 +372,7 @@ kit decks and a sampled-data loop model. Numbers continue the tables above.
      - A ten-cycle transistor run cannot show a phase step's response.
      - medium
      - ``model_agreement`` compares the model with the settling run over 1 us.
-     - ``model_agreement`` (32.1 to 49.3% in the CI run of d78b753, missed and listed).
+     - ``model_agreement`` (13.7, 19.1 and 12.0% at tt, ss and ff against 20%).
    * - 42
      - The divider's modulus capture instant was not specified against the new retiming depth.
      - low

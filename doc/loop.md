@@ -250,3 +250,7 @@ by the time step. Every settling-run figure stayed within 0.6 ps of lock mean an
 and `model_error_pct` within 0.2. The loop locks with no slip and no count error at every corner,
 and the correction has the right sign. It settles with a mean error of about −0.3 ns, and
 `model_agreement` misses its 20% at every corner. The loop failure notes give the causes.
+
+Those runs came before the model's window term, the settling run's code delay and the refitted
+filter. In the CI run of f8c07b1 the settling run locks with a mean error of +41.6, −13.9 and
+−68.1 ps at tt, ss and ff, and `model_agreement` reads 13.71, 19.14 and 12.01%.

@@ -55,8 +55,8 @@ codes steer onto them and the offset source's drain, about 0.5 to 0.6 pF in all.
 is open these nodes are part of the pump node and follow its swing. When it closes they go back
 to dump, which the dump servo holds at the resting pump node, and take with them the charge of
 the swing they followed. So a pulse of charge Q inside the window leaves only Q·Cs/(Cs + C_w) on
-Cs. With C_w = 0.6 pF and Cs = 2.9 pF that is 17% of every detector and DAD charge, which shows
-as a slower first response to a phase step and as 17% less loop gain in the linear loop
+Cs. With C_w = 0.6 pF and Cs = 2.7 pF that is 18% of every detector and DAD charge, which shows
+as a slower first response to a phase step and as 18% less loop gain in the linear loop
 (`model/noise.py` scales Icp/Cs the same way). The switches also inject a fixed charge at each
 edge of the window, Q_open while the internal nodes are attached and Q_close after they have
 left, whatever the swing.
@@ -112,8 +112,8 @@ sized for stand in (hold switches 2 kΩ at `filt`, 1 kΩ at `zero` and 5 kΩ at 
 `hold_ron` is each node's conductance to vmid with the filter held, so the output resistance of
 the bias block's vmid follower (about 2 kΩ, common to the three switches) is split among the nodes,
 most of it to `zero`. The model then holds each node through its own resistor to a fixed vmid, so
-it does not show vmid itself moving while C1 charges after a cold start. Without
-`window_cap` and `window_charge` the window term is left out, again with a note.
+it does not show vmid itself moving while C1 charges after a cold start. A parameter file without
+`window_cap` and `window_charge` stops the model and the linear loop.
 
 Until the characterization's file is in use, `tests/cases/model_params_tt.txt` holds tt values
 entered by hand: the oscillator curves of the `vco` bench table in `tests/cases/vco_tuning_tt.txt`,

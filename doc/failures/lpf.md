@@ -42,3 +42,16 @@ over the lock points and both window ends at the three corners. The model bench 
 block (`signoff sim signoff/pll.toml model --corner CORNER`) measured R1 3.01, 3.44 and 2.62 kOhm
 and C1 259, 289 and 230 pF at tt, ss and ff, and printed 1.681 to 2.067, 1.622 to 1.899 and 1.807
 to 2.324 MHz, with at least 60.55, 60.20 and 59.99 deg.
+
+## Bandwidth below 1.5 MHz once the window's nodes were modelled
+
+Once the model carried the DAD's internal nodes (loop failure notes), the linear loop scaled the
+pump's charge on Cs by Cs/(Cs + C_w), about 0.83, and the bandwidth at the top of the control
+window fell to 1.37 MHz at tt and 1.35 MHz at ss (`model/noise.py` on the model bench's parameter
+files of the CI run of d78b753 with the measured C_w added). The transistors had always lost that
+charge, so the earlier 1.62 MHz was the model's error, not the filter's margin. R1 was raised by
+1.17 to 3.59 kOhm and C1 lowered by the same factor to 222 pF, which keeps the zero, with C2, R3,
+C3 and Cs unchanged. The same files then gave 1.62 to 2.29 MHz with at least 58.9 deg. The model
+bench on the refitted block (`signoff sim signoff/pll.toml model --corner CORNER`, 2026-12-21)
+printed 1.630 to 1.990 MHz at tt, 1.616 to 1.885 MHz at ss and 1.775 to 2.279 MHz at ff, with at
+least 59.72, 58.94 and 58.95 deg, and the loop bench locked at every corner on it.
