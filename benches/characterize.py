@@ -472,9 +472,11 @@ def comparator(bench, vlock):
         "cq q vss 5f",
         ".control", "set num_threads=1", "option method=trap",
     ]
+    # Steps of at most 20 ps: at 100 ps the latch's regeneration went wrong numerically at ff and
+    # -40 C, and the decisions flipped back and forth over 25 mV of the ramp.
     for index, (code, span) in enumerate(((0, 0.15), (NOMINAL_CODE, 0.15), (31, 0.15))):
         lines += alter_bits(code, OFS_BITS, bench.vdd)
-        lines += [f"alter einp gain = {span}", f"tran 20p {stop:.4e} 0 100p",
+        lines += [f"alter einp gain = {span}", f"tran 20p {stop:.4e} 0 20p",
                   f"wrdata cmp{index}.data v(q) v(inp) v(inn) v(clk)", "destroy all"]
     lines.append(".endc")
     bench.run("comparator", "\n".join(lines), kit_cells=True)

@@ -20,14 +20,15 @@ XMsn pump sw filt vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=4
 XMsp pump swb filt vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 3x the NMOS: carries the top of the window
 
 * zero
-* The loop gain k*Icp spreads from 44 (ss) to 68 (ff) uA/V, and the DAD's switched nodes keep about
-* a sixth of every pulse's charge off Cs while the window is open. R1 centres the closed-loop
-* bandwidth between 1.5 and 2.5 MHz over corners, channels and both ends of the window with both.
-XR1 filt zero vss sky130_fd_pr__res_high_po_0p35 l=2.64 $ 3.59 kOhm: 1.62 to 2.29 MHz over the three corners
-XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=166.5 l=166.5 $ 55.5 pF
-XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=166.5 l=166.5 $ 55.5 pF
-XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=166.5 l=166.5 $ 55.5 pF
-XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=166.5 l=166.5 $ 55.5 pF $ 222 pF in all: R1*C1 and so the zero stay where they were
+* The loop gain k*Icp*R1 at a lock point stays within about 6% over the corners, and the DAD's
+* switched nodes keep about a sixth of every pulse's charge off Cs while the window is open. R1
+* centres the closed-loop bandwidth between 1.5 and 2.5 MHz over corners, channels and both ends of
+* the window.
+XR1 filt zero vss sky130_fd_pr__res_high_po_0p35 l=2.5 $ 3.45 kOhm
+XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=174.6 l=174.6 $ 61 pF
+XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=174.6 l=174.6 $ 61 pF
+XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=174.6 l=174.6 $ 61 pF
+XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=174.6 l=174.6 $ 61 pF $ 244 pF in all: the zero 5% lower for margin at ss
 
 * C2 pole, with Cs the 5.4 pF of the continuous filter
 XC2 filt vss sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9 $ 2.9 pF
@@ -39,9 +40,9 @@ XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF
 
 * hold switches
 * Every hold current comes through the bias block's vmid follower, about 0.75 kOhm at ss, so C1
-* settles with (0.75 kOhm + Ron) * 222 pF whatever the switch. The switches are sized to add little
+* settles with (0.75 kOhm + Ron) * 244 pF whatever the switch. The switches are sized to add little
 * to that, and low-Vt devices keep them small at mid rail. Leakage is under 1 pA/um at ss, 125 C.
-XMzn zero hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with XMzp 65 Ohm at tt, 117 Ohm at ss; about 40 fC of injection into 222 pF (0.18 mV)
+XMzn zero hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with XMzp 65 Ohm at tt, 117 Ohm at ss; about 40 fC of injection into 244 pF (0.16 mV)
 XMzp zero holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twice the NMOS; l = 0.35 is the kit's shortest low-Vt PMOS
 XMfn filt hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 Ohm at tt, a fifth of R1, so filt leans to vmid while C1 settles
 XMfp filt holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS; about 4 fC on release, passed on to C1 within 20 ns

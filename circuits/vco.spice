@@ -44,12 +44,39 @@ X5 outn on0 on1 on2 vss vco_bank
 * bias unit and fixed ring current
 * Every mirror device carries mult as well as m, because the kit scales a FET's mismatch by its own
 * area times mult only. With m alone each array matched like one finger.
-XMB iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ 4 units of 2.5 uA, l=4 lowers gm and with it the channel noise
-XMF ring fgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=184 mult=184 $ 46x XMB, 0.46 mA sets the bottom of the window, 0.5 V to spare at ss
+* The diode sums the bias unit, which rises with temperature, and the threshold reference below,
+* which falls with it, so that the ring keeps its range in the cold, where its thresholds are
+* higher. The reference gives about 8 uA of 18 at tt. A larger share lifted the loop gain at ss
+* and lowered it at ff, a smaller one lost the top band's reach at ss and -40 C.
+XMB iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 mult=6 $ 6 units of 3 uA, l=4 lowers gm and with it the channel noise
+XMF ring fgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=164 mult=164 $ 27x XMB, about 0.47 mA at tt sets the bottom of the window
+
+* threshold reference
+* The follower XMR2 holds the gate-source voltage of XMR1 across XRR, so the reference current is
+* Vgs/R and falls with temperature. XMR1 only closes the loop, and the current is copied from the
+* pfet diode, whose drain current is the resistor's.
+XMR1 sgate rtop vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ wide: near threshold at 10 uA
+XRR rtop vss vss sky130_fd_pr__res_high_po_0p35 l=58 $ about 59 kOhm: 10 uA at tt
+XMR2 pgate sgate rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower
+XMR3 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ lvt: the standard pfet's 1 V threshold left no room for XMR2 at 1.71 V
+XMR4 sgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ 1:1 load of XMR1
+XCR sgate vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: dominant pole, a step overshoots by 11% at most (0.2 pF: 50% at ff)
+XMR5 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3 mult=3 $ 0.75x XMR3, about 8 uA at tt
+XMR6 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ drain near the diode's, so the copy holds over supply
+XMR7 iref ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 1:1 with XMR6 into XMB
+Cwr iref vss 5f $ line from the reference
+
+* reference start-up
+* A weak pull-up holds XMK2 on, drawing current through the pfet diode, until XMK1 sees the
+* reference running.
+XMK0 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+XMK1 kick rtop vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers XMK0 once the reference runs
+XMK2 pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the loop sets its own point
 
 * feed filter
-* The bias unit's noise, mirrored 46 times, would dominate the ring's jitter near the loop bandwidth.
-* The mirror gate is therefore filtered near 4 kHz, where the loop still suppresses the ring's noise.
+* The reference currents' noise, mirrored 27 times, would dominate the ring's jitter near the loop
+* bandwidth. The mirror gate is therefore filtered near 4 kHz, where the loop still suppresses the
+* ring's noise.
 XRF1 iref rf1 vss sky130_fd_pr__res_high_po_0p35 l=360 $ three segments, about 1 MOhm
 XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=360 $ as XRF1
 XRF3 rf2 fgate vss sky130_fd_pr__res_high_po_0p35 l=360 $ as XRF1
@@ -59,7 +86,7 @@ Cwf fgate vss 5f $ wire along the mirror
 * power-on bypass
 * XMS shorts the filter for a few microseconds after the supply rises, so that the ring current
 * settles with the bias unit's diode instead of with the filter's 40 us time constant.
-XMS fgate por iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm on, well below the diode's 1/gm
+XMS fgate por iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm on, near the diode's 1/gm: the gate settles within 0.1 us
 XMPU pon vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 0.5 uA
 XCP pon vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: bypass ends 5 to 12 us after the ramp, once the bias has settled
 XMIP por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static once pon is high
@@ -69,7 +96,7 @@ XMIN por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMT tune vctrl tsrc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41.58 ps=41.58 $ lvt: conducts at 0.55 V, wide for a low overdrive at up to 100 uA
 XRT tsrc vss vss sky130_fd_pr__res_high_po_0p35 l=3.7 $ about 4.4 kOhm sets the slope, so Kvco tracks the loop filter's R1
 XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20 $ lvt leaves XMT in saturation at 1.25 V, wide so that the mirror ratio and its noise gain stay low
-XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=58 mult=58 $ 2.9x XMTD: Kvco/f near 0.56 per volt at mid window
+XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=76 mult=76 $ 3.8x XMTD: Kvco/f near 0.62 per volt at mid window
 .ends vco_feed
 
 .subckt vco vctrl b2 b1 b0 outp outn iref vdd vss

@@ -43,9 +43,10 @@ Plan review
      - 385 x 1.3 = 500.5 MHz and 1140 x 0.7 = 798 MHz miss both ends, and binary bank steps leave a
        gap between the top two bands.
      - high
-     - Each band tunes by at least 1.30 across 0.55 to 1.25 V and the bands span about 370 to
-       1190 MHz at typical.
-     - ``vco`` bench rows ``vco_fmin``, ``vco_fmax``, ``band_overlap`` at every corner.
+     - Each band tunes by at least 1.30 across 0.55 to 1.25 V and the bands span 291 to 1093 MHz
+       at typical.
+     - ``vco`` bench rows ``vco_fmin``, ``vco_fmax``, ``band_overlap`` at every corner, and the own
+       rows at ss, -40 C and ff, 125 C.
    * - 4
      - A 32-cycle count at modulus 20 cannot tell adjacent bands apart, so about half of starts at
        617.28 MHz end in a band that tops out below it.
@@ -275,14 +276,14 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - R1 raised to 3.07 kOhm and C1 lowered to 260 pF, which keeps the zero and centres the
        bandwidth in its window over corners. Once the model carried the DAD's switched nodes,
        which keep about 18% of each pulse's charge off Cs, R1 went to 3.59 kOhm and C1 to 222 pF.
-       The model bench at tt, ss and ff on that filter gave 1.62 to 2.28 MHz with at least 58.9 deg
-       of margin.
+       With the oscillator's weighted feed (row 48) R1 is 3.45 kOhm and C1 244 pF.
      - Model ``bandwidth`` and ``phase_margin``.
    * - 30
      - The ring's current feed gives 39 to 48 ps of jitter inside the loop.
      - high
      - Feed gate filtered by 1 MOhm and 20 pF (pole near 4 kHz) with a bypass for start-up,
-       mirrors at l = 4, tuning mirror ratio 2.9. The feed alone gives 3.6 ps at tt (``.noise``).
+       mirrors at l = 4, tuning mirror ratio 3.8. The feed alone gives 3.5 ps at tt (``vco_noise``
+       bench, ``.noise``).
      - Model ``jitter`` with the noise budget by source.
    * - 31
      - The oscillator bench loaded the ring with an estimate of the divider.
@@ -400,3 +401,44 @@ kit decks and a sampled-data loop model. Numbers continue the tables above.
      - low
      - NINT and FRAC are staged and applied together when the FRAC high byte is written.
      - Logic bench cases ``channel_change`` and ``range_error``.
+
+Review of the oscillator's weighted feed
+----------------------------------------
+
+The ring's fixed current was changed to sum the bias unit and a threshold reference. That change
+was reviewed against the specification alone, with the feed and bias netlists as proposed (the
+reference then gave 84% of the feed's diode current), by operating points, ramps, steps and
+`.noise` of the feed and a linear loop model. Numbers continue the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - Band 7 at 1.25 V reached 657 MHz at ss, -40 C, 1.71 V, because the fixed ring current
+       followed the beta multiplier alone.
+     - high
+     - A Vgs/R reference summed into the feed's diode.
+     - ``vco_fmax_cold``, ``vco_fmin_hot``.
+   * - 48
+     - The pump follows the beta multiplier and the ring the weighted sum, so Icp*R1*k is no
+       longer a ratio: 1.00, 1.20 and 0.88 of tt at tt, ss and ff, and 0.65 to 1.22 with the
+       crossings of R and C against the transistors.
+     - high
+     - The reference's share was cut to 44% and R1 and C1 refitted (3.45 kOhm, 244 pF). Feeding the
+       pump from the same sum was tried on the tuning curves and spread the corners wider, because
+       Kvco/f at ss falls faster than the current ratio.
+     - Model ``bandwidth`` and ``phase_margin`` at tt, ss and ff. The loop at the crossings is
+       listed under ``crossings``.
+   * - 49
+     - The reference's own loop had 38 to 44 deg of margin, and a 0.5 uA step into its follower's
+       gate overshot by 33 to 50%.
+     - low
+     - Its dominant-pole capacitor went from 0.2 to 1 pF, after which the step overshoots by 3 to
+       11% at tt and at ss and ff at both ends of the temperature range.
+     - A dev step run of the feed only.

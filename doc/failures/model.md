@@ -228,3 +228,12 @@ the same (the divider's supply rises in its first 0.2 ns). On the ff characteriz
 bench the loaded deck went from 139 to 103 s of CPU and the divider deck from 43 to 40 s, with
 every band's divider load unchanged to 0.01% and the divider delay 1.3 ps shorter (1235.4 against
 1236.7 ps).
+
+## Comparator decisions flipping in the characterization at ff
+Once the ring's weighted feed moved the 617.28 MHz lock voltage at ff to 0.825 V, the
+characterization stopped with "decisions flip 5 times over the ramp": at code 16 the comparator's
+decisions went up and down between -14 and +10 mV of the slow ramp. The same deck with the step
+limited to 20 ps instead of 100 ps gave one clean flip at every code (thresholds -13.8, -1.8 and
+10.2 mV). Gear integration at 100 ps was clean at 0.825 V but flipped three times at 0.70 V, so the
+comparator deck now steps at 20 ps at most, which takes its run from about 47 to 167 s of one core
+(dev runs at ff on the deck the model bench wrote).

@@ -154,3 +154,46 @@ corner running in all nine cases and the same start times (812.9, 695.4 and 882.
 shift, which is no row, now reads 11.0% (tt), 10.3% (ss) and 18.7% (ff) against 5.7%, 0.6% and
 14.2%, because band 4 is now timed right at the end of the ramp and 0.2 µs later, while the feed
 is still settling after the supply step.
+
+## Top band short of 800 MHz at ss and -40 C
+At ss, -40 C the top band at 1.25 V reached only 656.9 MHz at 1.71 V and 666.0 MHz at 1.89 V, and
+tt at -40 C and 1.71 V just made 801.6 MHz (vco bench at the crossings, `signoff sim` with `--at`,
+on commit b267c7b). The sign-off corners pair ss with 125 C, where this ring was fastest, so no CI
+run had seen it slow and cold. The fixed ring current mirrored the bias unit alone, a beta
+multiplier whose current falls by about a third from 27 to -40 C, and the ring's thresholds rise
+in the cold as well. At 0.55 V the fixed current ran from 290 uA (ss, -40 C) to 739 uA (ff, 125 C),
+while the bottom band at ff and 125 C already started at 480 to 491 MHz, so no uniform lift could
+cover both ends.
+
+The feed's diode now sums the bias unit and a Vgs/R reference whose current falls with
+temperature, about 8 uA of 18 at tt, and the tuning mirror went from 2.9 to 3.8 times. Each
+attempt below was a run of the vco bench's deck at the corners and crossings (dev runs, one core
+each), and the loop figures come from `model/noise.py` on the model bench's parameter files with
+the tuning curves replaced.
+
+1. A reference of 14 uA beside the 10 uA unit gave 721 MHz at ss, -40 C. The reference first sat
+   in a dead state with a standard pfet mirror, whose 1 V threshold left its follower no room at
+   1.71 V, so the mirror is low-Vt.
+2. 47 uA of reference, 15% more ring current and a bank unit 20% larger gave only 790 MHz. The
+   output copy taken from the sensing device's gate lost 20% at 1.71 V, because that device runs
+   near threshold with its drain 1.2 V above the copy's, and the larger bank switches loaded band 7.
+   The copy now comes from the pfet diode, and the bank kept its old unit.
+3. With the reference at 84% of the diode current and a tuning mirror of 4, the top band reached
+   961 to 973 MHz at ss, -40 C and the bottom band started at 421 to 427 MHz at ff, 125 C. But the
+   ring's top at ff (-40 C, 1.89 V) reached 1359 MHz in the divider bench, where 5 of 31 periods
+   came out one cycle long or short (the divider counted right up to 1327 MHz), and the model bench
+   put the ss bandwidth at 2.21 to 2.75 MHz with 52.7 deg of margin. The pump still follows the
+   beta multiplier, so once the ring follows another current Icp R1 Kvco/f is no longer a ratio.
+   With 8% less ring current and the reference at 60%, the model bench gave 1.61 to 2.56 MHz over
+   tt, ss and ff, and no refit of R1, C1, C2 or R3 brought the spread under 1.53.
+4. Feeding the pump and the DAD from the same weighted unit, so that the ratio holds again, was
+   tried on the bias block and the vco bench only. Kvco/f of band 4 at mid window at ss, 125 C
+   fell 22% more than the current ratio predicts, and with Icp scaled by the unit current the loop
+   gain at ss came out 0.75 times that at ff, against 0.87 before the change. It was not taken and
+   was not run through the model bench.
+5. With the reference at 44%, the range reached 843.8 to 858.4 MHz at ss, -40 C, started at 454.1
+   to 463.2 MHz at ff, 125 C and topped out at 1273 MHz at ff, and the loop spread 1.50 over the
+   corners before the refit. R1 went to 3.45 kOhm and C1 to 244 pF.
+
+At ff, 125 C and 1.89 V the top band still reaches 1343 MHz, a crossing where the divider has not
+been run (listed).
