@@ -26,53 +26,63 @@ co-simulated through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-21 on a clean clone of commit f8c07b1
+Every figure below comes from the CI run of 2026-12-22 on a clean clone of commit d93ac3e
 (`.ci/run`, `signoff run signoff/pll.toml`), on the schematic with junction areas and estimated
 wire loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed stands in
 `signoff/pending` with its figure, and both planted faults were caught. The commit after it changes
-only the pending list's wording and the documents. The worst value over tt (1.8 V, 27 °C), ss
+only the pending list, the documents and the plots. The worst value over tt (1.8 V, 27 °C), ss
 (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C) is given with the corner or
-sample where it occurred. Model figures come from the loop model with the blocks characterized at
-that corner, and jitter is an estimate from simulated sensitivities and device noise.
+sample where it occurred. The oscillator is also run at ss, −40 °C and at ff, 125 °C with both
+supply ends, the crossings where its range binds. Model figures come from the loop model with the
+blocks characterized at that corner, and jitter is an estimate from simulated sensitivities and
+device noise.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 276.1 MHz | ff | `vco` bench, transistors | met |
-| vco_fmax | ≥ 800 MHz | 913.1 MHz | ss | `vco` bench, transistors | met |
-| band_overlap | ≥ 3% | 8.02% | ss | `vco` bench, transistors | met |
+| vco_fmin | ≤ 500 MHz | 336.0 MHz | ff | `vco` bench, transistors | met |
+| vco_fmax | ≥ 800 MHz | 969.2 MHz | ss | `vco` bench, transistors | met |
+| band_overlap | ≥ 3% | 16.0% | ss | `vco` bench, transistors | met |
+| vco_fmax_cold (own) | ≥ 800 MHz | 843.8 MHz (858.4 at 1.89 V) | ss, −40 °C, 1.71 V | `vco` bench, transistors | met |
+| vco_fmin_hot (own) | ≤ 500 MHz | 463.2 MHz (454.1 at 1.71 V) | ff, 125 °C, 1.89 V | `vco` bench, transistors | met |
+| band_overlap_cold, band_overlap_hot (own) | ≥ 3% | 39.1%, 15.1% | ss, −40 °C and ff, 125 °C, 1.89 V | `vco` bench, transistors | met |
 | divider_moduli | 0 miscounts | 0 | tt, ss, ff | `mmd` bench, ring at its top frequency | met |
-| duty_cycle | 47 to 53% | 49.40% (range 49.40 to 50.31) | ff sample 5 | `outbuf` bench, 10 seeds a corner | met |
-| static_phase_error | ≤ 150 ps | 155.4 ps (tt sample 5 154.9, others at most 141.3) | ff sample 4, 0.55 V | `spe` bench, 10 seeds a corner | missed, listed |
+| duty_cycle | 47 to 53% | 51.13% (range 49.08 to 51.13) | ss sample 3 | `outbuf` bench, 10 seeds a corner | met |
+| static_phase_error | ≤ 150 ps | 156.1 ps (ff sample 4 155.6, others at most 142.1) | tt sample 5 | `spe` bench, 10 seeds a corner | missed, listed |
 | power | ≤ 22 mW | | | bench not built yet | listed |
-| lock_time | ≤ 20 µs | 13.46 µs | ss | model, cold start, band search included | met |
-| trim_time | ≤ 40 µs | 7.32 µs (tt and ff 3.42) | ss | model, lock to trim_done | met |
-| bandwidth | 1.5 to 2.5 MHz | 1.616 to 2.279 MHz | ss window top, ff | model, linear loop with the share pole and the DAD's switched nodes | met |
-| phase_margin | ≥ 55° | 58.94° | ss | model, linear loop with the share pole and the DAD's switched nodes | met |
-| jitter | ≤ 15 ps rms | 12.40 ps | ss | model, noise budget with the worst seed's quantization (estimate) | met |
-| cancellation | ≥ 12 dB | −3.52 dB (range −3.52 to 1.00) | ff, 500.1 MHz | model, ten seeds with 1% unit mismatch | missed, listed |
-| ref_spur (stretch) | ≤ −40 dBc | −91.6 dBc | ff | model | met |
-| frac_spur (stretch) | ≤ −40 dBc | −34.0 dBc (tt −35.6, ss −36.2) | ff | model | missed, printed only |
-| lock_tt, lock_corners | locked | 1 at every corner (mean error of the last 32 cycles +42, −14 and −68 ps at tt, ss, ff, no slip) | | `loop`, settling run (two-run form) | met |
+| lock_time | ≤ 20 µs | 13.32 µs | ss | model, cold start, band search included | met |
+| trim_time | ≤ 40 µs | 4.72 µs (tt and ff 3.42) | ss | model, lock to trim_done | met |
+| bandwidth | 1.5 to 2.5 MHz | 1.611 to 2.345 MHz | ff, ss | model, linear loop with the share pole and the DAD's switched nodes | met |
+| phase_margin | ≥ 55° | 56.72° | ss | model, linear loop with the share pole and the DAD's switched nodes | met |
+| jitter | ≤ 15 ps rms | 12.83 ps | ss | model, noise budget with the worst seed's quantization (estimate) | met |
+| cancellation | ≥ 12 dB | −4.02 dB (range −4.02 to 1.69) | ff, 500.1 MHz | model, ten seeds with 1% unit mismatch | missed, listed |
+| ref_spur (stretch) | ≤ −40 dBc | −90.7 dBc | ff | model | met |
+| frac_spur (stretch) | ≤ −40 dBc | −34.2 dBc (tt −35.2, ss −36.0) | ff | model | missed, printed only |
+| lock_tt, lock_corners | locked | 1 at every corner (mean error of the last 32 cycles +25, −17 and −28 ps at tt, ss, ff, no slip) | | `loop`, settling run (two-run form) | met |
 | loop_count | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
 | loop_correction | 1 | 1 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
-| model_agreement | ≤ 20% | 19.14% (tt 13.71, ff 12.01) | ss | `loop`, model against the settling run on a 2 ns step | met |
+| model_agreement | ≤ 20% | 16.2% (tt 6.8, ff 12.5) | ss | `loop`, model against the settling run on a 2 ns step | met |
 | logic_bench, logic_cases, reset_test | 0, ≥ 6, 0 | 0 failures, 17 cases, 0 unknowns | | `logic`, Verilator bench around the model, Icarus reset test | met |
 | flow rows (ref_period to logic_power) | | | | the OpenROAD flow script is not built yet | listed |
 | pump_matching (own) | ±0.3% | −0.145% | ff | `cp` bench after the trim search, nominal devices | met |
 | pump_matching_mismatch (own) | ±0.3% | −0.331% (29 of 30 seeds within) | ss sample 7 | `cp` bench after the trim search, 10 seeds a corner | missed, listed |
 | dad_pair_matching (own) | ≤ 0.5% | 1.13% (13 of 30 seeds over) | ss sample 5 | `dad` bench, 10 seeds a corner | missed, listed |
 | dad_code_hold (own) | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
-| share_clearance (own) | ≥ 0.5 ns | 0.671 ns | ss | `loop`, settling run after lock | met |
+| share_clearance (own) | ≥ 0.5 ns | 0.664 ns | ss | `loop`, settling run after lock | met |
 | vco_startup (own) | 0 failures | 0 | tt, ss, ff | `vco_startup` bench, supply ramp and every band switch | met |
+
+The ring's fixed current is the sum of the bias unit and a threshold reference inside the
+oscillator's feed. The bias unit's current rises steeply with temperature and the ring's
+thresholds rise in the cold, so with the unit alone the top band reached only 657 MHz at ss and
+−40 °C. With about 8 µA of the 18 µA in the feed's diode from the reference, the top band reaches
+844 MHz there and the bottom band stays at 463 MHz at ff and 125 °C. The pump still follows the
+bias unit, so the loop gain no longer moves as a ratio of like parts. The reference's share was
+chosen where Icp·R1·Kvco/f at a lock point stays within about 6% over the three corners, and the
+filter was refitted (R1 3.45 kΩ, C1 244 pF).
 
 The DAD's switched sources hold 0.52 to 0.60 pF behind the pump switches. While a window is open
 these nodes are part of the pump node, and when it closes they return to the dump level with the
-swing they followed, so about 18% of each pulse's charge never reaches Cs. The model now carries
-that term, measured at each corner by a window deck, and the filter was refitted for the lower
-gain (R1 3.59 kOhm, C1 222 pF). The settling run's codes also get the logic's own clock-to-output
-delay, so that they no longer step inside the DAD's 0.8 ns switch delay. With both, the model
-follows the transistors within 12 to 19%, and the settling run locks within 68 ps of zero error
-(it was about 0.3 ns late).
+swing they followed, so about 18% of each pulse's charge never reaches Cs. The model carries that
+term, measured at each corner by a window deck.
 
 Cancellation is the open problem. The detector and pump leave a charge step of about 3 to 4 fC
 between pulses led by up and pulses led by dn, because the lagging side's pulse lasts only the
@@ -86,50 +96,44 @@ node. Both are listed.
 
 ![Lock transient at typical](doc/img/lock_tt.png)
 
-The lock transient is the settling run of the `loop` bench at tt on the tree of commit f8c07b1,
-the run that `make lock` makes.
+The lock transient is the settling run of the `loop` bench at tt in the CI run of d93ac3e, the run
+that `make lock` makes.
 
 ![Tuning curves at typical](doc/img/vco_tuning.png)
 
-The tuning curves are the `vco` bench at tt (`make plots`) on commit d78b753, five control voltages
-a band. The bench now times four periods from the second edge instead of the fourth, which moved
-the points by 0.07% rms at tt.
+The tuning curves are the `vco` bench at tt on the tree of d93ac3e (`signoff sim` of the bench at
+tt, as `make plots` runs it), five control voltages a band.
 
 ## CPU time
 
-The CI run of f8c07b1 on this 8-core machine took 3,686 s of wall time and 17,638 s of CPU
-(17,468 s user and 170 s system), 294 core-minutes. That misses both the 60-minute wall limit and
-the aim of 200 core-minutes, so a 2-core machine would need about 150 minutes. Both are listed
-(`ci_cpu`). The main checks took 2,738 s and the two planted faults 833 s, most of it the filter
-fault's rerun of the model bench at three corners. The benches took these minutes, from each run
-folder's first and last file (so they include waiting for a core), except the `loop` and `model`
-benches, which print their own CPU time:
+The CI run of d93ac3e on this 8-core machine took 3,878 s of wall time and 20,560 s of CPU
+(20,350 s user and 210 s system), 343 core-minutes. That misses both the 60-minute wall limit and
+the aim of 200 core-minutes, so a 2-core machine would need about 170 minutes, over the 120 that CI
+has. Both are listed (`ci_cpu`). The main checks took 2,805 s and the two planted faults 946 s,
+most of it the filter fault's rerun of the model bench at three corners. The benches took these
+minutes, from each run folder's first and last file (so they include waiting for a core), except
+the `loop` and `model` benches, which print their own CPU time:
 
-| Bench | Runs | Minutes a run | Minutes in all | In the CI run of d78b753 |
+| Bench | Runs | Minutes a run | Minutes in all | In the CI run of f8c07b1 |
 |---|---|---|---|---|
-| `loop` | 3 | 25.2 to 33.9 of CPU (characterization 4.8 to 7.2, ten transistor cycles 6.8 to 9.9, settling 13.6 to 16.8) | 86 | 73 |
-| `model` | 3 | 12.0 to 14.6 of CPU (characterization 10.6 to 13.5) | 39 | 41 |
-| `model`, filter fault | 3 | about the same | about 40 | not run |
-| `spe` | 30 | 1.0 to 1.6 | 40 | 42 |
-| `dad` | 30 | 0.6 to 0.9 | 22 | 19 |
-| `mmd` | 3 | 5.0 to 7.4 | 18 | 31 |
-| `vco` | 3 | 3.7 to 8.5 | 17 | 21 |
-| `outbuf` | 30 | 0.3 to 0.7 | 15 | 14 |
-| `vco_startup` | 3 | 2.0 to 3.6 | 8 | 10 |
-| `cp` | 33 | 0.2 to 0.3 | 7 | 9 |
-| `logic` | 1 | 0.5 | 0.5 | 0.4 |
+| `loop` | 3 | 25.0 to 31.8 of CPU (characterization 9.1 to 11.0, ten transistor cycles 4.8 to 7.9, settling 11.2 to 12.9) | 84 | 86 |
+| `model` | 3 | 14.4 to 16.7 of CPU (characterization 13.2 to 15.7) | 46 | 39 |
+| `model`, filter fault | 3 | about the same | about 46 | about 40 |
+| `spe` | 30 | 1.6 to 2.3 | 55 | 40 |
+| `vco` | 7 | 3.0 to 9.4 | 36 | 17 |
+| `mmd` | 3 | 5.9 to 9.1 | 22 | 18 |
+| `dad` | 30 | 0.4 to 1.0 | 18 | 22 |
+| `outbuf` | 30 | 0.4 to 0.9 | 18 | 15 |
+| `cp` | 33 | 0.2 to 0.4 | 9 | 7 |
+| `vco_startup` | 3 | 1.9 to 3.8 | 8 | 8 |
+| `logic` | 1 | 0.5 | 0.5 | 0.5 |
 
-The oscillator, divider, start-up and pump benches and the characterization's q sweep and loaded
-oscillator now simulate less: the divider is powered up at the start of each run instead of in the
-operating point, which at ff fell back to true gmin stepping, the divider bench runs with a looser
-XSPICE truncation tolerance, the q sweep with a tight charge tolerance instead of a fixed 20 ps
-step, and periods are timed from the second edge. Those cuts were taken up by the filter fault's
-model runs, the window deck, and the loop bench's settling runs, which took 13.6 to 16.8 CPU minutes
-for about the same steps as the 9.6 to 11.1 of the run before, on a machine with all eight cores
-busy. The loop bench's ff run started 11.5 minutes into the checks and ended at 45.6, so it sets the
-wall time. What is left to cut is the settling run (about 220 steps a reference cycle, each switching
-event of the transistor front end), the model bench's characterization, which the fault runs twice,
-and the 30 runs of `spe`.
+The oscillator bench runs four times more than before, at the crossings of its own rows. The
+characterization's comparator deck now steps at 20 ps instead of 100 ps, because at 100 ps its
+decisions flipped back and forth at ff, which takes it from about 0.8 to 2.8 minutes of one core in
+each characterization. The `spe` figures come from folder times, which include waiting for a
+core. What is left to cut is the settling run, the model bench's
+characterization, which the fault runs twice, and the 30 runs of `spe`.
 
 ## Using it
 

@@ -193,7 +193,8 @@ the tuning curves replaced.
    was not run through the model bench.
 5. With the reference at 44%, the range reached 843.8 to 858.4 MHz at ss, -40 C, started at 454.1
    to 463.2 MHz at ff, 125 C and topped out at 1273 MHz at ff, and the loop spread 1.50 over the
-   corners before the refit. R1 went to 3.45 kOhm and C1 to 244 pF.
+   corners before the refit. R1 went to 3.45 kOhm and C1 to 244 pF. The CI run of d93ac3e gave
+   the same range and 1.611 to 2.345 MHz with at least 56.72 deg over tt, ss and ff.
 
 At ff, 125 C and 1.89 V the top band still reaches 1343 MHz, a crossing where the divider has not
 been run (listed).
