@@ -40,6 +40,7 @@ TRIM_CODES = range(32)
 NOMINAL_CODE = 16
 RING_NODES = ["outp", "outn", "xvco.p2", "xvco.n2", "xvco.p3", "xvco.n3", "xvco.p4", "xvco.n4"]
 NOISE_SWEEP = "dec 3 1k 10g"
+FEED_SWEEP = "dec 10 10k 100meg"
 # .noise needs an input source with an AC value; this one is isolated, so only the output counts
 NOISE_INPUT = "vnoise noise_in 0 dc 0 ac 1\nrnoise noise_in 0 1meg"
 
@@ -251,7 +252,7 @@ def oscillator_runs(bench, name, divider, points, saved):
 
 
 def tuning_curves(bench):
-    """Every band's tuning curve as the loop loads it.
+    """Every band's tuning curve as the loop loads it, and the ring node's mean voltage at each point.
 
     The tuning mirror's gate settles with a time constant near 20 ns, so each point is a fresh
     transient from its own operating point. The divider costs six times the rest of the deck a
@@ -259,7 +260,7 @@ def tuning_curves(bench):
     point at mid window shows with the divider in place.
     """
     points = [(band, float(vctrl)) for band in range(BANDS) for vctrl in CURVE_POINTS]
-    bare = oscillator_runs(bench, "curve", False, points, ["v(outp)", "v(outn)"])
+    bare = oscillator_runs(bench, "curve", False, points, ["v(outp)", "v(outn)", "v(xvco.ring)"])
     middle = float(CURVE_POINTS[CURVE_POINTS.size // 2])
     loaded = oscillator_runs(bench, "loaded", True, [(band, middle) for band in range(BANDS)], ["v(outp)", "v(outn)"])
     rows, ratios = [], []
@@ -267,7 +268,42 @@ def tuning_curves(bench):
         ratio = loaded[band, middle][0] / bare[band, middle][0]
         ratios.append(ratio)
         rows += [(band, vctrl, bare[band, vctrl][0] * ratio) for vctrl in (float(v) for v in CURVE_POINTS)]
-    return rows, ratios
+    levels = {}
+    for point, (_, wave) in bare.items():
+        running = wave["time"] > START_TIME
+        levels[point] = float(np.mean(wave["v(xvco.ring)"][running]))
+    return rows, ratios, levels
+
+
+def feed_response(bench, levels):
+    """Response of the ring's current to vctrl at each point of the tuning curves.
+
+    The tuning path (XMT into the XMTD diode, mirrored into XMTM) has a pole of its own, which
+    the static curves cannot show. The feed runs alone from the bias block, its vctrl driven with
+    an AC source and the ring node held at the mean voltage that the ring ran at in the curve's
+    transient at the same point.
+    """
+    lines = [
+        bench.place("bias", "bias", iref_cp="iref_cp", iref_dad="iref_dad", iref_vco="iref_vco", vmid="vmid"),
+        "rload_cp vdd iref_cp 80k",
+        "rload_dad vdd iref_dad 80k",
+        bench.place("feed", "vco_feed", vctrl="vctrl", iref="iref_vco", ring="ring"),
+        "vctl vctrl 0 dc 0.9 ac 1",
+        "vring ring 0 dc 1.1",
+        ".control", "set num_threads=1",
+    ]
+    for (band, vctrl), level in sorted(levels.items()):
+        lines += [f"alter vctl dc = {vctrl:.4f}", f"alter vring dc = {level:.4f}", f"ac {FEED_SWEEP}",
+                  f"wrdata feed_ac{band}_{vctrl:.4f}.data i(vring)", "destroy all"]
+    lines.append(".endc")
+    bench.run("feed_ac", "\n".join(lines))
+    rows = []
+    for band, vctrl in sorted(levels):
+        table = np.atleast_2d(np.loadtxt(bench.folder / f"feed_ac{band}_{vctrl:.4f}.data"))
+        if table.shape[1] != 3 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+            raise BenchError(f"feed_ac: band {band} at {vctrl:.3f} V gave no complex response")
+        rows += [(band, vctrl, freq, real, imag) for freq, real, imag in table]
+    return rows
 
 
 def lock_point(rows, target):
@@ -847,8 +883,9 @@ def main(full=True):
     bench = Bench()
     record = {}
 
-    rows, ratios = tuning_curves(bench)
+    rows, ratios, levels = tuning_curves(bench)
     record["osc"] = rows
+    record["feed_ac"] = feed_response(bench, levels)
     for band, ratio in enumerate(ratios):
         print(f"divider_load_pct = {(ratio - 1) * 100:.2f}")
     for band in range(BANDS):

@@ -147,9 +147,10 @@ package loop_params;
             if (words.size() == 0) continue;
             key = words[0];
             case (key)
-                // corner names and the noise budget's records
+                // corner names, the noise budget's records and the feed's response, which only the
+                // linear loop carries: this oscillator follows vctrl at once
                 "corner", "temp", "isf", "ring_noise", "feed_gain", "feed_noise", "pump_noise",
-                "pump_on", "dad_noise", "ref_jitter", "divider_jitter": ;
+                "pump_on", "dad_noise", "ref_jitter", "divider_jitter", "feed_ac": ;
                 "osc": begin
                     fields(path, line, words, 4, "osc BAND VCTRL FREQ");
                     band = whole(path, line, words[1]);

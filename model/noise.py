@@ -25,6 +25,8 @@ WINDOW_PERIODS = 5
 MEAN_ABS_Q = 7 / 12
 SHARE_START_PERIODS = 3
 SHARE_PERIODS = 1
+# the tuning path's pole is fitted to the feed's phase over this span around the crossover
+LAG_FIT = (0.3e6, 10e6)
 
 
 def expm(matrix):
@@ -44,7 +46,7 @@ def expm(matrix):
 
 @dataclass
 class Loop:
-    """The sampled loop at one lock point; k is Kvco/f in 1/V."""
+    """The sampled loop at one lock point; k is Kvco/f in 1/V, lag the tuning path's time constant."""
 
     icp: float
     k: float
@@ -58,10 +60,13 @@ class Loop:
     c3: float
     share_ron: float
     window_cap: float = 0.0
+    lag: float = 0.0
 
-    # states: v(pump) on Cs, v(filt), v(zero), v(vctrl), divider edge time error
+    # states: v(pump) on Cs, v(filt), v(zero), v(vctrl), divider edge time error, and with a lag
+    # the control voltage as the ring's current follows it, v(tune)
     def matrices(self):
-        base = np.zeros((5, 5))
+        size = 6 if self.lag > 0 else 5
+        base = np.zeros((size, size))
         base[1, 1] = -(1 / self.r1 + 1 / self.r3) / self.c2
         base[1, 2] = 1 / (self.r1 * self.c2)
         base[1, 3] = 1 / (self.r3 * self.c2)
@@ -69,7 +74,12 @@ class Loop:
         base[2, 2] = -1 / (self.r1 * self.c1)
         base[3, 1] = 1 / (self.r3 * self.c3)
         base[3, 3] = -1 / (self.r3 * self.c3)
-        base[4, 3] = -self.k
+        if self.lag > 0:
+            base[5, 3] = 1 / self.lag
+            base[5, 5] = -1 / self.lag
+            base[4, 5] = -self.k
+        else:
+            base[4, 3] = -self.k
         shared = base.copy()
         shared[0, 0] = -1 / (self.share_ron * self.cs)
         shared[0, 1] = 1 / (self.share_ron * self.cs)
@@ -92,18 +102,19 @@ class Loop:
         if rest <= 0:
             raise MeasureError("share does not fit in a reference period")
         phi = expm(base * rest) @ expm(shared * width) @ expm(base * start)
-        gamma = phi @ np.array([self.icp / (self.cs + self.window_cap), 0, 0, 0, 0])
-        return phi, gamma
+        charge = np.zeros(phi.shape[0])
+        charge[0] = self.icp / (self.cs + self.window_cap)
+        return phi, phi @ charge
 
     def open_loop(self, freqs):
         """Return ratio L at each frequency; L > 0 at low frequency means negative feedback."""
         phi, gamma = self.cycle()
-        out = np.zeros(5)
+        out = np.zeros(phi.shape[0])
         out[4] = 1.0
         result = []
         for freq in np.atleast_1d(freqs):
             z = np.exp(2j * np.pi * freq / self.fref)
-            result.append(-out @ np.linalg.solve(z * np.eye(5) - phi, gamma))
+            result.append(-out @ np.linalg.solve(z * np.eye(phi.shape[0]) - phi, gamma))
         return np.array(result)
 
     def closed_loop(self, freqs):
@@ -162,6 +173,40 @@ def gain_at(vctrl, freq, point):
     return float(np.interp(point, vctrl, slope))
 
 
+def tuning_lag(params, band, vctrl):
+    """Time constant of the tuning path in a band at vctrl, from the feed's measured response.
+
+    At each measured control voltage a single pole is fitted to the phase of the ring current
+    against vctrl, relative to its lowest frequency, by least squares of tan(-phase) = 2 pi f tau
+    over LAG_FIT. Between the measured voltages tau is interpolated.
+    """
+    rows = np.array(params.table("feed_ac"))
+    chosen = rows[rows[:, 0] == band]
+    if chosen.size == 0:
+        raise MeasureError(f"band {band}: no feed response")
+    points = np.unique(chosen[:, 1])
+    taus = []
+    for point in points:
+        at = chosen[chosen[:, 1] == point]
+        at = at[np.argsort(at[:, 2])]
+        if at[0, 2] > 0.1 * LAG_FIT[0] or at[-1, 2] < LAG_FIT[1]:
+            raise MeasureError(f"band {band} at {point:.3f} V: feed response does not span "
+                               f"{LAG_FIT[0] * 0.1:.3g} to {LAG_FIT[1]:.3g} Hz")
+        response = (at[:, 3] + 1j * at[:, 4]) / (at[0, 3] + 1j * at[0, 4])
+        inside = (at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])
+        omega = 2 * np.pi * at[inside, 2]
+        phase = np.angle(response[inside])
+        if np.count_nonzero(inside) < 3 or np.any(phase <= -np.pi / 2) or np.any(phase > np.pi / 2):
+            raise MeasureError(f"band {band} at {point:.3f} V: feed phase outside one pole's reach")
+        tau = float(np.sum(omega * np.tan(-phase)) / np.sum(omega**2))
+        if tau < 0:
+            raise MeasureError(f"band {band} at {point:.3f} V: the feed's response leads")
+        taus.append(tau)
+    if points.size == 1:
+        return taus[0]
+    return float(np.interp(vctrl, points, taus))
+
+
 def lock_point(bands, target):
     """Band nearest the target at mid window, the lock voltage and k there."""
     middle = sum(WINDOW) / 2
@@ -191,11 +236,12 @@ def window_cap(params):
     return params.value("window_cap")
 
 
-def loop_at(params, fvco, vctrl, k):
+def loop_at(params, fvco, band, vctrl, k):
     return Loop(icp=pump_current(params, vctrl), k=k, fvco=fvco, fref=params.value("fref"),
                 cs=params.value("cs"), c2=params.value("c2"), r1=params.value("r1"),
                 c1=params.value("c1"), r3=params.value("r3"), c3=params.value("c3"),
-                share_ron=params.value("share_ron"), window_cap=window_cap(params))
+                share_ron=params.value("share_ron"), window_cap=window_cap(params),
+                lag=tuning_lag(params, band, vctrl))
 
 
 def loop_cases(params):
@@ -204,15 +250,16 @@ def loop_cases(params):
     cases = []
     for target in CHANNELS:
         band, vctrl, k = lock_point(bands, target)
-        cases.append((f"{target / 1e6:.2f} MHz", band, vctrl, target, loop_at(params, target, vctrl, k)))
+        cases.append((f"{target / 1e6:.2f} MHz", band, vctrl, target, loop_at(params, target, band, vctrl, k)))
     return cases + window_cases(params)
 
 
 def window_cases(params):
-    """The worst band at each end of the control window.
+    """The worst bands at each end of the control window.
 
-    Only bands whose end lies inside 500 to 800 MHz count, and the one whose bandwidth is
-    furthest from 2 MHz stands for that end.
+    Only bands whose end lies inside 500 to 800 MHz count. The one whose bandwidth is furthest
+    from 2 MHz stands for that end, followed by the one with the least phase margin where that
+    is another band, since the tuning lag differs between bands.
     """
     cases = []
     for end, name in zip(WINDOW, ("low", "high")):
@@ -220,12 +267,16 @@ def window_cases(params):
         for band, (vctrl, freq) in curves(params).items():
             fvco = float(np.interp(end, vctrl, freq))
             if 500e6 <= fvco <= 800e6:
-                loop = loop_at(params, fvco, end, gain_at(vctrl, freq, end))
-                candidates.append((abs(math.log(loop.margins()["bw"] / 2e6)), band, fvco, loop))
+                loop = loop_at(params, fvco, band, end, gain_at(vctrl, freq, end))
+                figures = loop.margins()
+                candidates.append((abs(math.log(figures["bw"] / 2e6)), figures["pm_deg"], band, fvco, loop))
         if not candidates:
             raise MeasureError(f"no band ends inside 500 to 800 MHz at {end} V")
-        _, band, fvco, loop = max(candidates, key=lambda item: item[0])
+        _, _, band, fvco, loop = max(candidates, key=lambda item: item[0])
         cases.append((f"window {name}", band, end, fvco, loop))
+        _, _, other, fvco, loop = min(candidates, key=lambda item: item[1])
+        if other != band:
+            cases.append((f"window {name}, least margin", other, end, fvco, loop))
     return cases
 
 
@@ -280,7 +331,7 @@ def charge_density(current, on_time, icp, rate):
 
 
 def filter_density(loop, temp_c, freqs):
-    """R1 and R3 thermal noise at vctrl, and kT/C of each share, open loop."""
+    """R1 and R3 thermal noise at vctrl through the tuning lag, and kT/C of each share, open loop."""
     kt = BOLTZMANN * (temp_c + 273.15)
     result = np.zeros(np.size(freqs))
     for freq_index, freq in enumerate(np.atleast_1d(freqs)):
@@ -293,7 +344,7 @@ def filter_density(loop, temp_c, freqs):
         total = 0.0
         for resistor, drive in ((loop.r1, [-1 / loop.r1, 1 / loop.r1, 0]), (loop.r3, [-1 / loop.r3, 0, 1 / loop.r3])):
             vctrl = np.linalg.solve(admittance, np.array(drive, dtype=complex))[2]
-            total += 4 * kt * resistor * abs(vctrl * loop.k / s)**2
+            total += 4 * kt * resistor * abs(vctrl * loop.k / (s * (1 + s * loop.lag)))**2
         result[freq_index] = total
     series = loop.cs * loop.c2 / (loop.cs + loop.c2)
     share = 2 * kt * series / (loop.icp**2 * loop.fref)
@@ -358,8 +409,8 @@ def integrate(freqs, density, band=JITTER_BAND):
 def budget(params, fvco, record=None, points=400):
     """rms jitter of each source at one channel, in seconds."""
     bands = curves(params)
-    _, vctrl, k = lock_point(bands, fvco)
-    loop = loop_at(params, fvco, vctrl, k)
+    band, vctrl, k = lock_point(bands, fvco)
+    loop = loop_at(params, fvco, band, vctrl, k)
     freqs = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), points)
     through, error = loop.closed_loop(freqs)
     tvco = 1 / fvco
@@ -407,7 +458,7 @@ def main(argv=None):
     for name, band, vctrl, fvco, loop in ([] if args.jitter_only else loop_cases(params)):
         figures = loop.margins()
         print(f"# {name}: band {band}, vctrl {vctrl:.3f} V, {fvco / 1e6:.2f} MHz, "
-              f"icp {loop.icp * 1e6:.1f} uA, k {loop.k:.3f} /V")
+              f"icp {loop.icp * 1e6:.1f} uA, k {loop.k:.3f} /V, tuning lag {loop.lag * 1e9:.2f} ns")
         print(f"bw_mhz = {figures['bw'] / 1e6:.3f}")
         print(f"pm_deg = {figures['pm_deg']:.2f}")
         print(f"crossover_mhz = {figures['crossover'] / 1e6:.3f}")

@@ -118,13 +118,24 @@ def test_record_with_text_fails(tmp_path):
         noise.record_density(path, np.array([1e5, 1e6]))
 
 
-def curve_params(tmp_path, k_by_band, bottoms=None):
+def feed_lines(band, vctrl, tau):
+    """The feed's response as a single pole of time constant tau, with a transconductance of 0.5 mS."""
+    lines = []
+    for freq in np.logspace(4, 8, 41):
+        response = -0.5e-3 / (1 + 2j * np.pi * freq * tau)
+        lines.append(f"feed_ac {band} {vctrl:.4f} {freq:.6e} {response.real:.6e} {response.imag:.6e}")
+    return lines
+
+
+def curve_params(tmp_path, k_by_band, bottoms=None, tau=0.0):
     """Bands of f = f0 exp(k (v - 0.55)), each starting at its own f0."""
     lines = ["corner tt", "vdd 1.8", "temp 27", "fref 50e6"]
     bottoms = bottoms or {0: 420e6, 1: 520e6, 2: 650e6}
     for band, k in k_by_band.items():
         for vctrl in np.linspace(0.55, 1.25, 8):
             lines.append(f"osc {band} {vctrl:.4f} {bottoms[band] * math.exp(k * (vctrl - 0.55)):.6e}")
+        for vctrl in (0.55, 1.25):
+            lines += feed_lines(band, vctrl, tau)
     for vpump in (0.55, 1.25):
         lines.append(f"pump 16 {vpump} 100e-6 100e-6")
     lines += ["cs 2e-12", "r1 3e3", "c1 266e-12", "c2 3.4e-12", "r3 10e3", "c3 1.1e-12", "share_ron 200",
@@ -140,6 +151,25 @@ def test_lock_point_reads_the_curve(tmp_path):
     assert band == 1
     assert vctrl == pytest.approx(0.55 + math.log(617.28 / 520) / 0.5, abs=2e-3)
     assert k == pytest.approx(0.5, rel=0.01)
+
+
+def test_feed_pole_is_fitted_and_costs_its_phase_at_crossover(tmp_path):
+    params = curve_params(tmp_path, {0: 0.5, 1: 0.5, 2: 0.5}, tau=8e-9)
+    assert noise.tuning_lag(params, 1, 0.8) == pytest.approx(8e-9, rel=0.01)
+    _, _, _, _, lagged = noise.loop_cases(params)[1]
+    plain = noise.Loop(**{**lagged.__dict__, "lag": 0.0}).margins()
+    figures = lagged.margins()
+    cost = math.degrees(math.atan(2 * math.pi * plain["crossover"] * 8e-9))
+    assert plain["pm_deg"] - figures["pm_deg"] == pytest.approx(cost, abs=0.6)
+
+
+def test_loop_needs_the_feed_response(tmp_path):
+    curve_params(tmp_path, {0: 0.5})
+    path = tmp_path / "p.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("feed_ac")))
+    with pytest.raises(MeasureError):
+        noise.loop_cases(paramfile.read(path))
 
 
 @pytest.mark.parametrize("gains", [(0.3, 0.6), (0.6, 0.3)])

@@ -26,6 +26,7 @@ jitter directly.
 | `lpf` with the pump-node loads | `filter` | port admittances at 1 kHz, 1 MHz and 2 GHz, and the share switch's resistance at the lock voltage | `cs`, `r1`, `c1`, `c2`, `r3`, `c3`, `share_ron`, `vmid` |
 | `pfd` and `cp` | `pulse` | up pulse when ref and div rise together | `pump_on`, `pfd_reset_delay` |
 | `pfd`, `cp`, `dad` and the sampling capacitor | `qsweep` (the pump bench's own deck and post script) | one cycle from rest at each of 17 values of q, the step of v(pump) times the pump node's capacitance (found first from a 49 fC charge), less a fit of offset, q and abs(q) | `qres` |
+| ring's feed alone, from the bias block | `feed_ac` | AC run from vctrl to the current into the ring node, held at the voltage the ring ran at in the curve's transient, every band at the five control voltages | `feed_ac` |
 | ring | `isf_500`, `isf_617` | 24 charge kicks of 4 fC on `outp` in one transient, then a 5 uA step into the ring's supply node | `isf`, `feed_gain` |
 | ring and its feed | `ring_noise_500`, `ring_noise_617` | `.noise` of the current into `outp` with the ring frozen at 16 points of one cycle, and of the feed's current into the ring node | `ring_noise`, `feed_noise` |
 | `mmd` | `divider` | 70 ns at the 617.28 MHz lock point | `divider_delay` |
@@ -64,6 +65,7 @@ not a number and a scalar given twice.
 |---|---|---|
 | `corner`, `vdd`, `temp`, `fref` | one each | the run's corner |
 | `osc` | band, vctrl, frequency | tuning curves in the loop's context |
+| `feed_ac` | band, vctrl, frequency, real, imaginary | the feed's current into the ring node per volt of vctrl |
 | `pump` | code, v(pump), Iup, Idn | nominal devices, codes 0 to 31, currents positive |
 | `pump_sample` | sample, code, v(pump), Iup, Idn | samples 1 to 10 |
 | `dad` | array, code, current | sunk from pump while `win` is high, gain code 16 |
@@ -92,14 +94,21 @@ detector's charge Icp·e lands on Cs at the reference edge, `share` joins Cs to 
 `share_ron` from 3 to 4 VCO periods after it, and the error is read at the next reference edge.
 That carries both the share pole at Cs/(Cs + C2) and the detector's sampling delay of half a
 reference period without any approximation. Icp is the mean of the up and down currents at code 16
-at the lock voltage, and k = Kvco/f comes from the log of the tuning curve. The phase margin is read
+at the lock voltage, and k = Kvco/f comes from the log of the tuning curve. The static curves cannot
+show the tuning path's own pole (XMT into the XMTD diode, mirrored into XMTM), so the ring follows
+vctrl through a sixth state, v(tune), with a time constant fitted to the `feed_ac` phase between
+0.3 and 10 MHz at the band and control voltage of the case (tan(-phase) = 2πf·τ by least squares,
+interpolated between the five measured voltages). The filter's resistor noise passes the same lag.
+The model's time-domain oscillator follows vctrl at once, as the settling run's behavioural
+oscillator does, so only the linear loop carries the lag. The phase margin is read
 where the return ratio crosses unity, and the bandwidth where the closed loop falls 3 dB below
 unity, above its peak.
 
 The bandwidth and margin are given at the lock points of 500.1, 617.28 and 799.9 MHz, in the band
 whose mid-window frequency lies nearest the channel, and at each end of the window. At an end every
-band whose frequency there lies within 500 to 800 MHz is tried, and the one whose bandwidth lies
-furthest from 2 MHz is printed.
+band whose frequency there lies within 500 to 800 MHz is tried; the one whose bandwidth lies
+furthest from 2 MHz is printed, and after it the one with the least margin where that is another
+band.
 
 ## Noise budget
 

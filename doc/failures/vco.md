@@ -198,3 +198,15 @@ the tuning curves replaced.
 
 At ff, 125 C and 1.89 V the top band still reaches 1343 MHz, a crossing where the divider has not
 been run (listed).
+
+## Tuning lag left out of the loop's phase margin
+The linear loop took Kvco from the static tuning curves, so it left out the pole of the tuning
+path: XMT drives the XMTD diode, whose gate node also carries the 76 gates of XMTM, all at l=2,
+about 5 pF in all against the diode's transconductance. An AC run of `vco_feed` alone from the
+bias block, the ring node held at its running voltage, gave the ring current 7.9° behind vctrl at
+2 MHz at tt and 0.82 V, and 17° at ss and 0.55 V, where the diode carries least current (dev decks
+on the headers of the three corners). The settling run's behavioural oscillator follows vctrl at
+once as well, so `model_agreement` could not see it. With the measured response in the linear loop
+(a sixth state with a time constant fitted to the phase between 0.3 and 10 MHz) the phase margin
+fell to 44.90° at ss, window low (tuning lag 26.4 ns), 48.29° at tt and 50.59° at ff (model bench
+dev runs on the circuits of d93ac3e).
