@@ -254,8 +254,8 @@ def oscillator_runs(bench, name, divider, points, saved):
 def tuning_curves(bench):
     """Every band's tuning curve as the loop loads it, and the ring node's mean voltage at each point.
 
-    The tuning mirror's gate settles with a time constant near 20 ns, so each point is a fresh
-    transient from its own operating point. The divider costs six times the rest of the deck a
+    Each point is a fresh transient from its own operating point, so that none inherits the
+    settling of the one before. The divider costs six times the rest of the deck a
     time step, so the curves run without it and each band is scaled by the ratio that one
     point at mid window shows with the divider in place.
     """
@@ -281,7 +281,8 @@ def feed_response(bench, levels):
     The tuning path (XMT into the XMTD diode, mirrored into XMTM) has a pole of its own, which
     the static curves cannot show. The feed runs alone from the bias block, its vctrl driven with
     an AC source and the ring node held at the mean voltage that the ring ran at in the curve's
-    transient at the same point.
+    transient at the same point. The current that vctrl delivers is kept as well: the tuning
+    transistor's gate loads the filter's last capacitor.
     """
     lines = [
         bench.place("bias", "bias", iref_cp="iref_cp", iref_dad="iref_dad", iref_vco="iref_vco", vmid="vmid"),
@@ -294,15 +295,16 @@ def feed_response(bench, levels):
     ]
     for (band, vctrl), level in sorted(levels.items()):
         lines += [f"alter vctl dc = {vctrl:.4f}", f"alter vring dc = {level:.4f}", f"ac {FEED_SWEEP}",
-                  f"wrdata feed_ac{band}_{vctrl:.4f}.data i(vring)", "destroy all"]
+                  f"wrdata feed_ac{band}_{vctrl:.4f}.data i(vring) i(vctl)", "destroy all"]
     lines.append(".endc")
     bench.run("feed_ac", "\n".join(lines))
     rows = []
     for band, vctrl in sorted(levels):
         table = np.atleast_2d(np.loadtxt(bench.folder / f"feed_ac{band}_{vctrl:.4f}.data"))
-        if table.shape[1] != 3 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        if table.shape[1] != 6 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
             raise BenchError(f"feed_ac: band {band} at {vctrl:.3f} V gave no complex response")
-        rows += [(band, vctrl, freq, real, imag) for freq, real, imag in table]
+        # the source's current runs into its positive node, so the feed draws the opposite
+        rows += [(band, vctrl, row[0], row[1], row[2], -row[4], -row[5]) for row in table]
     return rows
 
 

@@ -42,16 +42,16 @@ XBs shsrc 0 0 vdd vdd share sky130_fd_sc_hd__buf_2
 Ven ensrc 0 {vdd}
 XBe ensrc 0 0 vdd vdd share_en sky130_fd_sc_hd__buf_2
 XFs ps fs vs vmid share share_en lo hi vdd 0 lpf
-Cvcos vs 0 20f $ tuning gate of the oscillator
+Cvcos vs 0 80f $ tuning gate of the oscillator, 60 to 100 fF
 Ccmps ps 0 5f $ comparator input
 XFz pz fz vz vmid share share_en lo hi vdd 0 lpf
-Cvcoz vz 0 20f $ tuning gate of the oscillator
+Cvcoz vz 0 80f $ tuning gate of the oscillator, 60 to 100 fF
 Ccmpz pz 0 5f $ comparator input
 Vhold hsrc 0 PWL(0 {vdd} 2.06u {vdd} 2.061u 0)
 XBh hsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 XIh hsrc 0 0 vdd vdd holdb sky130_fd_sc_hd__inv_2
 XFh ph fh vh vmid share share_en hold holdb vdd 0 lpf
-Cvcoh vh 0 20f $ tuning gate of the oscillator
+Cvcoh vh 0 80f $ tuning gate of the oscillator, 60 to 100 fF
 Ccmph ph 0 5f $ comparator input
 .ic v(ps)=1.0 v(fs)=0.9 v(vs)=0.9 v(xfs.zero)=0.9 v(pz)=0.9 v(fz)=0.9 v(vz)=0.9 v(xfz.zero)=0.9 v(ph)=0 v(fh)=0 v(vh)=0 v(xfh.zero)=0
 

@@ -94,7 +94,7 @@ Xcmp pump filt share hi lo lo lo lo cmpq vdd vss trimcmp
 * net charge onto the pump node, and a calibration charge for its capacitance
 Xlpf pump filt vctrl vmid share share hi lo vdd vss lpf
 ical 0 pump pwl(0 0 1n 0)
-Cvco vctrl vss 20f $ the oscillator's tuning gate
+Cvco vctrl vss 80f $ the oscillator's tuning gate, 60 to 100 fF
 
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ Xcmp pump filt share hi lo lo lo lo cmpq vdd vss trimcmp
 * net charge into the filter
 vq pump pumpf 0
 Xlpf pumpf filt vctrl vmid share hi lo hi vdd vss lpf
-Cvco vctrl vss 20f $ the oscillator's tuning gate
+Cvco vctrl vss 80f $ the oscillator's tuning gate, 60 to 100 fF
 
 * charge meter, 1 mV per fC
 * Integrating i(vq) with meas after the run misses what the backward-Euler steps after each

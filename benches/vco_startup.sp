@@ -21,7 +21,7 @@ Xbuf0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * control voltage held at vmid through the filter's last section, as during reset
 Rfilter vmid vctrl 10k $ R3
-Cfilter vctrl 0 1p $ C3 less the ring's own input
+Cfilter vctrl 0 0.6p $ C3 less the ring's own input
 
 Xbias iref_cp iref_dad iref vmid vdd 0 bias
 XDcp iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -34,9 +34,10 @@ XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=174.6 l=174.6 $ 61 pF $ 244 pF in all
 XC2 filt vss sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9 $ 2.9 pF
 
 * third pole
-* C3 is 1.07 pF. With the oscillator's tuning gate (about 20 fF) and the wire, vctrl holds 1.1 pF.
-XR3 filt vctrl vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF
+* The oscillator's tuning gate adds 60 to 100 fF and the wire 10 fF to C3. The pole lies near
+* 25 MHz at tt, where it costs the loop about 3 degrees at the crossover.
+XR3 filt vctrl vss sky130_fd_pr__res_high_po_0p35 l=7.7 $ 8.6 kOhm
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ 0.66 pF
 
 * hold switches
 * Every hold current comes through the bias block's vmid follower, about 0.75 kOhm at ss, so C1

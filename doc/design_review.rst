@@ -37,7 +37,7 @@ Plan review
      - The first filter gave 39 degrees and 2.7 MHz with 4 to 5 dB of peaking, because C3 exceeded C2.
      - high
      - Closed-loop bandwidth aimed at 1.95 MHz, zero and C2 pole six times from crossover, third pole
-       twelve times, C3 at most C2/5, detector delay in the model.
+       about twenty times, C3 under C2/4, detector delay in the model.
      - Model ``bandwidth`` and ``phase_margin`` rows at every corner.
    * - 3
      - 385 x 1.3 = 500.5 MHz and 1140 x 0.7 = 798 MHz miss both ends, and binary bank steps leave a
@@ -282,8 +282,8 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - The ring's current feed gives 39 to 48 ps of jitter inside the loop.
      - high
      - Feed gate filtered by 1 MOhm and 20 pF (pole near 4 kHz) with a bypass for start-up,
-       mirrors at l = 4, tuning mirror ratio 3.8. The feed alone gives 3.5 ps at tt (``vco_noise``
-       bench, ``.noise``).
+       fixed mirrors at l = 4, tuning mirror ratio 2.53. The feed alone gives 3.24 ps at tt
+       (``vco_noise`` bench, ``.noise``, dev run on the tuning mirror at l = 1).
      - Model ``jitter`` with the noise budget by source.
    * - 31
      - The oscillator bench loaded the ring with an estimate of the divider.
@@ -442,3 +442,24 @@ reference then gave 84% of the feed's diode current), by operating points, ramps
      - Its dominant-pole capacitor went from 0.2 to 1 pF, after which the step overshoots by 3 to
        11% at tt and at ss and ff at both ends of the temperature range.
      - A dev step run of the feed only.
+
+Finding after the weighted feed
+-------------------------------
+
+Found by an AC run of the feed alone, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - Kvco came from static curves; the tuning mirror's pole (l = 2, 6 to 25 MHz) cost 4 to 11 deg:
+       44.9 deg at ss.
+     - medium
+     - Mirror at l = 1, ratio 2.53; C3 0.66 pF, R3 8.6 kOhm.
+     - Model ``phase_margin`` with the feed's AC response.

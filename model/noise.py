@@ -207,6 +207,28 @@ def tuning_lag(params, band, vctrl):
     return float(np.interp(vctrl, points, taus))
 
 
+def feed_input_cap(params, band, vctrl):
+    """Capacitance that the feed's vctrl input adds to C3, from the measured input current.
+
+    The median of Im(Y)/(2 pi f) over LAG_FIT at each measured control voltage, interpolated.
+    """
+    rows = np.array(params.table("feed_ac"))
+    chosen = rows[rows[:, 0] == band]
+    if chosen.size == 0:
+        raise MeasureError(f"band {band}: no feed response")
+    points = np.unique(chosen[:, 1])
+    caps = []
+    for point in points:
+        at = chosen[(chosen[:, 1] == point) & (chosen[:, 2] >= LAG_FIT[0]) & (chosen[:, 2] <= LAG_FIT[1])]
+        if at.shape[0] < 3:
+            raise MeasureError(f"band {band} at {point:.3f} V: feed input not measured over {LAG_FIT}")
+        cap = float(np.median(at[:, 6] / (2 * np.pi * at[:, 2])))
+        if cap < 0:
+            raise MeasureError(f"band {band} at {point:.3f} V: the feed's input is not capacitive")
+        caps.append(cap)
+    return float(np.interp(vctrl, points, caps))
+
+
 def lock_point(bands, target):
     """Band nearest the target at mid window, the lock voltage and k there."""
     middle = sum(WINDOW) / 2
@@ -239,7 +261,8 @@ def window_cap(params):
 def loop_at(params, fvco, band, vctrl, k):
     return Loop(icp=pump_current(params, vctrl), k=k, fvco=fvco, fref=params.value("fref"),
                 cs=params.value("cs"), c2=params.value("c2"), r1=params.value("r1"),
-                c1=params.value("c1"), r3=params.value("r3"), c3=params.value("c3"),
+                c1=params.value("c1"), r3=params.value("r3"),
+                c3=params.value("c3") + feed_input_cap(params, band, vctrl),
                 share_ron=params.value("share_ron"), window_cap=window_cap(params),
                 lag=tuning_lag(params, band, vctrl))
 

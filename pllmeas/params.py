@@ -8,7 +8,7 @@ from .waves import MeasureError
 # key: number of values on each of its lines; tables repeat their key
 FIELDS = {
     "corner": 0, "vdd": 1, "temp": 1, "fref": 1,
-    "osc": 3, "feed_ac": 5,
+    "osc": 3, "feed_ac": 7,
     "pump": 4, "pump_sample": 5,
     "dad": 3, "dad_offset": 1, "dad_gain": 2,
     "cmp_offset": 1, "cmp_step": 1,

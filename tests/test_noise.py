@@ -118,16 +118,18 @@ def test_record_with_text_fails(tmp_path):
         noise.record_density(path, np.array([1e5, 1e6]))
 
 
-def feed_lines(band, vctrl, tau):
-    """The feed's response as a single pole of time constant tau, with a transconductance of 0.5 mS."""
+def feed_lines(band, vctrl, tau, cin=0.0):
+    """The feed's response as a single pole of time constant tau, with a transconductance of
+    0.5 mS, and an input capacitance cin."""
     lines = []
     for freq in np.logspace(4, 8, 41):
         response = -0.5e-3 / (1 + 2j * np.pi * freq * tau)
-        lines.append(f"feed_ac {band} {vctrl:.4f} {freq:.6e} {response.real:.6e} {response.imag:.6e}")
+        lines.append(f"feed_ac {band} {vctrl:.4f} {freq:.6e} {response.real:.6e} {response.imag:.6e} "
+                     f"0 {2 * np.pi * freq * cin:.6e}")
     return lines
 
 
-def curve_params(tmp_path, k_by_band, bottoms=None, tau=0.0):
+def curve_params(tmp_path, k_by_band, bottoms=None, tau=0.0, cin=0.0):
     """Bands of f = f0 exp(k (v - 0.55)), each starting at its own f0."""
     lines = ["corner tt", "vdd 1.8", "temp 27", "fref 50e6"]
     bottoms = bottoms or {0: 420e6, 1: 520e6, 2: 650e6}
@@ -135,7 +137,7 @@ def curve_params(tmp_path, k_by_band, bottoms=None, tau=0.0):
         for vctrl in np.linspace(0.55, 1.25, 8):
             lines.append(f"osc {band} {vctrl:.4f} {bottoms[band] * math.exp(k * (vctrl - 0.55)):.6e}")
         for vctrl in (0.55, 1.25):
-            lines += feed_lines(band, vctrl, tau)
+            lines += feed_lines(band, vctrl, tau, cin)
     for vpump in (0.55, 1.25):
         lines.append(f"pump 16 {vpump} 100e-6 100e-6")
     lines += ["cs 2e-12", "r1 3e3", "c1 266e-12", "c2 3.4e-12", "r3 10e3", "c3 1.1e-12", "share_ron 200",
@@ -161,6 +163,13 @@ def test_feed_pole_is_fitted_and_costs_its_phase_at_crossover(tmp_path):
     figures = lagged.margins()
     cost = math.degrees(math.atan(2 * math.pi * plain["crossover"] * 8e-9))
     assert plain["pm_deg"] - figures["pm_deg"] == pytest.approx(cost, abs=0.6)
+
+
+def test_feed_input_adds_to_the_third_pole_capacitor(tmp_path):
+    params = curve_params(tmp_path, {0: 0.5, 1: 0.5, 2: 0.5}, cin=0.1e-12)
+    assert noise.feed_input_cap(params, 1, 0.8) == pytest.approx(0.1e-12, rel=1e-3)
+    _, _, _, _, loop = noise.loop_cases(params)[1]
+    assert loop.c3 == pytest.approx(1.2e-12, rel=1e-3)
 
 
 def test_loop_needs_the_feed_response(tmp_path):

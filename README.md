@@ -51,8 +51,8 @@ device noise.
 | power | ≤ 22 mW | | | bench not built yet | listed |
 | lock_time | ≤ 20 µs | 13.32 µs | ss | model, cold start, band search included | met |
 | trim_time | ≤ 40 µs | 4.72 µs (tt and ff 3.42) | ss | model, lock to trim_done | met |
-| bandwidth | 1.5 to 2.5 MHz | 1.611 to 2.345 MHz | ff, ss | model, linear loop with the share pole and the DAD's switched nodes | met |
-| phase_margin | ≥ 55° | 56.72° | ss | model, linear loop with the share pole and the DAD's switched nodes | met |
+| bandwidth | 1.5 to 2.5 MHz | 1.611 to 2.345 MHz | ff, ss | model, linear loop with the share pole, the DAD's switched nodes and the tuning path's measured lag | met |
+| phase_margin | ≥ 55° | 56.72° | ss | model, linear loop with the share pole, the DAD's switched nodes and the tuning path's measured lag | met |
 | jitter | ≤ 15 ps rms | 12.83 ps | ss | model, noise budget with the worst seed's quantization (estimate) | met |
 | cancellation | ≥ 12 dB | −4.02 dB (range −4.02 to 1.69) | ff, 500.1 MHz | model, ten seeds with 1% unit mismatch | missed, listed |
 | ref_spur (stretch) | ≤ −40 dBc | −90.7 dBc | ff | model | met |
@@ -78,6 +78,14 @@ thresholds rise in the cold, so with the unit alone the top band reached only 65
 bias unit, so the loop gain no longer moves as a ratio of like parts. The reference's share was
 chosen where Icp·R1·Kvco/f at a lock point stays within about 6% over the three corners, and the
 filter was refitted (R1 3.45 kΩ, C1 244 pF).
+
+The bandwidth and phase margin come from the model's linear loop, which carries the tuning path's
+own pole from an AC run of the oscillator's feed at each corner. With the tuning mirror at l = 2
+that pole lay at 6 to 25 MHz and the margin fell to 44.9° at ss; the mirror is now at l = 1 with a
+lower ratio, and the filter's third pole was moved up (R3 8.6 kΩ, C3 0.66 pF). The row
+`model_agreement` compares the model's time-domain run with the `loop` bench's settling run, whose
+oscillator is behavioural and, like the model's, follows vctrl at once. Agreement of the model with
+the transistor loop is therefore not shown.
 
 The DAD's switched sources hold 0.52 to 0.60 pF behind the pump switches. While a window is open
 these nodes are part of the pump node, and when it closes they return to the dump level with the

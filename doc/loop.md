@@ -133,28 +133,18 @@ the comparator decides before charge moves.
 | Element | Value | Reason |
 |---|---|---|
 | Cs | 2.35 pF MIM plus about 0.2 pF of pump, DAD and wire | largest value that keeps 61° of margin at the fast corner |
-| R1 | 2.8 kΩ | closed-loop bandwidth 1.97 MHz at typical with k = 0.60 per volt and Icp = 93.5 µA |
-| C1 | 285 pF | zero at 0.2 MHz, six times below the crossover |
+| R1 | 3.45 kΩ | closed-loop bandwidth near 2 MHz at typical with k = 0.63 per volt and Icp = 93.4 µA |
+| C1 | 244 pF | zero at 0.19 MHz, about seven times below the crossover |
 | C2 | 2.9 pF | 5.4 pF with Cs, as the continuous filter |
-| R3, C3 | 10 kΩ, 1.07 pF | third pole twelve times above the crossover |
+| R3, C3 | 8.6 kΩ, 0.66 pF | with the oscillator's tuning gate (60 to 100 fF) a third pole near 25 MHz at typical, about 20 times the crossover, where the tuning path's own pole already costs 1 to 3 degrees |
 | share switch | 20 µm low-Vt NMOS and 60 µm PMOS | about 220 Ω at mid window (typical) |
 
-We fitted the values with a discrete-time model of the loop that integrates the filter exactly
-between the cycle's charge, the share (one VCO period at 5 ns) and the next cycle, and reads the
-open-loop gain on the unit circle. With the characterisation's figures (k and Icp of 0.44 per volt
-and 101.5 µA at ss, 0.60 and 93.5 µA at tt, 0.75 and 90.9 µA at ff) it gives:
-
-| Case | Closed-loop bandwidth | Phase margin | Peaking |
-|---|---|---|---|
-| ss, lock point | 1.52 MHz | 64° | 1.3 dB |
-| tt, lock point | 1.97 MHz | 63° | 1.1 dB |
-| ff, lock point | 2.46 MHz | 61° | 1.0 dB |
-| ss, top of the window (k = 0.38) | 1.28 MHz | 64° | 1.5 dB |
-
-C2 hardly matters once Cs is shared into it every cycle; Cs itself sets the share pole. At
-Cs = 3.5 pF the fast corner falls to 57°, and at 5 pF to 47°. The loop-gain spread over the corners
-(third review, finding 29) still puts the top of the window at ss below 1.5 MHz, which the model's
-`bandwidth` row will show. R1 and C1 are refitted to the measured k whenever the oscillator changes.
+The values are fitted with the discrete-time model of the loop in `noise.py`, which integrates the
+filter exactly between the cycle's charge, the share (one VCO period) and the next cycle, carries
+the tuning path's measured lag, and reads the open-loop gain on the unit circle. Its bandwidth and
+margin at each corner, lock point and window end are in the results of the characterization and
+noise budget document. C2 hardly matters once Cs is shared into it every cycle; Cs itself sets the
+share pole. R1 and C1 are refitted to the measured k whenever the oscillator changes.
 
 The switch is the weak part of the filter. A transmission gate at mid rail is barely on at 1.8 V,
 so Ron times Cs is about 0.53 ns against the 0.25 ns (a fifth of a period at 800 MHz) that a

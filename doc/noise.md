@@ -26,7 +26,7 @@ jitter directly.
 | `lpf` with the pump-node loads | `filter` | port admittances at 1 kHz, 1 MHz and 2 GHz, and the share switch's resistance at the lock voltage | `cs`, `r1`, `c1`, `c2`, `r3`, `c3`, `share_ron`, `vmid` |
 | `pfd` and `cp` | `pulse` | up pulse when ref and div rise together | `pump_on`, `pfd_reset_delay` |
 | `pfd`, `cp`, `dad` and the sampling capacitor | `qsweep` (the pump bench's own deck and post script) | one cycle from rest at each of 17 values of q, the step of v(pump) times the pump node's capacitance (found first from a 49 fC charge), less a fit of offset, q and abs(q) | `qres` |
-| ring's feed alone, from the bias block | `feed_ac` | AC run from vctrl to the current into the ring node, held at the voltage the ring ran at in the curve's transient, every band at the five control voltages | `feed_ac` |
+| ring's feed alone, from the bias block | `feed_ac` | AC run from vctrl to the current into the ring node, held at the voltage the ring ran at in the curve's transient, and of the current vctrl delivers, every band at the five control voltages | `feed_ac` |
 | ring | `isf_500`, `isf_617` | 24 charge kicks of 4 fC on `outp` in one transient, then a 5 uA step into the ring's supply node | `isf`, `feed_gain` |
 | ring and its feed | `ring_noise_500`, `ring_noise_617` | `.noise` of the current into `outp` with the ring frozen at 16 points of one cycle, and of the feed's current into the ring node | `ring_noise`, `feed_noise` |
 | `mmd` | `divider` | 70 ns at the 617.28 MHz lock point | `divider_delay` |
@@ -42,8 +42,8 @@ A few points need care:
   wire estimates on `outp` and `outn` alone move the ring by 2.5% at typical, which is the
   difference the third review's finding 32 saw between the loop and a hand-placed deck. The
   modulus is fixed at 12.
-- The tuning mirror's gate settles with a time constant near 20 ns, so a staircase of control
-  voltages in one transient does not settle. Each point starts from its own operating point.
+- Each point of the tuning curves starts from its own operating point, so that none inherits the
+  settling of the one before.
 - The divider costs six times the rest of the oscillator deck a time step. The curves therefore
   run without it, and each band is scaled by the ratio of one point at 0.9 V with and without it
   (`divider_load_pct`, between -1% and -3%). The kick transients also run without the divider.
@@ -65,7 +65,7 @@ not a number and a scalar given twice.
 |---|---|---|
 | `corner`, `vdd`, `temp`, `fref` | one each | the run's corner |
 | `osc` | band, vctrl, frequency | tuning curves in the loop's context |
-| `feed_ac` | band, vctrl, frequency, real, imaginary | the feed's current into the ring node per volt of vctrl |
+| `feed_ac` | band, vctrl, frequency, real, imaginary, real, imaginary | the feed's current into the ring node, then the current into its vctrl input, per volt of vctrl |
 | `pump` | code, v(pump), Iup, Idn | nominal devices, codes 0 to 31, currents positive |
 | `pump_sample` | sample, code, v(pump), Iup, Idn | samples 1 to 10 |
 | `dad` | array, code, current | sunk from pump while `win` is high, gain code 16 |
@@ -99,6 +99,8 @@ show the tuning path's own pole (XMT into the XMTD diode, mirrored into XMTM), s
 vctrl through a sixth state, v(tune), with a time constant fitted to the `feed_ac` phase between
 0.3 and 10 MHz at the band and control voltage of the case (tan(-phase) = 2πf·τ by least squares,
 interpolated between the five measured voltages). The filter's resistor noise passes the same lag.
+The tuning transistor's gate adds its measured capacitance (the median of Im(Y)/2πf of the vctrl
+input over the same span) to C3.
 The model's time-domain oscillator follows vctrl at once, as the settling run's behavioural
 oscillator does, so only the linear loop carries the lag. The phase margin is read
 where the return ratio crosses unity, and the bandwidth where the closed loop falls 3 dB below

@@ -202,7 +202,7 @@ been run (listed).
 ## Tuning lag left out of the loop's phase margin
 The linear loop took Kvco from the static tuning curves, so it left out the pole of the tuning
 path: XMT drives the XMTD diode, whose gate node also carries the 76 gates of XMTM, all at l=2,
-about 5 pF in all against the diode's transconductance. An AC run of `vco_feed` alone from the
+about 960 square microns of gate against the diode's transconductance. An AC run of `vco_feed` alone from the
 bias block, the ring node held at its running voltage, gave the ring current 7.9° behind vctrl at
 2 MHz at tt and 0.82 V, and 17° at ss and 0.55 V, where the diode carries least current (dev decks
 on the headers of the three corners). The settling run's behavioural oscillator follows vctrl at
@@ -210,3 +210,19 @@ once as well, so `model_agreement` could not see it. With the measured response 
 (a sixth state with a time constant fitted to the phase between 0.3 and 10 MHz) the phase margin
 fell to 44.90° at ss, window low (tuning lag 26.4 ns), 48.29° at tt and 50.59° at ff (model bench
 dev runs on the circuits of d93ac3e).
+
+Mend, in model bench dev runs at tt, ss and ff:
+- The tuning mirror at l=1 with the same W/L (AC decks only) cut the lag at 2 MHz from 7.9 to
+  1.9° at tt and from 17 to 4.5° at ss, 0.55 V, for 4% more feed noise at 1 MHz. At l=0.5 the lag
+  fell to 0.6° but the noise at 100 kHz rose by a fifth, so l=1 was kept.
+- A lower mirror ratio cuts both the lag and the feed's noise gain, at the cost of current in XMT.
+  XMTD at m=30 (ratio 2.53), XMT 30 um wide and XRT at 3.1 kOhm kept the ring current within 1% at
+  both ends of the window and gave 1.4° at tt and 3.4° at ss, 0.55 V, with 5% less feed noise
+  weighted by the loop's high pass than the old mirror. With the old filter the margin was then
+  54.23° at ss, window low (tuning lag 4.72 ns), short of 55.
+- The third pole was then moved up: C3 1.07 to 0.66 pF, R3 10 to 8.6 kOhm. The margin became
+  57.43° at ss, window low, and the bandwidth 1.557 MHz (ff, window high) to 2.402 MHz (ss,
+  window low). The ring's top band at ss, -40 C, 1.71 V fell from 843.8 to 835.0 MHz (vco bench
+  dev run at ss), and the cancellation at ff, 500.1 MHz from -4.02 to -4.24 dB, within a tenth.
+- The linear loop now also adds the tuning gate's measured capacitance (60 to 100 fF) to C3, and
+  the benches that stood 20 fF on vctrl for it now stand 80 fF.
