@@ -26,7 +26,7 @@ co-simulated through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-22 on a clean clone of commit d93ac3e
+Every figure below comes from the CI run of 2026-12-22 on a clean clone of commit ce66090
 (`.ci/run`, `signoff run signoff/pll.toml`), on the schematic with junction areas and estimated
 wire loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed stands in
 `signoff/pending` with its figure, and both planted faults were caught. The commit after it changes
@@ -39,28 +39,28 @@ device noise.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| vco_fmin | ≤ 500 MHz | 336.0 MHz | ff | `vco` bench, transistors | met |
-| vco_fmax | ≥ 800 MHz | 969.2 MHz | ss | `vco` bench, transistors | met |
+| vco_fmin | ≤ 500 MHz | 336.7 MHz | ff | `vco` bench, transistors | met |
+| vco_fmax | ≥ 800 MHz | 971.1 MHz | ss | `vco` bench, transistors | met |
 | band_overlap | ≥ 3% | 16.0% | ss | `vco` bench, transistors | met |
-| vco_fmax_cold (own) | ≥ 800 MHz | 843.8 MHz (858.4 at 1.89 V) | ss, −40 °C, 1.71 V | `vco` bench, transistors | met |
-| vco_fmin_hot (own) | ≤ 500 MHz | 463.2 MHz (454.1 at 1.71 V) | ff, 125 °C, 1.89 V | `vco` bench, transistors | met |
-| band_overlap_cold, band_overlap_hot (own) | ≥ 3% | 39.1%, 15.1% | ss, −40 °C and ff, 125 °C, 1.89 V | `vco` bench, transistors | met |
+| vco_fmax_cold (own) | ≥ 800 MHz | 835.0 MHz (854.0 at 1.89 V) | ss, −40 °C, 1.71 V | `vco` bench, transistors | met |
+| vco_fmin_hot (own) | ≤ 500 MHz | 465.8 MHz (456.4 at 1.71 V) | ff, 125 °C, 1.89 V | `vco` bench, transistors | met |
+| band_overlap_cold, band_overlap_hot (own) | ≥ 3% | 37.7%, 15.5% | ss, −40 °C, 1.71 V and ff, 125 °C, 1.89 V | `vco` bench, transistors | met |
 | divider_moduli | 0 miscounts | 0 | tt, ss, ff | `mmd` bench, ring at its top frequency | met |
-| duty_cycle | 47 to 53% | 51.13% (range 49.08 to 51.13) | ss sample 3 | `outbuf` bench, 10 seeds a corner | met |
-| static_phase_error | ≤ 150 ps | 156.1 ps (ff sample 4 155.6, others at most 142.1) | tt sample 5 | `spe` bench, 10 seeds a corner | missed, listed |
+| duty_cycle | 47 to 53% | 51.14% (range 49.10 to 51.14) | ss sample 3 | `outbuf` bench, 10 seeds a corner | met |
+| static_phase_error | ≤ 150 ps | 156.1 ps (tt sample 5 155.9, others at most 143.0) | ff sample 4 | `spe` bench, 10 seeds a corner | missed, listed |
 | power | ≤ 22 mW | | | bench not built yet | listed |
-| lock_time | ≤ 20 µs | 13.32 µs | ss | model, cold start, band search included | met |
+| lock_time | ≤ 20 µs | 13.34 µs | ss | model, cold start, band search included | met |
 | trim_time | ≤ 40 µs | 4.72 µs (tt and ff 3.42) | ss | model, lock to trim_done | met |
-| bandwidth | 1.5 to 2.5 MHz | 1.611 to 2.345 MHz | ff, ss | model, linear loop with the share pole, the DAD's switched nodes and the tuning path's measured lag | met |
-| phase_margin | ≥ 55° | 56.72° | ss | model, linear loop with the share pole, the DAD's switched nodes and the tuning path's measured lag | met |
-| jitter | ≤ 15 ps rms | 12.83 ps | ss | model, noise budget with the worst seed's quantization (estimate) | met |
-| cancellation | ≥ 12 dB | −4.02 dB (range −4.02 to 1.69) | ff, 500.1 MHz | model, ten seeds with 1% unit mismatch | missed, listed |
-| ref_spur (stretch) | ≤ −40 dBc | −90.7 dBc | ff | model | met |
-| frac_spur (stretch) | ≤ −40 dBc | −34.2 dBc (tt −35.2, ss −36.0) | ff | model | missed, printed only |
-| lock_tt, lock_corners | locked | 1 at every corner (mean error of the last 32 cycles +25, −17 and −28 ps at tt, ss, ff, no slip) | | `loop`, settling run (two-run form) | met |
+| bandwidth | 1.5 to 2.5 MHz | 1.557 to 2.402 MHz | ff, ss | model, linear loop with the share pole, the DAD's switched nodes and the tuning path's measured lag | met |
+| phase_margin | ≥ 55° | 57.43° | ss | model, linear loop with the share pole, the DAD's switched nodes and the tuning path's measured lag | met |
+| jitter | ≤ 15 ps rms | 12.51 ps | ss | model, noise budget with the worst seed's quantization (estimate) | met |
+| cancellation | ≥ 12 dB | −4.61 dB (range −4.61 to 1.70) | ff, 500.1 MHz | model, ten seeds with 1% unit mismatch | missed, listed |
+| ref_spur (stretch) | ≤ −40 dBc | −86.4 dBc | ff | model | met |
+| frac_spur (stretch) | ≤ −40 dBc | −33.4 dBc (tt −35.5, ss −36.1) | ff | model | missed, printed only |
+| lock_tt, lock_corners | locked | 1 at every corner (mean error of the last 32 cycles +26, −13 and −26 ps at tt, ss, ff, no slip) | | `loop`, settling run (two-run form) | met |
 | loop_count | 0 | 0 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
 | loop_correction | 1 | 1 | tt, ss, ff | `loop`, ten reference cycles on transistors | met |
-| model_agreement | ≤ 20% | 16.2% (tt 6.8, ff 12.5) | ss | `loop`, model against the settling run on a 2 ns step | met |
+| model_agreement | ≤ 20% | 14.2% (tt 6.4, ff 13.2) | ss | `loop`, model against the settling run on a 2 ns step | met |
 | logic_bench, logic_cases, reset_test | 0, ≥ 6, 0 | 0 failures, 17 cases, 0 unknowns | | `logic`, Verilator bench around the model, Icarus reset test | met |
 | flow rows (ref_period to logic_power) | | | | the OpenROAD flow script is not built yet | listed |
 | pump_matching (own) | ±0.3% | −0.145% | ff | `cp` bench after the trim search, nominal devices | met |
@@ -81,7 +81,7 @@ filter was refitted (R1 3.45 kΩ, C1 244 pF).
 
 The bandwidth and phase margin come from the model's linear loop, which carries the tuning path's
 own pole from an AC run of the oscillator's feed at each corner. With the tuning mirror at l = 2
-that pole lay at 6 to 25 MHz and the margin fell to 44.9° at ss; the mirror is now at l = 1 with a
+that pole lay at 6 to 25 MHz and the margin fell to 44.9° at ss (model bench dev runs on the circuits of d93ac3e); the mirror is now at l = 1 with a
 lower ratio, and the filter's third pole was moved up (R3 8.6 kΩ, C3 0.66 pF). The row
 `model_agreement` compares the model's time-domain run with the `loop` bench's settling run, whose
 oscillator is behavioural and, like the model's, follows vctrl at once. Agreement of the model with
@@ -104,50 +104,49 @@ node. Both are listed.
 
 ![Lock transient at typical](doc/img/lock_tt.png)
 
-The lock transient is the settling run of the `loop` bench at tt in the CI run of d93ac3e, the run
+The lock transient is the settling run of the `loop` bench at tt in the CI run of ce66090, the run
 that `make lock` makes.
 
 ![Tuning curves at typical](doc/img/vco_tuning.png)
 
-The tuning curves are the `vco` bench at tt on the tree of d93ac3e (`signoff sim` of the bench at
-tt, as `make plots` runs it), five control voltages a band.
+The tuning curves are the `vco` bench at tt in the CI run of ce66090 (the same bench that
+`make plots` runs), five control voltages a band.
 
 ## CPU time
 
-The CI run of d93ac3e on this 8-core machine took 3,878 s of wall time and 20,560 s of CPU
-(20,350 s user and 210 s system), 343 core-minutes. That misses both the 60-minute wall limit and
-the aim of 200 core-minutes, so a 2-core machine would need about 170 minutes, over the 120 that CI
-has. Both are listed (`ci_cpu`). The main checks took 2,805 s and the two planted faults 946 s,
-most of it the filter fault's rerun of the model bench at three corners. The benches took these
-minutes, from each run folder's first and last file (so they include waiting for a core), except
-the `loop` and `model` benches, which print their own CPU time:
+The CI run of ce66090 on this 8-core host took 1,413 s of wall time and 6,984 s of CPU (6,867 s
+user and 117 s system), 116 core-minutes, within the 60-minute wall limit and the aim of 200
+core-minutes. The host is faster than the one of the CI run of d93ac3e, which took 3,878 s and 343
+core-minutes: the model bench's characterization, the same decks but for a 0.4 s AC run, took 4.5
+to 5.6 CPU minutes here against 13.2 to 15.7 there. On that host this run would need about 330
+core-minutes, about 165 minutes on 2 cores, over the 120 that CI has, so `ci_cpu` stays listed.
+The main checks took about 1,000 s and the two planted faults 410 s, most of it the filter fault's
+rerun of the model bench at three corners. The benches took these minutes, from each run folder's
+first and last file (so they include waiting for a core), except the `loop` and `model` benches,
+which print their own CPU time:
 
-| Bench | Runs | Minutes a run | Minutes in all | In the CI run of f8c07b1 |
-|---|---|---|---|---|
-| `loop` | 3 | 25.0 to 31.8 of CPU (characterization 9.1 to 11.0, ten transistor cycles 4.8 to 7.9, settling 11.2 to 12.9) | 84 | 86 |
-| `model` | 3 | 14.4 to 16.7 of CPU (characterization 13.2 to 15.7) | 46 | 39 |
-| `model`, filter fault | 3 | about the same | about 46 | about 40 |
-| `spe` | 30 | 1.6 to 2.3 | 55 | 40 |
-| `vco` | 7 | 3.0 to 9.4 | 36 | 17 |
-| `mmd` | 3 | 5.9 to 9.1 | 22 | 18 |
-| `dad` | 30 | 0.4 to 1.0 | 18 | 22 |
-| `outbuf` | 30 | 0.4 to 0.9 | 18 | 15 |
-| `cp` | 33 | 0.2 to 0.4 | 9 | 7 |
-| `vco_startup` | 3 | 1.9 to 3.8 | 8 | 8 |
-| `logic` | 1 | 0.5 | 0.5 | 0.5 |
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| `loop` | 3 | 8.8 to 11.8 of CPU (characterization 2.9 to 3.7, ten transistor cycles 2.2 to 3.6, settling 3.8 to 4.5) | 30 |
+| `model` | 3 | 5.0 to 6.1 of CPU (characterization 4.5 to 5.6) | 17 |
+| `model`, filter fault | 3 | 5.3 to 6.8 (folder times) | 18 |
+| `spe` | 30 | 0.4 to 0.6 | 13 |
+| `vco` | 7 | 0.9 to 2.5 | 11 |
+| `mmd` | 3 | 1.5 to 2.4 | 6 |
+| `dad` | 30 | 0.2 to 0.3 | 7 |
+| `outbuf` | 30 | 0.1 to 0.4 | 7 |
+| `cp` | 33 | 0.1 | 3 |
+| `vco_startup` | 3 | 0.6 to 1.3 | 3 |
+| `logic` | 1 | 0.2 | 0.2 |
 
-The oscillator bench runs four times more than before, at the crossings of its own rows. The
-characterization's comparator deck now steps at 20 ps instead of 100 ps, because at 100 ps its
-decisions flipped back and forth at ff, which takes it from about 0.8 to 2.8 minutes of one core in
-each characterization. The `spe` figures come from folder times, which include waiting for a
-core. What is left to cut is the settling run, the model bench's
-characterization, which the fault runs twice, and the 30 runs of `spe`.
+What is left to cut is the settling run, the model bench's characterization, which the fault runs
+twice, and the 30 runs of `spe`.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
-| `make lock` | closes the loop at typical at 617.28 MHz and writes the lock transient to `doc/img/lock_tt.png` (the `loop` bench at tt, about 25 minutes of one core) |
+| `make lock` | closes the loop at typical at 617.28 MHz and writes the lock transient to `doc/img/lock_tt.png` (the `loop` bench at tt, about 10 minutes of one core on the host of the CI run of ce66090) |
 | `make test` | builds the co-simulation libraries and the model, runs the logic testbenches and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | builds the loop model (`build/model/Vmodel_bench`) around the real logic |
 | `make loop-full` | the whole transistor loop for 160 reference cycles at one corner (`CORNER=tt`), kept out of CI for its run time |

@@ -141,36 +141,36 @@ Without a record `noise.py` prints the device terms and their sum as `jitter_dev
 
 ## Results
 
-The figures below come from `signoff sim signoff/pll.toml model --corner CORNER` on the
-schematic, which runs the characterization, `model/run.py` on the parameter file it wrote and
-`noise.py` with the model's records after trim (`on_617.28_N`, `on_500.1_N`, worst of seeds 1 to
-10). The filter is the refitted one (R1 3.07 kΩ, C1 260 pF). They were taken before the pump's four-unit replica,
-the stiffer vmid follower and the 30 ns forced pulse went in, and the README gives the figures of
-the CI run on the final circuits.
+The figures below come from the model bench in the CI run of ce66090 on a clean clone
+(`signoff run signoff/pll.toml`), on the schematic: the characterization, `model/run.py` on the
+parameter file it wrote and `noise.py` with the model's records after trim (`on_617.28_N`,
+`on_500.1_N`, worst of seeds 1 to 10).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth at 500.1, 617.28, 799.9 MHz (MHz) | 1.986, 2.056, 1.947 | 1.763, 1.899, 1.814 | 2.309, 2.166, 2.232 |
-| bandwidth at window low, high (MHz) | 2.067, 1.681 | 1.865, 1.622 | 2.324, 1.807 |
-| phase margin, lowest (deg) | 60.5 | 60.2 | 60.0 |
-| jitter at 500.1 MHz, total (ps rms) | 10.51 | 11.59 | 9.85 |
-| jitter at 617.28 MHz, total (ps rms) | 10.05 | 11.24 | 8.58 |
-| characterization CPU (s) | 962 | 764 | 982 |
+| bandwidth at 500.1, 617.28, 799.9 MHz (MHz) | 2.036, 2.104, 2.176 | 2.120, 2.288, 2.178 | 2.033, 2.025, 2.011 |
+| bandwidth at window low, high (MHz) | 2.297, 1.649 | 2.402, 1.757 | 2.177, 1.557 |
+| phase margin, lowest (deg) | 59.47 | 57.43 | 60.28 |
+| tuning lag at the lock points, at window low (ns) | 1.68 to 2.20, 4.30 | 1.98 to 2.54, 4.72 | 1.60 to 1.65, 3.93 |
+| jitter at 500.1 MHz, total (ps rms) | 11.25 | 12.51 | 11.58 |
+| jitter at 617.28 MHz, total (ps rms) | 9.67 | 11.80 | 9.01 |
+| characterization CPU (s) | 282 | 271 | 339 |
 
-The bandwidth lies within 1.62 to 2.33 MHz over the lock points and both ends of the window at
-the three corners, with at least 60 degrees of margin. The lowest is band 6 at the top of the
-window at ss, where Kvco/f has fallen to 0.38 per volt, and the highest band 6 at the bottom of
-the window at ff. The characterization takes 13 to 16 minutes of one core a corner. The q sweep
-deck takes 3.8 to 5.4 minutes of it, against about 7 minutes before it stopped reparsing the
-circuit for every q, and the tuning curves and the pump samples most of the rest.
+The bandwidth lies within 1.557 to 2.402 MHz over the lock points and both ends of the window at
+the three corners, and the margin is at least 57.43 degrees. The least margin and the widest
+bandwidth are at the bottom of the window at ss (band 6, 0.55 V), where the tuning transistor
+carries least current and its mirror's pole is lowest (tuning lag 4.72 ns, a pole near 34 MHz);
+the narrowest bandwidth is band 3 at the top of the window at ff. The characterization takes 4.5
+to 5.6 minutes of one core a corner on this host, most of it the comparator deck, the q sweep and
+the tuning curves.
 
 | Source (ps rms) | tt 500.1 | tt 617.28 | ss 500.1 | ss 617.28 | ff 500.1 | ff 617.28 |
 |---|---|---|---|---|---|---|
-| ring devices | 5.08 | 4.91 | 5.03 | 4.86 | 4.73 | 4.27 |
-| ring feed | 5.51 | 6.04 | 5.33 | 6.27 | 5.78 | 5.52 |
-| pump | 3.08 | 2.85 | 2.90 | 2.73 | 2.49 | 2.21 |
-| DAD | 1.50 | 1.36 | 1.40 | 1.29 | 1.59 | 1.40 |
-| filter | 1.72 | 1.74 | 1.62 | 1.67 | 1.77 | 1.73 |
-| reference buffer | 2.20 | 2.23 | 3.10 | 3.20 | 1.39 | 1.36 |
-| divider and detector | 3.81 | 3.86 | 5.37 | 5.55 | 2.42 | 2.35 |
-| residual quantization | 4.50 | 2.72 | 5.39 | 3.25 | 4.65 | 2.79 |
+| ring devices | 4.14 | 4.31 | 4.54 | 4.56 | 3.86 | 4.34 |
+| ring feed | 4.81 | 4.85 | 5.04 | 5.86 | 4.75 | 4.90 |
+| pump | 2.50 | 2.32 | 2.64 | 2.53 | 2.32 | 2.11 |
+| DAD | 1.51 | 1.37 | 1.50 | 1.38 | 1.50 | 1.35 |
+| filter | 1.79 | 1.82 | 1.86 | 1.93 | 1.77 | 1.77 |
+| reference buffer | 2.22 | 2.25 | 3.36 | 3.48 | 1.32 | 1.32 |
+| divider and detector | 3.84 | 3.89 | 5.82 | 6.03 | 2.28 | 2.28 |
+| residual quantization | 7.41 | 4.54 | 7.26 | 4.85 | 8.88 | 4.69 |
