@@ -173,6 +173,29 @@ def gain_at(vctrl, freq, point):
     return float(np.interp(point, vctrl, slope))
 
 
+def feed_points(params, band):
+    """The feed's measured rows of a band, one array a control voltage, frequency rising.
+
+    Each must reach from a tenth of LAG_FIT's start to its end, and the result holds the
+    voltages and the rows of each.
+    """
+    rows = np.array(params.table("feed_ac"))
+    chosen = rows[rows[:, 0] == band]
+    if chosen.size == 0:
+        raise MeasureError(f"band {band}: no feed response")
+    points = np.unique(chosen[:, 1])
+    tables = []
+    for point in points:
+        at = chosen[chosen[:, 1] == point]
+        at = at[np.argsort(at[:, 2])]
+        inside = (at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])
+        if at[0, 2] > 0.1 * LAG_FIT[0] or at[-1, 2] < LAG_FIT[1] or np.count_nonzero(inside) < 3:
+            raise MeasureError(f"band {band} at {point:.3f} V: feed response does not span "
+                               f"{LAG_FIT[0] * 0.1:.3g} to {LAG_FIT[1]:.3g} Hz")
+        tables.append(at)
+    return points, tables
+
+
 def tuning_lag(params, band, vctrl):
     """Time constant of the tuning path in a band at vctrl, from the feed's measured response.
 
@@ -180,30 +203,19 @@ def tuning_lag(params, band, vctrl):
     against vctrl, relative to its lowest frequency, by least squares of tan(-phase) = 2 pi f tau
     over LAG_FIT. Between the measured voltages tau is interpolated.
     """
-    rows = np.array(params.table("feed_ac"))
-    chosen = rows[rows[:, 0] == band]
-    if chosen.size == 0:
-        raise MeasureError(f"band {band}: no feed response")
-    points = np.unique(chosen[:, 1])
+    points, tables = feed_points(params, band)
     taus = []
-    for point in points:
-        at = chosen[chosen[:, 1] == point]
-        at = at[np.argsort(at[:, 2])]
-        if at[0, 2] > 0.1 * LAG_FIT[0] or at[-1, 2] < LAG_FIT[1]:
-            raise MeasureError(f"band {band} at {point:.3f} V: feed response does not span "
-                               f"{LAG_FIT[0] * 0.1:.3g} to {LAG_FIT[1]:.3g} Hz")
+    for point, at in zip(points, tables):
         response = (at[:, 3] + 1j * at[:, 4]) / (at[0, 3] + 1j * at[0, 4])
         inside = (at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])
         omega = 2 * np.pi * at[inside, 2]
         phase = np.angle(response[inside])
-        if np.count_nonzero(inside) < 3 or np.any(phase <= -np.pi / 2) or np.any(phase > np.pi / 2):
+        if np.any(phase <= -np.pi / 2) or np.any(phase > np.pi / 2):
             raise MeasureError(f"band {band} at {point:.3f} V: feed phase outside one pole's reach")
         tau = float(np.sum(omega * np.tan(-phase)) / np.sum(omega**2))
         if tau < 0:
             raise MeasureError(f"band {band} at {point:.3f} V: the feed's response leads")
         taus.append(tau)
-    if points.size == 1:
-        return taus[0]
     return float(np.interp(vctrl, points, taus))
 
 
@@ -212,16 +224,10 @@ def feed_input_cap(params, band, vctrl):
 
     The median of Im(Y)/(2 pi f) over LAG_FIT at each measured control voltage, interpolated.
     """
-    rows = np.array(params.table("feed_ac"))
-    chosen = rows[rows[:, 0] == band]
-    if chosen.size == 0:
-        raise MeasureError(f"band {band}: no feed response")
-    points = np.unique(chosen[:, 1])
+    points, tables = feed_points(params, band)
     caps = []
-    for point in points:
-        at = chosen[(chosen[:, 1] == point) & (chosen[:, 2] >= LAG_FIT[0]) & (chosen[:, 2] <= LAG_FIT[1])]
-        if at.shape[0] < 3:
-            raise MeasureError(f"band {band} at {point:.3f} V: feed input not measured over {LAG_FIT}")
+    for point, at in zip(points, tables):
+        at = at[(at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])]
         cap = float(np.median(at[:, 6] / (2 * np.pi * at[:, 2])))
         if cap < 0:
             raise MeasureError(f"band {band} at {point:.3f} V: the feed's input is not capacitive")

@@ -172,15 +172,6 @@ def test_feed_input_adds_to_the_third_pole_capacitor(tmp_path):
     assert loop.c3 == pytest.approx(1.2e-12, rel=1e-3)
 
 
-def test_loop_needs_the_feed_response(tmp_path):
-    curve_params(tmp_path, {0: 0.5})
-    path = tmp_path / "p.txt"
-    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("feed_ac")))
-    with pytest.raises(MeasureError):
-        noise.loop_cases(paramfile.read(path))
-
-
 @pytest.mark.parametrize("gains", [(0.3, 0.6), (0.6, 0.3)])
 def test_window_end_takes_the_worst_band_in_either_order(tmp_path, gains):
     # both bands start inside 500 to 800 MHz; the smaller k lies further from 2 MHz
@@ -232,10 +223,11 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 
-def test_loop_needs_the_window_cap(tmp_path):
+@pytest.mark.parametrize("key", ["window_cap", "feed_ac"])
+def test_loop_needs_each_measured_part(tmp_path, key):
     curve_params(tmp_path, {0: 0.5})
     path = tmp_path / "p.txt"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("window_cap")))
+                            if not line.startswith(key)))
     with pytest.raises(MeasureError):
         noise.loop_cases(paramfile.read(path))

@@ -27,15 +27,16 @@ co-simulated through d_cosim with Verilator.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-22 on a clean clone of commit ce66090
-(`.ci/run`, `signoff run signoff/pll.toml`), on the schematic with junction areas and estimated
-wire loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed stands in
-`signoff/pending` with its figure, and both planted faults were caught. The commit after it changes
-only the pending list, the documents and the plots. The worst value over tt (1.8 V, 27 °C), ss
-(1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C) is given with the corner or
-sample where it occurred. The oscillator is also run at ss, −40 °C and at ff, 125 °C with both
-supply ends, the crossings where its range binds. Model figures come from the loop model with the
-blocks characterized at that corner, and jitter is an estimate from simulated sensitivities and
-device noise.
+(`.ci/run`, `signoff run signoff/pll.toml`), on the schematic with junction areas and estimated wire
+loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed stands in
+`signoff/pending` with its figure, and both planted faults were caught. The commits after it change
+only the pending list, the documents, the plots and the layout of the linear loop's readers of the
+feed's response, whose figures on this run's parameter files are the same to the last digit. The
+worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R
+and C) is given with the corner or sample where it occurred. The oscillator is also run at ss, −40
+°C and at ff, 125 °C with both supply ends, the crossings where its range binds. Model figures come
+from the loop model with the blocks characterized at that corner, and jitter is an estimate from
+simulated sensitivities and device noise.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
