@@ -195,12 +195,19 @@ def core_oscillator(bench):
     return lines
 
 
-def oscillator_lines(bench, band, divider=True):
-    lines = [
+def bias_lines(bench):
+    """The bias block, its oscillator line left to the caller and its other two sinks loaded."""
+    return [
         bench.place("bias", "bias", iref_cp="iref_cp", iref_dad="iref_dad", iref_vco="iref_vco", vmid="vmid"),
         "* the front end's mirror diodes as the bias sinks see them",
         "rload_cp vdd iref_cp 80k",
         "rload_dad vdd iref_dad 80k",
+    ]
+
+
+def oscillator_lines(bench, band, divider=True):
+    lines = [
+        *bias_lines(bench),
         *[divider_supply(line) for line in core_oscillator(bench) if divider or not re.match(r"\s*xmmd\b", line, re.I)],
         # The divider powers up at the start of each run. Powered in the operating point, its
         # floating dynamic nodes failed dynamic gmin stepping at ff, which cost about 8 s a point.
@@ -283,11 +290,14 @@ def feed_response(bench, levels):
     an AC source and the ring node held at the mean voltage that the ring ran at in the curve's
     transient at the same point. The current that vctrl delivers is kept as well: the tuning
     transistor's gate loads the filter's last capacitor.
+
+    vctrl comes from an ideal source because the loop model puts the filter's R3 and C3, with
+    this measured gate, in front of it; through R3 here the filter would be counted twice. The
+    ring node is held because it adds no pole of its own: after the kick deck's 5 uA step into
+    it the ring's period has made about 99% of its change from the second period on.
     """
     lines = [
-        bench.place("bias", "bias", iref_cp="iref_cp", iref_dad="iref_dad", iref_vco="iref_vco", vmid="vmid"),
-        "rload_cp vdd iref_cp 80k",
-        "rload_dad vdd iref_dad 80k",
+        *bias_lines(bench),
         bench.place("feed", "vco_feed", vctrl="vctrl", iref="iref_vco", ring="ring"),
         "vctl vctrl 0 dc 0.9 ac 1",
         "vring ring 0 dc 1.1",

@@ -12,7 +12,7 @@ Xband2 b2in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 Xband1 b1in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xband0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 Vctl vsrc 0 1.25
-Rfilter vsrc vctrl 10k $ R3
+Rfilter vsrc vctrl 8.6k $ R3
 Cfilter vctrl 0 0.6p $ C3 less the ring's own input
 Xbias icp idad iref vmid vdd 0 bias
 Rcp vdd icp 20k $ pump mirror stand-in

@@ -12,7 +12,7 @@ Xbuf0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * control voltage through the filter's last section
 Vctl vsrc 0 0.9
-Rfilter vsrc vctrl 10k $ R3
+Rfilter vsrc vctrl 8.6k $ R3
 Cfilter vctrl 0 0.6p $ C3 less the ring's own input
 
 * bias block, its other lines into diodes like the pump's and the DAD's

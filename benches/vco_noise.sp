@@ -15,7 +15,7 @@ Xbuf2 b2in 0 0 vddring vddring b2 sky130_fd_sc_hd__buf_2
 Xbuf1 b1in 0 0 vddring vddring b1 sky130_fd_sc_hd__buf_2
 Xbuf0 b0in 0 0 vddring vddring b0 sky130_fd_sc_hd__buf_2
 Vctl vsrc 0 {vc}
-Rfilter vsrc vctrl 10k $ R3
+Rfilter vsrc vctrl 8.6k $ R3
 Cfilter vctrl 0 0.6p $ C3 less the ring's own input
 Xbias iref_cp iref_dad iref vmid vddring 0 bias
 XDcp iref_cp iref_cp vddring vddring sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -20,7 +20,7 @@ Xbuf1 b1in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xbuf0 b0in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * control voltage held at vmid through the filter's last section, as during reset
-Rfilter vmid vctrl 10k $ R3
+Rfilter vmid vctrl 8.6k $ R3
 Cfilter vctrl 0 0.6p $ C3 less the ring's own input
 
 Xbias iref_cp iref_dad iref vmid vdd 0 bias

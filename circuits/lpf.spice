@@ -36,8 +36,8 @@ XC2 filt vss sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9 $ 2.9 pF
 * third pole
 * The oscillator's tuning gate adds 60 to 100 fF and the wire 10 fF to C3. The pole lies near
 * 25 MHz at tt, where it costs the loop about 3 degrees at the crossover.
-XR3 filt vctrl vss sky130_fd_pr__res_high_po_0p35 l=7.7 $ 8.6 kOhm
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ 0.66 pF
+XR3 filt vctrl vss sky130_fd_pr__res_high_po_0p35 l=7.7 $ 8.6 kOhm: with C3 and the gate about 6.5 ns; less thermal noise than a larger R3
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ 0.66 pF: under C2/4, so the last section hardly loads filt and adds no peaking
 
 * hold switches
 * Every hold current comes through the bias block's vmid follower, about 0.75 kOhm at ss, so C1

@@ -95,8 +95,8 @@ XMIN por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * tuning current
 XMT tune vctrl tsrc vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt: conducts at 0.55 V, wide for a low overdrive at up to 190 uA (ff)
 XRT tsrc vss vss sky130_fd_pr__res_high_po_0p35 l=2.1 $ about 3.1 kOhm sets the slope, so Kvco tracks the loop filter's R1
-XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=30 mult=30 $ l=1: a quarter of the gate area of l=2, so the tune node's pole stays above 30 MHz, 20 times the crossover; lvt leaves XMT in saturation at 1.25 V
-XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=76 mult=76 $ 2.53x XMTD: Kvco/f near 0.62 per volt at mid window, a low ratio for a low noise gain
+XMTD tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=30 mult=30 $ W/L 2.5 as at l=2 with a quarter of the gate, so the tune node's pole stays above 30 MHz, 20 times the crossover; m=30 sets the ratio to XMTM; lvt leaves XMT in saturation at 1.25 V
+XMTM ring tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=76 mult=76 $ 2.53x XMTD: Kvco/f near 0.62 per volt at mid window; a low ratio keeps XMT's and XRT's noise gain low
 .ends vco_feed
 
 .subckt vco vctrl b2 b1 b0 outp outn iref vdd vss

@@ -283,7 +283,7 @@ The first closed loop was read as netlists and waveforms and rerun, and the plan
      - high
      - Feed gate filtered by 1 MOhm and 20 pF (pole near 4 kHz) with a bypass for start-up,
        fixed mirrors at l = 4, tuning mirror ratio 2.53. The feed alone gives 3.24 ps at tt
-       (``vco_noise`` bench, ``.noise``, dev run on the tuning mirror at l = 1).
+       (``vco_noise`` bench, ``.noise``, schematic, dev run on the tuning mirror at l = 1).
      - Model ``jitter`` with the noise budget by source.
    * - 31
      - The oscillator bench loaded the ring with an estimate of the divider.
@@ -458,8 +458,7 @@ Found by an AC run of the feed alone, not by a review.
      - Fix
      - Covered by
    * - 50
-     - Kvco came from static curves; the tuning mirror's pole (l = 2, 6 to 25 MHz) cost 4 to 11 deg:
-       44.9 deg at ss.
+     - Static Kvco hid the tuning mirror's pole (l = 2): 44.9 deg at ss (model, dev runs).
      - medium
      - Mirror at l = 1, ratio 2.53; C3 0.66 pF, R3 8.6 kOhm.
      - Model ``phase_margin`` with the feed's AC response.

@@ -174,26 +174,27 @@ def gain_at(vctrl, freq, point):
 
 
 def feed_points(params, band):
-    """The feed's measured rows of a band, one array a control voltage, frequency rising.
+    """The feed's measured rows of a band at each control voltage, inside LAG_FIT.
 
-    Each must reach from a tenth of LAG_FIT's start to its end, and the result holds the
-    voltages and the rows of each.
+    Returns the voltages and, for each, its lowest-frequency row, to which the response is
+    referred, and its rows inside LAG_FIT. Each must reach from a tenth of LAG_FIT's start to
+    its end.
     """
     rows = np.array(params.table("feed_ac"))
     chosen = rows[rows[:, 0] == band]
     if chosen.size == 0:
         raise MeasureError(f"band {band}: no feed response")
     points = np.unique(chosen[:, 1])
-    tables = []
+    measured = []
     for point in points:
         at = chosen[chosen[:, 1] == point]
         at = at[np.argsort(at[:, 2])]
-        inside = (at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])
-        if at[0, 2] > 0.1 * LAG_FIT[0] or at[-1, 2] < LAG_FIT[1] or np.count_nonzero(inside) < 3:
+        inside = at[(at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])]
+        if at[0, 2] > 0.1 * LAG_FIT[0] or at[-1, 2] < LAG_FIT[1] or inside.shape[0] < 3:
             raise MeasureError(f"band {band} at {point:.3f} V: feed response does not span "
                                f"{LAG_FIT[0] * 0.1:.3g} to {LAG_FIT[1]:.3g} Hz")
-        tables.append(at)
-    return points, tables
+        measured.append((at[0], inside))
+    return points, measured
 
 
 def tuning_lag(params, band, vctrl):
@@ -203,15 +204,13 @@ def tuning_lag(params, band, vctrl):
     against vctrl, relative to its lowest frequency, by least squares of tan(-phase) = 2 pi f tau
     over LAG_FIT. Between the measured voltages tau is interpolated.
     """
-    points, tables = feed_points(params, band)
+    points, measured = feed_points(params, band)
     taus = []
-    for point, at in zip(points, tables):
-        response = (at[:, 3] + 1j * at[:, 4]) / (at[0, 3] + 1j * at[0, 4])
-        inside = (at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])
-        omega = 2 * np.pi * at[inside, 2]
-        phase = np.angle(response[inside])
-        if np.any(phase <= -np.pi / 2) or np.any(phase > np.pi / 2):
+    for point, (reference, inside) in zip(points, measured):
+        phase = np.angle((inside[:, 3] + 1j * inside[:, 4]) / (reference[3] + 1j * reference[4]))
+        if np.any(np.abs(phase) >= np.pi / 2):
             raise MeasureError(f"band {band} at {point:.3f} V: feed phase outside one pole's reach")
+        omega = 2 * np.pi * inside[:, 2]
         tau = float(np.sum(omega * np.tan(-phase)) / np.sum(omega**2))
         if tau < 0:
             raise MeasureError(f"band {band} at {point:.3f} V: the feed's response leads")
@@ -224,11 +223,10 @@ def feed_input_cap(params, band, vctrl):
 
     The median of Im(Y)/(2 pi f) over LAG_FIT at each measured control voltage, interpolated.
     """
-    points, tables = feed_points(params, band)
+    points, measured = feed_points(params, band)
     caps = []
-    for point, at in zip(points, tables):
-        at = at[(at[:, 2] >= LAG_FIT[0]) & (at[:, 2] <= LAG_FIT[1])]
-        cap = float(np.median(at[:, 6] / (2 * np.pi * at[:, 2])))
+    for point, (_, inside) in zip(points, measured):
+        cap = float(np.median(inside[:, 6] / (2 * np.pi * inside[:, 2])))
         if cap < 0:
             raise MeasureError(f"band {band} at {point:.3f} V: the feed's input is not capacitive")
         caps.append(cap)

@@ -78,8 +78,8 @@ def test_line_fit_recovers_sinking_slope():
     codes = np.array([0, 63, 1, 62, 2, 61])
     charges = 80e-15 - 2.5e-15 * codes
     intercept, slope = line_fit(codes, charges)
-    assert intercept == pytest.approx(80e-15)
-    assert slope == pytest.approx(-2.5e-15)
+    assert intercept == pytest.approx(80e-15, rel=1e-9)
+    assert slope == pytest.approx(-2.5e-15, rel=1e-9)
 
 
 def test_line_fit_refuses_one_code_or_garbage():

@@ -17,7 +17,7 @@ def test_settled_run_is_locked():
     ref, div = settled_run()
     state = lock_state(ref, div, TREF)
     assert state["locked"] == 1
-    assert state["mean_last"] == pytest.approx(0.3e-9)
+    assert state["mean_last"] == pytest.approx(0.3e-9, rel=1e-6)
 
 
 def test_dithered_divider_still_locked():
@@ -239,7 +239,7 @@ def test_stored_charge_sums_capacitors():
     time = np.linspace(0, 10e-9, 11)
     run = {"time": time, "c1": 0.9 + 1e6 * time, "pump": np.full(11, 0.9)}
     charge = stored_charge(run, {"c1": 300e-12, "pump": 2e-12}, 1e-9, 6e-9)
-    assert charge == pytest.approx(300e-12 * 5e-3)
+    assert charge == pytest.approx(300e-12 * 5e-3, rel=1e-9)
     with pytest.raises(MeasureError):
         stored_charge(run, {"c1": 1e-12}, 5e-9, 20e-9)
 
@@ -266,7 +266,7 @@ def test_clearance_known_gap():
     from pllmeas.loop import share_clearance
     share = [[5e-9, 6.5e-9], [25e-9, 26.5e-9]]
     currents = [[0.0, 3e-9], [8e-9, 9e-9], [20e-9, 23.5e-9], [30e-9, 31e-9]]
-    assert share_clearance(share, currents) == pytest.approx(1.5e-9)
+    assert share_clearance(share, currents) == pytest.approx(1.5e-9, rel=1e-9)
 
 
 def test_clearance_worst_side_found_either_order():

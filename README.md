@@ -30,13 +30,15 @@ Every figure below comes from the CI run of 2026-12-22 on a clean clone of commi
 (`.ci/run`, `signoff run signoff/pll.toml`), on the schematic with junction areas and estimated wire
 loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed stands in
 `signoff/pending` with its figure, and both planted faults were caught. The commits after it change
-only the pending list, the documents, the plots and the layout of the linear loop's readers of the
-feed's response, whose figures on this run's parameter files are the same to the last digit. The
-worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R
-and C) is given with the corner or sample where it occurred. The oscillator is also run at ss, −40
-°C and at ff, 125 °C with both supply ends, the crossings where its range binds. Model figures come
-from the loop model with the blocks characterized at that corner, and jitter is an estimate from
-simulated sensitivities and device noise.
+only the pending list, the documents, the plots, comments, test tolerances, the layout of the linear
+loop's readers of the feed's response (whose figures on this run's parameter files are the same to
+the last digit) and the stand-in for R3 in five oscillator and divider benches, 8.6 instead of 10 kΩ
+ahead of a control voltage held at DC. The worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+high R and C) and ff (1.89 V, −40 °C, low R and C) is given with the corner or sample where it
+occurred. The oscillator is also run at ss, −40 °C and at ff, 125 °C with both supply ends, the
+crossings where its range binds. Model figures come from the loop model with the blocks
+characterized at that corner, and jitter is an estimate from simulated sensitivities and device
+noise.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -81,9 +83,8 @@ chosen where Icp·R1·Kvco/f at a lock point stays within about 6% over the thre
 filter was refitted (R1 3.45 kΩ, C1 244 pF).
 
 The bandwidth and phase margin come from the model's linear loop, which carries the tuning path's
-own pole from an AC run of the oscillator's feed at each corner. With the tuning mirror at l = 2
-that pole lay at 6 to 25 MHz and the margin fell to 44.9° at ss (model bench dev runs on the circuits of d93ac3e); the mirror is now at l = 1 with a
-lower ratio, and the filter's third pole was moved up (R3 8.6 kΩ, C3 0.66 pF). The row
+own pole from an AC run of the oscillator's feed at each corner: a tuning lag of 1.1 to 4.7 ns,
+longest at the bottom of the window at ss (model bench, CI run of ce66090, schematic). The row
 `model_agreement` compares the model's time-domain run with the `loop` bench's settling run, whose
 oscillator is behavioural and, like the model's, follows vctrl at once. Agreement of the model with
 the transistor loop is therefore not shown.

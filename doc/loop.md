@@ -133,10 +133,10 @@ the comparator decides before charge moves.
 | Element | Value | Reason |
 |---|---|---|
 | Cs | 2.35 pF MIM plus about 0.2 pF of pump, DAD and wire | largest value that keeps 61° of margin at the fast corner |
-| R1 | 3.45 kΩ | closed-loop bandwidth near 2 MHz at typical with k = 0.63 per volt and Icp = 93.4 µA |
+| R1 | 3.45 kΩ | closed-loop bandwidth near 2 MHz at typical with k = 0.63 per volt and Icp = 93.4 µA (model bench, CI run of ce66090, schematic) |
 | C1 | 244 pF | zero at 0.19 MHz, about seven times below the crossover |
 | C2 | 2.9 pF | 5.4 pF with Cs, as the continuous filter |
-| R3, C3 | 8.6 kΩ, 0.66 pF | with the oscillator's tuning gate (60 to 100 fF) a third pole near 25 MHz at typical, about 20 times the crossover, where the tuning path's own pole already costs 1 to 3 degrees |
+| R3, C3 | 8.6 kΩ, 0.66 pF | with the oscillator's tuning gate (60 to 100 fF) a third pole near 25 MHz at typical, about 20 times the crossover, where the tuning path's own pole (lag 1.1 to 4.7 ns in the same run) already costs 1 to 3 degrees |
 | share switch | 20 µm low-Vt NMOS and 60 µm PMOS | about 220 Ω at mid window (typical) |
 
 The values are fitted with the discrete-time model of the loop in `noise.py`, which integrates the

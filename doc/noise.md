@@ -100,7 +100,10 @@ vctrl through a sixth state, v(tune), with a time constant fitted to the `feed_a
 0.3 and 10 MHz at the band and control voltage of the case (tan(-phase) = 2πf·τ by least squares,
 interpolated between the five measured voltages). The filter's resistor noise passes the same lag.
 The tuning transistor's gate adds its measured capacitance (the median of Im(Y)/2πf of the vctrl
-input over the same span) to C3.
+input over the same span) to C3. The ring's supply node is held in the AC run because it adds no
+pole of its own: after the `isf_617` deck's 5 µA step into it at tt, the ring's period had made
+98.4 to 100.3% of its change from the second period on (model bench, CI run of b243ad2,
+schematic).
 The model's time-domain oscillator follows vctrl at once, as the settling run's behavioural
 oscillator does, so only the linear loop carries the lag. The phase margin is read
 where the return ratio crosses unity, and the bandwidth where the closed loop falls 3 dB below

@@ -200,6 +200,7 @@ At ff, 125 C and 1.89 V the top band still reaches 1343 MHz, a crossing where th
 been run (listed).
 
 ## Tuning lag left out of the loop's phase margin
+All runs in this note are on the schematic.
 The linear loop took Kvco from the static tuning curves, so it left out the pole of the tuning
 path: XMT drives the XMTD diode, whose gate node also carries the 76 gates of XMTM, all at l=2,
 about 960 square microns of gate against the diode's transconductance. An AC run of `vco_feed` alone from the
