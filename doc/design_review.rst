@@ -462,3 +462,25 @@ Found by an AC run of the feed alone, not by a review.
      - medium
      - Mirror at l = 1, ratio 2.53; C3 0.66 pF, R3 8.6 kOhm.
      - Model ``phase_margin`` with the feed's AC response.
+
+Finding on the documents
+------------------------
+
+Found while reading the design for its use, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - Documents silent on supply ramp and temperature drift after band search; static phase error
+       shown unsettled.
+     - medium
+     - README and logic document: 1 µs ramp, wait before enabling, restart after a large
+       temperature change, second-cycle read.
+     - None; documents only.

@@ -50,7 +50,7 @@ noise.
 | band_overlap_cold, band_overlap_hot (own) | ≥ 3% | 37.7%, 15.5% | ss, −40 °C, 1.71 V and ff, 125 °C, 1.89 V | `vco` bench, transistors | met |
 | divider_moduli | 0 miscounts | 0 | tt, ss, ff | `mmd` bench, ring at its top frequency | met |
 | duty_cycle | 47 to 53% | 51.14% (range 49.10 to 51.14) | ss sample 3 | `outbuf` bench, 10 seeds a corner | met |
-| static_phase_error | ≤ 150 ps | 156.1 ps (tt sample 5 155.9, others at most 143.0) | ff sample 4 | `spe` bench, 10 seeds a corner | missed, listed |
+| static_phase_error | ≤ 150 ps | 156.1 ps (tt sample 5 155.9, others at most 143.0) | ff sample 4 | `spe` bench, 10 seeds a corner; the second reference cycle's read, taken while the charge at the pump node still rings, not the settled error (`spe_settling` in the pending list) | missed, listed |
 | power | ≤ 22 mW | | | bench not built yet | listed |
 | lock_time | ≤ 20 µs | 13.34 µs | ss | model, cold start, band search included | met |
 | trim_time | ≤ 40 µs | 4.72 µs (tt and ff 3.42) | ss | model, lock to trim_done | met |
@@ -143,6 +143,24 @@ which print their own CPU time:
 
 What is left to cut is the settling run, the model bench's characterization, which the fault runs
 twice, and the 30 runs of `spe`.
+
+## Power-up, lock and temperature
+
+Start-up is shown for a supply ramp of 1 µs (`vco_startup` bench). The bypass that lets the ring's
+current settle quickly at power-up, past its feed filter of about 1 MΩ and 20 pF, is timed from the
+supply alone. With a ramp of 100 µs it opens before the ramp has ended, and the ring's current is
+still far from its final value tens of microseconds after the ramp. A band search made then picks a
+band that the ring leaves as its current settles. The enabling write must therefore wait until the
+ring's current has settled, or the supply must ramp that fast. No bench has run a slow ramp yet.
+
+The enabling write starts the sequence of the logic document (Start-up sequence): comparator
+offset, band search and up/down trim, then acquisition, lock detection and the DAD's gain trim in
+lock. locked is set after four 32-cycle windows of exact count, and any later window off count
+clears it and sets lol. The band that the search picks holds the channel only near the temperature
+at which the search ran. After a large change of temperature the control voltage runs out of its
+window, so the logic clears locked, sets lol and steps the band, and the output leaves its channel
+until the loop locks again; a step back onto a band left earlier raises band_fail and halts. Restart
+the sequence (CTRL's restart bit) after such a change.
 
 ## Using it
 

@@ -168,6 +168,13 @@ falls short by less than 1.6% would never reach three edges in four windows and 
 unlocked forever. A step onto a failed band or past either end raises band_fail and halts the
 sequence with hold on.
 
+The band that the search picks holds the channel only near the temperature at which the search
+ran. A large change of temperature afterwards drives the control voltage out of its window, so
+the sequencer clears locked, sets lol and steps the band, and the output leaves its channel until
+the loop locks again; a step back onto a band left earlier raises band_fail and halts. After such
+a change the sequence is to be restarted (CTRL's restart bit with enable high), so that the band
+search runs at the new temperature.
+
 A watchdog in the divider domain watches a 2-bit Gray count of reference edges. When eight
 divider edges pass without a change, it clears locked and sets lol at once, because a stopped
 reference freezes the whole reference domain. Once the reference returns, the sequencer sees the
