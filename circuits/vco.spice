@@ -85,13 +85,13 @@ Cwf fgate vss 5f $ wire along the mirror
 
 * power-on bypass
 * XMS shorts the filter for a few microseconds after the supply rises, so that the ring current
-* settles with the bias unit's diode instead of with the filter's 40 us time constant. The bypass is
-* timed from the supply alone, so this holds for a fast ramp (1 us in the vco_startup bench). With a
-* slow ramp the power-on node follows the supply, the bypass opens before the ramp has ended, and
-* the ring current then settles with the filter after all.
+* settles with the bias unit's diode instead of with the filter's 40 us time constant. XMPU times the
+* bypass from the supply alone, which serves a fast ramp (1 us in the vco_startup bench); with a slow
+* ramp pon follows the supply, the bypass opens before the ramp ends, and the ring current then
+* settles with the filter after all.
 XMS fgate por iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm on, near the diode's 1/gm: the gate settles within 0.1 us
 XMPU pon vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 0.5 uA
-XCP pon vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: after a 1 us ramp the bypass ends a few us later, once the bias has settled
+XCP pon vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: with XMPU's 0.5 uA the bypass outlasts the bias's settling after a fast ramp
 XMIP por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static once pon is high
 XMIN por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 

@@ -274,21 +274,21 @@ def test_clearance_worst_side_found_either_order():
     share = [[5e-9, 6e-9]]
     before = [[0.0, 4.2e-9], [7e-9, 8e-9]]
     after = [[0.0, 4.0e-9], [6.3e-9, 8e-9]]
-    assert share_clearance(share, before) == pytest.approx(0.8e-9)
-    assert share_clearance(share, after) == pytest.approx(0.3e-9)
-    assert share_clearance(share, after[::-1]) == pytest.approx(0.3e-9)
+    assert share_clearance(share, before) == pytest.approx(0.8e-9, rel=1e-9)
+    assert share_clearance(share, after) == pytest.approx(0.3e-9, rel=1e-9)
+    assert share_clearance(share, after[::-1]) == pytest.approx(0.3e-9, rel=1e-9)
 
 
 def test_clearance_overlap_is_negative():
     from pllmeas.loop import share_clearance
-    assert share_clearance([[5e-9, 6e-9]], [[5.8e-9, 9e-9]]) == pytest.approx(-0.2e-9)
+    assert share_clearance([[5e-9, 6e-9]], [[5.8e-9, 9e-9]]) == pytest.approx(-0.2e-9, rel=1e-9)
 
 
 def test_clearance_only_after_given_time():
     from pllmeas.loop import share_clearance
     share = [[5e-9, 6e-9], [25e-9, 26e-9]]
     currents = [[5.5e-9, 5.7e-9], [20e-9, 23e-9]]
-    assert share_clearance(share, currents, after=10e-9) == pytest.approx(2e-9)
+    assert share_clearance(share, currents, after=10e-9) == pytest.approx(2e-9, rel=1e-9)
 
 
 def test_clearance_needs_both():
@@ -336,7 +336,7 @@ def test_step_means_at_each_point():
     assert [at for at, _ in means] == [0.25e-6, 0.5e-6, 1.0e-6]
     # the nine cycles from 420 to 580 ns
     expected = np.mean(-2e-9 * np.exp(-np.arange(21, 30) * TREF / 0.3e-6))
-    assert means[1][1] == pytest.approx(expected)
+    assert means[1][1] == pytest.approx(expected, rel=1e-9)
     assert means[0][1] < means[1][1] < means[2][1] < 0
 
 
@@ -354,7 +354,7 @@ def test_divider_delay_from_either_vco_edge():
     from pllmeas.loop import divider_delay
     vco = np.arange(0, 100) * 0.8e-9
     div = vco[[10, 23, 35]] + 0.2e-9
-    assert divider_delay(vco, div) == pytest.approx(0.2e-9)
+    assert divider_delay(vco, div) == pytest.approx(0.2e-9, rel=1e-9)
     with pytest.raises(MeasureError):
         divider_delay(vco + 1e-9, [0.5e-9])
 
@@ -364,15 +364,15 @@ def test_step_response_from_first_reference_edge():
     ref = 10e-9 + np.arange(60) * TREF
     div = ref - 2e-9 * np.exp(-np.arange(60) / 10)
     times, errors = step_response(ref, div, TREF)
-    assert times[0] == 0 and times[5] == pytest.approx(5 * TREF)
-    assert errors[0] == pytest.approx(-2e-9)
+    assert times[0] == 0 and times[5] == pytest.approx(5 * TREF, rel=1e-9)
+    assert errors[0] == pytest.approx(-2e-9, rel=1e-9)
 
 
 def test_first_regular_edge_skips_power_up_periods():
     from pllmeas.loop import first_regular_edge
     rises = np.array([1.46, 42.93, 49.56, 69.49, 89.49, 109.54]) * 1e-9
-    assert first_regular_edge(rises, 20e-9) == pytest.approx(69.49e-9)
-    assert first_regular_edge(rises, 20e-9, after=70e-9) == pytest.approx(89.49e-9)
+    assert first_regular_edge(rises, 20e-9) == pytest.approx(69.49e-9, rel=1e-9)
+    assert first_regular_edge(rises, 20e-9, after=70e-9) == pytest.approx(89.49e-9, rel=1e-9)
 
 
 def test_first_regular_edge_needs_one():
@@ -386,8 +386,8 @@ def test_first_regular_edge_needs_one():
 def test_start_edge_found_near_prediction():
     from pllmeas.loop import start_edge
     rises = np.array([1.46, 42.93, 49.56, 69.49, 89.49, 109.54]) * 1e-9
-    assert start_edge(rises, 89.47e-9, 20e-9, 50e-12) == pytest.approx(89.49e-9)
-    assert start_edge(rises, 109.56e-9, 20e-9, 50e-12) == pytest.approx(109.54e-9)
+    assert start_edge(rises, 89.47e-9, 20e-9, 50e-12) == pytest.approx(89.49e-9, rel=1e-9)
+    assert start_edge(rises, 109.56e-9, 20e-9, 50e-12) == pytest.approx(109.54e-9, rel=1e-9)
 
 
 def test_start_edge_off_prediction_or_in_power_up_fails():

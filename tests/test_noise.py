@@ -73,13 +73,13 @@ def test_pump_noise_reads_as_charge_over_icp():
     # 1e-21 A^2/Hz for 1 ns a cycle: each cycle's charge has a variance of 5e-31 C^2, an error of
     # 5e-23 s^2 at 100 uA, spread as 2 * 5e-23 / 50 MHz over the band
     density = noise.charge_density(1e-21, 1e-9, 100e-6, 50e6)
-    assert density == pytest.approx(2 * (1e-21 / 2 * 1e-9) / (100e-6)**2 / 50e6)
-    assert density == pytest.approx(2e-30)
+    assert density == pytest.approx(2 * (1e-21 / 2 * 1e-9) / (100e-6)**2 / 50e6, rel=1e-9)
+    assert density == pytest.approx(2e-30, rel=1e-9)
 
 
 def test_white_density_integrates_to_its_width():
     freqs = np.linspace(10e3, 25e6, 1001)
-    assert noise.integrate(freqs, np.full(freqs.size, 4e-30)) == pytest.approx(math.sqrt(4e-30 * (25e6 - 10e3)))
+    assert noise.integrate(freqs, np.full(freqs.size, 4e-30)) == pytest.approx(math.sqrt(4e-30 * (25e6 - 10e3)), rel=1e-9)
 
 
 def test_periodogram_of_white_samples():

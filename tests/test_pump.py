@@ -19,8 +19,8 @@ def test_read_points_garbled_fails():
 
 
 def test_detector_slope_keeps_sign_in_both_orders():
-    assert detector_slope([(-1.0, 150e-15), (1.0, -150e-15)]) == pytest.approx(-150e-15)
-    assert detector_slope([(1.0, -150e-15), (-1.0, 150e-15)]) == pytest.approx(-150e-15)
+    assert detector_slope([(-1.0, 150e-15), (1.0, -150e-15)]) == pytest.approx(-150e-15, rel=1e-9)
+    assert detector_slope([(1.0, -150e-15), (-1.0, 150e-15)]) == pytest.approx(-150e-15, rel=1e-9)
 
 
 def test_detector_slope_needs_both_runs():

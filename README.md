@@ -150,20 +150,20 @@ twice, and the 30 runs of `spe`.
 ## Power-up, lock and temperature
 
 Start-up is shown for a supply ramp of 1 µs (`vco_startup` bench). The bypass that lets the ring's
-current settle quickly at power-up, past its feed filter of about 1 MΩ and 20 pF, is timed from the
-supply alone. With a ramp of 100 µs it opens before the ramp has ended, and the ring's current is
-still far from its final value tens of microseconds after the ramp. A band search made then picks a
-band that the ring leaves as its current settles. The enabling write must therefore wait until the
-ring's current has settled, or the supply must ramp that fast. No bench has run a slow ramp yet.
+current settle quickly at power-up, past its feed filter (about 1 MΩ into 20 pF and the fixed
+mirror's gates, tens of microseconds), is timed from the supply alone: a weak pull-up charges its
+power-on node from the supply. With a slower ramp, 100 µs for instance, that node follows the
+supply, the bypass opens before the ramp has ended, and the ring's current then settles through the
+filter, so it is still far from its final value tens of microseconds after the ramp. A band search
+made then picks a band that the ring leaves as its current settles. The enabling write must
+therefore wait until the ring's current has settled, or the supply must ramp that fast. This follows
+from the circuit; no bench has run a slow ramp yet, so the wait has no figure.
 
-The enabling write starts the sequence of the logic document (Start-up sequence): comparator
-offset, band search and up/down trim, then acquisition, lock detection and the DAD's gain trim in
-lock. locked is set after four 32-cycle windows of exact count, and any later window off count
-clears it and sets lol. The band that the search picks holds the channel only near the temperature
-at which the search ran. After a large change of temperature the control voltage runs out of its
-window, so the logic clears locked, sets lol and steps the band, and the output leaves its channel
-until the loop locks again; a step back onto a band left earlier raises band_fail and halts. Restart
-the sequence (CTRL's restart bit) after such a change.
+The enabling write starts the sequence and lock detection of the logic document (Start-up
+sequence; Lock and loss of lock). The band that its search picks holds the channel only near the
+temperature at which the search ran: after a large change of temperature the logic sets lol and
+steps the band, taking the output off its channel, so the sequence is to be restarted then (CTRL's
+restart bit with enable high).
 
 ## Using it
 

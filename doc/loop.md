@@ -132,7 +132,7 @@ the comparator decides before charge moves.
 
 | Element | Value | Reason |
 |---|---|---|
-| Cs | 2.35 pF MIM plus about 0.2 pF of pump, DAD and wire | largest value that keeps 61° of margin at the fast corner |
+| Cs | 2.35 pF MIM plus about 0.2 pF of pump, DAD and wire | the largest value that kept 61° of margin at the fast corner on an earlier filter, a fit not rerun since; the least margin at ff is now 60.28° (model bench, CI run of ce66090, schematic) |
 | R1 | 3.45 kΩ | closed-loop bandwidth near 2 MHz at typical with k = 0.63 per volt and Icp = 93.4 µA (model bench, CI run of ce66090, schematic) |
 | C1 | 244 pF | zero at 0.19 MHz, about seven times below the crossover |
 | C2 | 2.9 pF | 5.4 pF with Cs, as the continuous filter |

@@ -224,11 +224,11 @@ Mend, in model bench dev runs at tt, ss and ff:
 - The third pole was then moved up: C3 1.07 to 0.66 pF, R3 10 to 8.6 kOhm. The margin became
   57.43° at ss, window low, and the bandwidth 1.557 MHz (ff, window high) to 2.402 MHz (ss,
   window low). The ring's top band at ss, -40 C, 1.71 V fell from 843.8 to 835.0 MHz (vco bench
-  dev run at ss), and the cancellation at ff, 500.1 MHz from -4.02 to -4.24 dB.
+  dev run at ss).
 - The linear loop now also adds the tuning gate's measured capacitance (60 to 100 fF) to C3, and
-  the benches that stood 20 fF on vctrl for it now stand 80 fF. The q sweep is one of them, and in
-  the CI run of ce66090 the cancellation at ff, 500.1 MHz read -4.61 dB. The old circuits with the
-  80 fF q sweep read -4.24 dB (dev run at ff), so on equal benches the change to the circuits moved
-  the figure by -0.22 dB (20 fF) and -0.37 dB (80 fF), inside a tenth of -4.02 dB, and the truer
-  load by -0.22 dB. The figure is the worst of ten trimmed seeds and moves by tenths of a dB with
-  any small change of the characterized curves.
+  the benches that stood 20 fF on vctrl for it now stand 80 fF. The q sweep is one of them. The
+  cancellation at ff, 500.1 MHz read -4.02 dB (20 fF) and -4.24 dB (80 fF) on the old circuits,
+  and -4.24 dB (20 fF) and -4.61 dB (80 fF, CI run of ce66090) on the new ones; the other three
+  are dev runs at ff. The circuit change moved it by -0.22 and -0.37 dB, the truer load by -0.22
+  and -0.37 dB. The figure is the worst of ten trimmed seeds and moves by tenths of a dB with any
+  small change of the characterized curves.
