@@ -33,7 +33,7 @@ loads. No block is drawn yet. The run ended SIGNOFF OPEN: every row that failed 
 only the pending list, the documents, the plots, comments, test tolerances, the layout of the linear
 loop's readers of the feed's response and the stand-in for R3 in five oscillator and divider
 benches, 8.6 instead of 10 kΩ ahead of a control voltage held at DC. The last full run, `.ci/run` on
-a clean clone of ba0d853, ended SIGNOFF OPEN with both faults caught and gave every figure in the
+a clean clone of 9a8f542, ended SIGNOFF OPEN with both faults caught and gave every figure in the
 table below to the digits shown. The worst value over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
 high R and C) and ff (1.89 V, −40 °C, low R and C) is given with the corner or sample where it
 occurred. The oscillator is also run at ss, −40 °C and at ff, 125 °C with both supply ends, the
@@ -119,8 +119,8 @@ The tuning curves are the `vco` bench at tt in the CI run of ce66090 (the same b
 
 The CI run of ce66090 on this 8-core host took 1,413 s of wall time and 6,984 s of CPU (6,867 s
 user and 117 s system), 116 core-minutes, within the 60-minute wall limit and the aim of 200
-core-minutes. The last full run, of ba0d853 on the same host, took 1,275 s and 6,544 s of CPU
-(6,429 s user and 115 s system), 109 core-minutes; the per-bench minutes below are from the run of
+core-minutes. The last full run, of 9a8f542 on the same host, took 1,372 s and 7,119 s of CPU
+(7,000 s user and 119 s system), 119 core-minutes; the per-bench minutes below are from the run of
 ce66090. The host is faster than the one of the CI run of d93ac3e, which took 3,878 s and 343
 core-minutes: the model bench's characterization, the same decks but for a 0.4 s AC run, took 4.5
 to 5.6 CPU minutes here against 13.2 to 15.7 there. On that host this run would need about 330
